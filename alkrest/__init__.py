@@ -1,0 +1,1 @@
+"""Alkrest measurement code."""

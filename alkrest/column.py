@@ -1,0 +1,190 @@
+"""Column bench measurement."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .waves import MeasurementError, analysis_seconds, crossings, logic_at, read_waves, signal, value_at
+
+ROWS = 15
+COUNTS = range(16)
+
+
+@dataclass
+class Conversion:
+    """One conversion, from the rising edge that starts its cycle 0."""
+
+    start_edge: int
+    count: int = None
+    code: int = None
+    valid: bool = None
+    expect_valid: bool = True
+    reason: str = ""
+    energy_pj: float = None
+
+
+@dataclass
+class Report:
+    conversions: list = field(default_factory=list)
+    code_errors: int = 0
+    valid_errors: int = 0
+    missing_counts: list = field(default_factory=list)
+    wrong_counts: list = field(default_factory=list)
+    energy_pj: float = None
+    margin_mv: float = None
+
+
+def bus(time, waves, name, width, when, supply):
+    """A bus of saved pins v(NAME_0) and up, read as integers at the given times."""
+    bits = [logic_at(time, signal(waves, f"v({name}_{bit})"), when, supply) for bit in range(width)]
+    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
+
+
+def accepted_writes(edges, write_enable, address, data, ready):
+    """{edge index: (row, bit)} for every edge after ready that samples WE high with a row address."""
+    return {edge: (int(address[edge]), bool(data[edge])) for edge in range(len(edges))
+            if write_enable[edge] and edges[edge] > ready and address[edge] < ROWS}
+
+
+def conversion_edges(edges, pre_falls):
+    """Index of the clock edge that starts each conversion's cycle 0: the last rising edge before each falling PRE."""
+    starts = []
+    for fall in pre_falls:
+        index = int(np.searchsorted(edges, fall)) - 1
+        if index < 0:
+            raise MeasurementError(f"PRE falls at {fall:g} s before any clock edge")
+        starts.append(index)
+    if len(starts) < 2:
+        raise MeasurementError("fewer than two conversions were found")
+    steps = np.diff(starts)
+    if np.any(steps != 5):
+        raise MeasurementError(f"conversions are not five cycles apart: {sorted(set(steps.tolist()))}")
+    return starts
+
+
+def analyse(time, waves, supply):
+    """Judge every conversion against a pin-level model of the column's writes and counts."""
+    clock = signal(waves, "v(clk)")
+    edges = crossings(time, clock, supply / 2, +1)
+    if len(edges) < 12:
+        raise MeasurementError("fewer than twelve clock edges")
+    period = float(np.median(np.diff(edges)))
+    pre_falls = crossings(time, signal(waves, "v(xdut.pre)"), supply / 2, -1)
+    starts = conversion_edges(edges, pre_falls)
+
+    # Sample the pins at every rising edge
+    write_enable = logic_at(time, signal(waves, "v(we)"), edges, supply)
+    address = bus(time, waves, "waddr", 4, edges, supply)
+    data = logic_at(time, signal(waves, "v(wdata)"), edges, supply)
+    activations = bus(time, waves, "act", ROWS, edges, supply)
+
+    # Read CODE and VALID two cycles after each conversion ends
+    report = Report()
+    for start in starts:
+        end = start + 5
+        if end + 2 >= len(edges):
+            break
+        when = np.array([edges[end] + 2 * period])
+        conversion = Conversion(start)
+        conversion.code = int(bus(time, waves, "code", 4, when, supply)[0])
+        conversion.valid = bool(logic_at(time, signal(waves, "v(valid)"), when, supply)[0])
+        report.conversions.append(conversion)
+    if not report.conversions:
+        raise MeasurementError("no conversion ended inside the run")
+
+    # Replay the writes and work out each conversion's count
+    first_valid = next((c.start_edge + 5 for c in report.conversions if c.valid), None)
+    if first_valid is None:
+        raise MeasurementError("VALID never rose")
+    weights = [None] * ROWS
+    written = accepted_writes(edges, write_enable, address, data, edges[first_valid])
+    for number, conversion in enumerate(report.conversions):
+        capture = conversion.start_edge + 1
+        for edge in sorted(written):
+            if edge < capture:
+                row, bit = written.pop(edge)
+                weights[row] = bit
+        writes_inside = [edge for edge in written if capture <= edge < capture + 4]
+        active = [row for row in range(ROWS) if activations[capture] >> row & 1]
+        if number == 0:
+            conversion.expect_valid, conversion.reason = False, "first conversion after release"
+        elif writes_inside:
+            conversion.expect_valid, conversion.reason = False, "a write landed in cycles 1 to 4"
+        elif any(weights[row] is None for row in active):
+            conversion.expect_valid, conversion.reason = None, "an active row holds its power-up weight"
+        else:
+            conversion.count = sum(weights[row] for row in active)
+
+    # Judge codes and flags
+    for conversion in report.conversions:
+        if conversion.expect_valid is False and conversion.valid and conversion.start_edge + 5 > first_valid:
+            report.valid_errors += 1
+    judged = [c for c in report.conversions if c.count is not None and c.start_edge + 5 >= first_valid]
+    for count in COUNTS:
+        mine = [c for c in judged if c.count == count]
+        if not mine:
+            report.missing_counts.append(count)
+        elif any(not c.valid or c.code != count for c in mine):
+            report.wrong_counts.append(count)
+    report.code_errors = len(report.missing_counts) + len(report.wrong_counts)
+
+    # Energy from the supply over each counted conversion
+    # The window starts a quarter period before cycle 0, where the line and the logic are quiet.
+    charge = signal(waves, "vdd_charge")
+    firsts = [next(c for c in judged if c.count == count) for count in COUNTS if count not in report.missing_counts]
+    for conversion in firsts:
+        start = edges[conversion.start_edge] - period / 4
+        delivered = value_at(time, charge, [start, start + 5 * period])
+        conversion.energy_pj = -supply * float(delivered[1] - delivered[0]) * 1e12
+    if firsts:
+        report.energy_pj = float(np.mean([c.energy_pj for c in firsts]))
+
+    # Take the line's overdrive 0.2 ns before each judged decision
+    line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")
+    decisions = [edges[c.start_edge + 1 + bit] + period / 2 - 0.2e-9 for c in judged for bit in range(4)]
+    if decisions:
+        report.margin_mv = float(np.min(np.abs(value_at(time, line, decisions)))) * 1e3
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the run folder holding column_waves.txt and run.log")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
+    parser.add_argument("--list", action="store_true", help="print every conversion on standard output")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    supply = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(supply) or supply <= 0:
+        raise SystemExit("column: no supply voltage given")
+    try:
+        print(f"column: reading {folder / 'column_waves.txt'}", file=sys.stderr)
+        time, waves = read_waves(folder / "column_waves.txt")
+        report = analyse(time, waves, supply)
+        seconds = analysis_seconds(folder / "run.log")
+    except MeasurementError as error:
+        raise SystemExit(f"column: {error}")
+    listing = sys.stdout if arguments.list else sys.stderr
+    for conversion in report.conversions:
+        count = "-" if conversion.count is None else conversion.count
+        print(f"column: conversion from edge {conversion.start_edge:3d}  count {count:>2}  code {conversion.code:2d}  "
+              f"valid {int(conversion.valid)}  {conversion.reason}", file=listing)
+    if report.missing_counts:
+        print(f"column: counts never converted: {report.missing_counts}", file=sys.stderr)
+    if report.wrong_counts:
+        print(f"column: counts with a wrong code or VALID low: {report.wrong_counts}", file=sys.stderr)
+    print(f"code_errors = {report.code_errors}")
+    print(f"valid_errors = {report.valid_errors}")
+    if report.energy_pj is not None:
+        print(f"energy_pj = {report.energy_pj:.4f}")
+    if report.margin_mv is not None:
+        print(f"decision_margin_mv = {report.margin_mv:.3f}")
+    print(f"cpu_minutes = {seconds / 60:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,72 @@
+"""Wake bench measurement."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waves import MeasurementError, analysis_seconds, crossings, logic_at, read_waves, signal
+
+
+def measure(time, waves, supply, count):
+    """Release to VALID, the power-good delay and its phase, and whether CODE is right as VALID rises."""
+    half = supply / 2
+    releases = crossings(time, signal(waves, "v(pd)"), half, -1)
+    if len(releases) != 1:
+        raise MeasurementError(f"PD falls {len(releases)} times, not once")
+    release = releases[0]
+    goods = crossings(time, signal(waves, "v(xdut.pg)"), half, +1)
+    goods = goods[goods > release]
+    if not len(goods):
+        raise MeasurementError("power-good never rose after release")
+    edges = crossings(time, signal(waves, "v(clk)"), half, +1)
+    before = edges[edges <= goods[0]]
+    if not len(before):
+        raise MeasurementError("power-good rose before the first clock edge")
+    valid = signal(waves, "v(valid)")
+    rises = crossings(time, valid, half, +1)
+    rises = rises[rises > release]
+    if not len(rises):
+        raise MeasurementError("VALID never rose after release")
+
+    # Read CODE once VALID has reached 90% of the supply
+    settled = crossings(time, valid, 0.9 * supply, +1)
+    settled = settled[settled >= rises[0]]
+    if not len(settled):
+        raise MeasurementError("VALID never reached 90% of the supply")
+    bits = [logic_at(time, signal(waves, f"v(code_{bit})"), [settled[0]], supply)[0] for bit in range(4)]
+    code = sum(int(bit) << index for index, bit in enumerate(bits))
+    return {"wake_ns": (rises[0] - release) * 1e9, "pg_delay_ns": (goods[0] - release) * 1e9,
+            "pg_phase_ns": (goods[0] - before[-1]) * 1e9, "code": code, "code_right": code == count}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the run folder holding wake_waves.txt and run.log")
+    parser.add_argument("--count", type=int, required=True, help="the count that the bench's weights and activations give")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    supply = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(supply) or supply <= 0:
+        raise SystemExit("wake: no supply voltage given")
+    try:
+        print(f"wake: reading {folder / 'wake_waves.txt'}", file=sys.stderr)
+        time, waves = read_waves(folder / "wake_waves.txt")
+        found = measure(time, waves, supply, arguments.count)
+        seconds = analysis_seconds(folder / "run.log")
+    except MeasurementError as error:
+        raise SystemExit(f"wake: {error}")
+    print(f"pg_delay_ns = {found['pg_delay_ns']:.3f}")
+    print(f"pg_phase_ns = {found['pg_phase_ns']:.3f}")
+    print(f"cpu_minutes = {seconds / 60:.3f}")
+    if found["code_right"]:
+        print(f"wake_ns = {found['wake_ns']:.3f}")
+    else:
+        print(f"wake: CODE reads {found['code']} as VALID rises, not {arguments.count}, so no wake time is given", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+"""Waveform reading and edge measurement."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    """A waveform or log that cannot give the figure asked for."""
+
+
+def read_waves(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no waveform")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasurementError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return time, {name.lower(): data[:, index] for index, name in enumerate(names) if index}
+
+
+def signal(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise MeasurementError(f"no waveform named {name}") from None
+
+
+def crossings(time, values, level, direction):
+    """Times where the waveform crosses level, rising (+1) or falling (-1), by linear interpolation."""
+    above = values > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, end = values[index], values[index + 1]
+    share = (level - start) / (end - start)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def value_at(time, values, when):
+    when = np.asarray(when, dtype=float)
+    if np.any(when < time[0]) or np.any(when > time[-1]):
+        raise MeasurementError("a sampling time lies outside the waveform")
+    return np.interp(when, time, values)
+
+
+def logic_at(time, values, when, supply):
+    """Logic levels at the given times. A level between 20% and 80% of the supply is an error."""
+    volts = value_at(time, values, when)
+    unsure = (volts > 0.2 * supply) & (volts < 0.8 * supply)
+    if np.any(unsure):
+        raise MeasurementError(f"a logic level of {float(volts[unsure][0]):.3f} V at {supply} V supply is neither 0 nor 1")
+    return volts > 0.5 * supply
+
+
+def integral(time, values, start, stop):
+    """Trapezoid integral of values from start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.trapezoid(samples, points))
+
+
+def analysis_seconds(log_path):
+    """The analysis time that ngspice's 'rusage time' printed into the log."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist")
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", path.read_text(errors="replace"))
+    if not found:
+        raise MeasurementError(f"{path} reports no analysis time")
+    seconds = float(found[-1])
+    if not math.isfinite(seconds) or seconds < 0:
+        raise MeasurementError(f"{path}: analysis time {found[-1]} is not a time")
+    return seconds

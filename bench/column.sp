@@ -1,0 +1,49 @@
+* Alkrest whole column
+
+.include ../circuit/alkrest.spice
+.include ../build/logic/alkrest_ctrl.spice
+.include column_stimulus.inc
+
+* Supply and reference
+Vvdd vdd_source 0 {vdd}
+Rvdd vdd_source VDD 1
+Vref vref_source 0 {vref}
+Rref vref_source VREF 50
+Cref VREF 0 2p
+
+* Column
+Xdut VDD 0 VREF CLK PD
++ ACT_0 ACT_1 ACT_2 ACT_3 ACT_4 ACT_5 ACT_6 ACT_7 ACT_8 ACT_9 ACT_10 ACT_11 ACT_12 ACT_13 ACT_14
++ WE WADDR_0 WADDR_1 WADDR_2 WADDR_3 WDATA CODE_0 CODE_1 CODE_2 CODE_3 VALID alkrest
+
+* Output loads
+Ccode0 CODE_0 0 20f
+Ccode1 CODE_1 0 20f
+Ccode2 CODE_2 0 20f
+Ccode3 CODE_3 0 20f
+Cvalid VALID 0 20f
+
+* Let the step follow the edges; a small print step would cap every step at that size.
+.tran 0.5n {tstop}
+
+.control
+save v(clk) v(xdut.pre) v(xdut.pg) v(xdut.cl) v(xdut.rl) v(xdut.vddc) v(xdut.vddl)
++ v(act_0) v(act_1) v(act_2) v(act_3) v(act_4) v(act_5) v(act_6) v(act_7)
++ v(act_8) v(act_9) v(act_10) v(act_11) v(act_12) v(act_13) v(act_14)
++ v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata)
++ v(code_0) v(code_1) v(code_2) v(code_3) v(valid) i(vvdd) i(vref)
+run
+rusage time
+
+* Write the waveforms at the simulator's own time points for the measurement script
+let vdd_charge = integ(i(vvdd))
+set wr_singlescale
+set wr_vecnames
+wrdata column_waves.txt v(clk) v(xdut.pre) v(xdut.pg) v(xdut.cl) v(xdut.rl) v(xdut.vddc) v(xdut.vddl)
++ v(act_0) v(act_1) v(act_2) v(act_3) v(act_4) v(act_5) v(act_6) v(act_7)
++ v(act_8) v(act_9) v(act_10) v(act_11) v(act_12) v(act_13) v(act_14)
++ v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata)
++ v(code_0) v(code_1) v(code_2) v(code_3) v(valid) vdd_charge
+.endc
+
+.end

@@ -1,0 +1,89 @@
+* Alkrest comparator
+
+.subckt comparator INP INN CLK EN OUTP OUTN VDDC VSS
+
+* Enable inverter
+Xen_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives one NOR input
+Xen_p enb EN VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
+
+* Latch clock, EN AND NOT CLK
+* Put the CLK device next to the output so that the falling CLK edge meets a precharged stack.
+Xnor_n1 eval0 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the falling edge of eval0 only starts the reset
+Xnor_n2 eval0 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as its partner
+Xnor_p1 nor_stack enb VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series, so four times the NMOS
+Xnor_p2 eval0 CLK nor_stack VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ same as its partner
+
+* Clock buffer
+Xbuf1_n evalb eval0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out near 3 from the NOR
+Xbuf1_p evalb eval0 VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+Xbuf2_n eval evalb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset switches off
+Xbuf2_p eval evalb VDDC VDDC sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ raises the tail and reset gates, about 20 fF, in one FO4 delay
+
+* Tail switch
+Xtail tail eval VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W/L 40 against the pair's 32, so the tail drop leaves the pair its overdrive
+
+* Input pair
+Xin_p p INP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ WL 4 um2 for 2.4 mV pair sigma, gm/ID 6 to 9 at 1.0 V common mode
+Xin_n q INN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as its partner
+
+* NMOS latch pair
+Xlatch_nx x y p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ WL 0.6 um2, its offset divided by the pair's gain
+Xlatch_ny y x q VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its partner
+
+* PMOS latch pair
+Xlatch_px x y VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ WL 0.6 um2, restores the losing side
+Xlatch_py y x VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its partner
+
+* Reset switches
+Xreset_x x eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets x well within the reset half period
+Xreset_y y eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its partner
+Xreset_p p eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the pair's drains, so no memory of the last decision
+Xreset_q q eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its partner
+
+* Latch output inverters
+* Load x and y with these inverters alone. Their outputs return low on every reset, so the load
+* on x and y does not depend on the last decision and gives the comparator no hysteresis.
+Xinv_xn xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on x
+Xinv_xp xb x VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS
+Xinv_yn yb y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the x side
+Xinv_yp yb y VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the x side
+
+* Set and reset drivers
+Xinv_xbn xbb xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives one output PMOS
+Xinv_xbp xbb xb VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS
+Xinv_ybn ybb yb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the x side
+Xinv_ybp ybb yb VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the x side
+
+* OUTP drivers
+Xoutp_up OUTP xbb VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the logic load and wire, about 20 fF, in under 100 ps
+Xoutp_dn OUTP yb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS for equal edges
+
+* OUTP keepers
+Xkeep_pu1 keep_pu yb VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, yields to the drivers
+Xkeep_pu2 OUTP OUTN keep_pu VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xkeep_pd1 OUTP xbb keep_pd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, off as soon as xbb falls
+Xkeep_pd2 keep_pd OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* OUTN drivers
+Xoutn_up OUTN ybb VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as OUTP
+Xoutn_dn OUTN xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as OUTP
+
+* OUTN keepers
+Xkeep_nu1 keep_nu xb VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as OUTP
+Xkeep_nu2 OUTN OUTP keep_nu VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as OUTP
+Xkeep_nd1 OUTN ybb keep_nd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as OUTP
+Xkeep_nd2 keep_nd OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as OUTP
+
+* Wire estimates
+Cwire_inp INP VSS 2f
+Cwire_inn INN VSS 2f
+Cwire_eval eval VSS 4f
+Cwire_tail tail VSS 1f
+Cwire_p p VSS 1f
+Cwire_q q VSS 1f
+Cwire_x x VSS 1.5f
+Cwire_y y VSS 1.5f
+Cwire_outp OUTP VSS 1f
+Cwire_outn OUTN VSS 1f
+
+.ends comparator

@@ -1,0 +1,32 @@
+* Alkrest line precharge
+
+.subckt precharge PRE CL RL VREF VDDC VDD VSS
+
+* Gate drivers
+Xpb1 preb PRE VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the second stage only
+Xnb1 preb PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the second stage only
+Xpb2 gate preb VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two 4 um switch gates and their dummies
+Xnb2 gate preb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two 4 um switch gates and their dummies
+Xpb3 gateb gate VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ dummy gates, half the switch
+Xnb3 gateb gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy gates, half the switch
+
+* Line switches
+* A native device gated from VDDC keeps about 0.3 V of overdrive at 1.0 V with 1 V of body bias at ss_cold, where a transmission gate stays in weak inversion.
+Xswcl CL gate VREF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles 15 LSB to 0.05 LSB in 10 ns at ss_cold
+Xswrl RL gate VREF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the CL switch
+
+* Injection dummies
+Xdmcl CL gateb CL VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the switch, takes back its channel charge
+Xdmrl RL gateb RL VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the switch, takes back its channel charge
+
+* Replica line capacitor
+* One block of 30.5 units of area plus 20 fF stands for the line's units and its extra wire, so RL tracks Ct over the capacitor corners.
+Xcrl RL VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+
+* Wire estimates
+Cwgate gate VSS 6f
+Cwgateb gateb VSS 4f
+Cwvref VREF VSS 5f
+Cwrl RL VSS 10f
+
+.ends precharge

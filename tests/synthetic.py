@@ -1,0 +1,114 @@
+"""Synthetic column waveforms with known answers."""
+
+import numpy as np
+
+PERIOD = 20e-9
+STEP = 0.25e-9
+SUPPLY = 1.8
+ROWS = 15
+
+
+def ramp_wave(time, changes, start=0.0, edge=0.1e-9):
+    """A waveform that starts at start and moves to each (time, level) over one edge."""
+    values = np.full_like(time, start)
+    for when, level in changes:
+        before = values[np.searchsorted(time, when) - 1] if when > time[0] else start
+        share = np.clip((time - when) / edge, 0, 1)
+        after = time >= when
+        values[after] = before + (level - before) * share[after]
+    return values
+
+
+def column_run(release=4, cycles=130, first_write=20, code_fault=None, valid_fault=None, skip_counts=(), margin=0.02):
+    """A run of the column bench schedule with a column that behaves as specified, unless a fault is asked for.
+
+    code_fault(count, code) and valid_fault(index, valid) may change what the column returns.
+    """
+    time = np.arange(0, cycles * PERIOD, STEP)
+    clock = ((time % PERIOD) < PERIOD / 2).astype(float) * SUPPLY
+    delay = 0.3e-9
+
+    # Inputs per edge: value driven after edge k
+    we = np.zeros(cycles, bool)
+    address = np.zeros(cycles, int)
+    data = np.zeros(cycles, bool)
+    act = np.zeros(cycles, int)
+    for row in range(ROWS):
+        we[first_write - 1 + row] = True
+        address[first_write - 1 + row] = row
+        data[first_write - 1 + row] = True
+    start_counts = first_write + 15
+    for count in range(1, 16):
+        if count not in skip_counts:
+            act[start_counts + 5 * (count - 1):] = (1 << count) - 1
+    final = start_counts + 78
+    for step, row in enumerate((3, 9)):
+        we[final + step] = True
+        address[final + step] = row
+        data[final + step] = False
+    act[final:] = (1 << ROWS) - 1
+
+    # Column behaviour: conversions from the release edge, writes after the first VALID
+    weights = [False] * ROWS
+    code_after = np.zeros(cycles, int)
+    valid_after = np.zeros(cycles, bool)
+    pre_falls = []
+    number = 0
+    ready = None
+    for start in range(release, cycles - 5, 5):
+        pre_falls.append(start * PERIOD + PERIOD / 2)
+        capture = start + 1
+        for edge in range(start, start + 5):
+            if ready is not None and edge > ready and we[edge - 1] and address[edge - 1] < ROWS and edge < capture:
+                weights[address[edge - 1]] = data[edge - 1]
+        writes = [edge for edge in range(capture, capture + 4) if ready is not None and edge > ready and we[edge - 1]]
+        vector = act[capture - 1]
+        count = sum(weights[row] for row in range(ROWS) if vector >> row & 1)
+        code = count if code_fault is None else code_fault(count, count)
+        valid = number > 0 and not writes
+        if valid_fault is not None:
+            valid = valid_fault(number, valid)
+        for edge in range(capture, capture + 4):
+            if ready is not None and edge > ready and we[edge - 1] and address[edge - 1] < ROWS:
+                weights[address[edge - 1]] = data[edge - 1]
+        end = start + 5
+        code_after[end:] = code
+        valid_after[end:] = valid
+        if valid and ready is None:
+            ready = end
+        number += 1
+
+    def levels(per_edge, bit=None):
+        changes = []
+        for edge in range(cycles):
+            value = per_edge[edge] if bit is None else (per_edge[edge] >> bit) & 1
+            changes.append((edge * PERIOD + delay, float(value) * SUPPLY))
+        return ramp_wave(time, changes)
+
+    def outputs(per_edge, bit=None):
+        changes = [(edge * PERIOD + 1e-9, float(per_edge[edge] if bit is None else (per_edge[edge] >> bit) & 1) * SUPPLY)
+                   for edge in range(cycles)]
+        return ramp_wave(time, changes)
+
+    pre_changes = []
+    for fall in pre_falls:
+        pre_changes += [(fall, 0.0), (fall + 4.5 * PERIOD, SUPPLY)]
+    pre = ramp_wave(time, pre_changes, start=SUPPLY)
+    waves = {"v(clk)": clock, "v(xdut.pre)": pre, "v(we)": levels(we), "v(wdata)": levels(data), "v(valid)": outputs(valid_after)}
+    for bit in range(4):
+        waves[f"v(waddr_{bit})"] = levels(address, bit)
+        waves[f"v(code_{bit})"] = outputs(code_after, bit)
+    for row in range(ROWS):
+        waves[f"v(act_{row})"] = levels(act, row)
+    waves["vdd_charge"] = -1e-3 * time
+    waves["v(xdut.cl)"] = np.full_like(time, 1.0 + margin)
+    waves["v(xdut.rl)"] = np.full_like(time, 1.0)
+    return time, waves
+
+
+def write_waves(path, time, waves):
+    names = ["time", *waves]
+    rows = np.column_stack([time, *waves.values()])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
