@@ -24,7 +24,6 @@ class Conversion:
     valid: bool = None
     expect_valid: bool = True
     reason: str = ""
-    energy_pj: float = None
 
 
 @dataclass
@@ -35,6 +34,7 @@ class Report:
     missing_counts: list = field(default_factory=list)
     wrong_counts: list = field(default_factory=list)
     energy_pj: float = None
+    energies: dict = field(default_factory=dict)
     margin_mv: float = None
 
 
@@ -134,14 +134,17 @@ def analyse(time, waves, supply):
 
     # Energy from the supply over each counted conversion
     # The window starts a quarter period before cycle 0, where the line and the logic are quiet.
-    charge = signal(waves, "vdd_charge")
     firsts = [next(c for c in judged if c.count == count) for count in COUNTS if count not in report.missing_counts]
-    for conversion in firsts:
-        start = edges[conversion.start_edge] - period / 4
-        delivered = value_at(time, charge, [start, start + 5 * period])
-        conversion.energy_pj = -supply * float(delivered[1] - delivered[0]) * 1e12
-    if firsts:
-        report.energy_pj = float(np.mean([c.energy_pj for c in firsts]))
+    for name in ("vdd", "vddc", "vddl"):
+        charge = signal(waves, f"{name}_charge")
+        energies = []
+        for conversion in firsts:
+            start = edges[conversion.start_edge] - period / 4
+            delivered = value_at(time, charge, [start, start + 5 * period])
+            energies.append(-supply * float(delivered[1] - delivered[0]) * 1e12)
+        if energies:
+            report.energies[name] = float(np.mean(energies))
+    report.energy_pj = report.energies.get("vdd")
 
     # Take the line's overdrive 0.2 ns before each judged decision
     line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")
@@ -181,6 +184,8 @@ def main(argv=None):
     print(f"valid_errors = {report.valid_errors}")
     if report.energy_pj is not None:
         print(f"energy_pj = {report.energy_pj:.4f}")
+        print(f"energy_vddc_pj = {report.energies['vddc']:.4f}")
+        print(f"energy_vddl_pj = {report.energies['vddl']:.4f}")
     if report.margin_mv is not None:
         print(f"decision_margin_mv = {report.margin_mv:.3f}")
     print(f"cpu_minutes = {seconds / 60:.3f}")

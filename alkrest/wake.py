@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasurementError, analysis_seconds, crossings, logic_at, read_waves, signal
+from .waves import MeasurementError, crossings, logic_at, read_waves, signal
 
 
 def measure(time, waves, supply, count):
@@ -44,7 +44,7 @@ def measure(time, waves, supply, count):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the run folder holding wake_waves.txt and run.log")
+    parser.add_argument("folder", help="the run folder holding wake_waves.txt")
     parser.add_argument("--count", type=int, required=True, help="the count that the bench's weights and activations give")
     parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
@@ -56,12 +56,10 @@ def main(argv=None):
         print(f"wake: reading {folder / 'wake_waves.txt'}", file=sys.stderr)
         time, waves = read_waves(folder / "wake_waves.txt")
         found = measure(time, waves, supply, arguments.count)
-        seconds = analysis_seconds(folder / "run.log")
     except MeasurementError as error:
         raise SystemExit(f"wake: {error}")
     print(f"pg_delay_ns = {found['pg_delay_ns']:.3f}")
     print(f"pg_phase_ns = {found['pg_phase_ns']:.3f}")
-    print(f"cpu_minutes = {seconds / 60:.3f}")
     if found["code_right"]:
         print(f"wake_ns = {found['wake_ns']:.3f}")
     else:

@@ -27,23 +27,43 @@ Cvalid VALID 0 20f
 .tran 0.5n {tstop}
 
 .control
-save v(clk) v(xdut.pre) v(xdut.pg) v(xdut.cl) v(xdut.rl) v(xdut.vddc) v(xdut.vddl)
+save v(vdd) v(clk) v(xdut.pre) v(xdut.pg) v(xdut.cl) v(xdut.rl) v(xdut.vddc) v(xdut.vddl)
 + v(act_0) v(act_1) v(act_2) v(act_3) v(act_4) v(act_5) v(act_6) v(act_7)
 + v(act_8) v(act_9) v(act_10) v(act_11) v(act_12) v(act_13) v(act_14)
 + v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata)
 + v(code_0) v(code_1) v(code_2) v(code_3) v(valid) i(vvdd) i(vref)
++ @m.xdut.xpower.xh1_c.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c1.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c2.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c3.msky130_fd_pr__pfet_01v8_hvt[id]
++ @m.xdut.xpower.xh2_c4.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c5.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c6.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c7.msky130_fd_pr__pfet_01v8_hvt[id]
++ @m.xdut.xpower.xh2_c8.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c9.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c10.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c11.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c12.msky130_fd_pr__pfet_01v8_hvt[id]
++ @m.xdut.xpower.xh1_l.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_l1.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_l2.msky130_fd_pr__pfet_01v8_hvt[id]
++ @m.xdut.xpower.xh2_l3.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_l4.msky130_fd_pr__pfet_01v8_hvt[id]
 run
 rusage time
 
-* Write the waveforms at the simulator's own time points for the measurement script
+* Integrate the supply and header currents, with the supply's sign
+* The kit's device current reads as a magnitude when a header conducts backwards (a rail above a drooping VDD),
+* so each header sum takes its sign from the voltage across the headers.
 let vdd_charge = integ(i(vvdd))
+let vddc_direction = (v(vdd) - v(xdut.vddc)) / (abs(v(vdd) - v(xdut.vddc)) + 1e-9)
+let vddl_direction = (v(vdd) - v(xdut.vddl)) / (abs(v(vdd) - v(xdut.vddl)) + 1e-9)
+let vddc_current = -vddc_direction * (@m.xdut.xpower.xh1_c.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_c1.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_c2.msky130_fd_pr__pfet_01v8_hvt[id]
++ + @m.xdut.xpower.xh2_c3.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_c4.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_c5.msky130_fd_pr__pfet_01v8_hvt[id]
++ + @m.xdut.xpower.xh2_c6.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_c7.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_c8.msky130_fd_pr__pfet_01v8_hvt[id]
++ + @m.xdut.xpower.xh2_c9.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_c10.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_c11.msky130_fd_pr__pfet_01v8_hvt[id]
++ + @m.xdut.xpower.xh2_c12.msky130_fd_pr__pfet_01v8_hvt[id])
+let vddl_current = -vddl_direction * (@m.xdut.xpower.xh1_l.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_l1.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_l2.msky130_fd_pr__pfet_01v8_hvt[id]
++ + @m.xdut.xpower.xh2_l3.msky130_fd_pr__pfet_01v8_hvt[id] + @m.xdut.xpower.xh2_l4.msky130_fd_pr__pfet_01v8_hvt[id])
+let vddc_charge = integ(vddc_current)
+let vddl_charge = integ(vddl_current)
+
+* Write the waveforms at the simulator's own time points for the measurement script
 set wr_singlescale
 set wr_vecnames
 wrdata column_waves.txt v(clk) v(xdut.pre) v(xdut.pg) v(xdut.cl) v(xdut.rl) v(xdut.vddc) v(xdut.vddl)
 + v(act_0) v(act_1) v(act_2) v(act_3) v(act_4) v(act_5) v(act_6) v(act_7)
 + v(act_8) v(act_9) v(act_10) v(act_11) v(act_12) v(act_13) v(act_14)
 + v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata)
-+ v(code_0) v(code_1) v(code_2) v(code_3) v(valid) vdd_charge
++ v(code_0) v(code_1) v(code_2) v(code_3) v(valid) vdd_charge vddc_charge vddl_charge
 .endc
 
 .end

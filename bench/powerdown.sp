@@ -41,7 +41,8 @@ Ccode2 CODE_2 0 20f
 Ccode3 CODE_3 0 20f
 Cvalid VALID 0 20f
 
-.tran 50p {tstop}
+* Let the step follow the edges; a small print step would cap every step at that size.
+.tran 0.5n {tstop}
 
 .control
 save v(clk) v(pd) v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata) v(valid) i(vvdd)
@@ -53,7 +54,6 @@ rusage time
 
 set wr_singlescale
 set wr_vecnames
-linearize
 wrdata powerdown_waves.txt v(clk) v(pd) v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata) v(valid) i(vvdd)
 + v(xdut.xcell0.q) v(xdut.xcell1.q) v(xdut.xcell2.q) v(xdut.xcell3.q) v(xdut.xcell4.q)
 + v(xdut.xcell5.q) v(xdut.xcell6.q) v(xdut.xcell7.q) v(xdut.xcell8.q) v(xdut.xcell9.q)

@@ -78,26 +78,57 @@ Cvalid VALID 0 20f
 + v(xdut.xcell14.q)={vdd} v(xdut.xcell14.qb)=0
 
 .control
-save v(clk) v(pd) v(xdut.pg) v(valid) v(code_0) v(code_1) v(code_2) v(code_3) v(period) v(half)
+save v(clk) v(pd) v(xdut.pg) v(xdut.pre) v(valid) v(code_0) v(code_1) v(code_2) v(code_3) v(period) v(half)
 
 * Measure the power-good delay in a short first run
-tran 50p 200n
+* Each run starts a new plot and drops the vectors of the last one, so values that must outlive a run
+* are kept in variables, and a vector reaches a command only through a variable.
+tran 0.5n 200n
 meas tran power_good when v(xdut.pg)=v(half) rise=1
 meas tran period_found find v(period) at=1n
 let delay = power_good - 60n
-
-* Release again so that power-good rises 0.5 ns after a rising edge, the worst phase
 let cycles = ceil((60n + delay) / period_found)
-let release = cycles * period_found + 0.5n - delay
+let late = period_found / 2
+set delay_value = "$&delay"
+set cycles_value = "$&cycles"
+set period_value = "$&period_found"
+set early_value = 0
+set late_value = "$&late"
+
+* Find the phase at which power-good just misses a sampling edge
+* The synchroniser samples a clock-tree delay after the edge at the pin. Releasing two edges after
+* power-good is the late case, and the search narrows the phase where the late case begins.
+repeat 6
+  let phase = ($early_value + $late_value) / 2
+  let release = $cycles_value * $period_value + phase - $delay_value
+  let stop = release + $delay_value + 3 * $period_value
+  set phase_value = "$&phase"
+  set release_value = "$&release"
+  set stop_value = "$&stop"
+  alterparam trelease = $release_value
+  reset
+  tran 0.5n $stop_value
+  meas tran first_fall when v(xdut.pre)=v(half) fall=1 from=$release_value
+  if first_fall > ($cycles_value + 2) * $period_value
+    set late_value = $phase_value
+  else
+    set early_value = $phase_value
+  end
+end
+echo "wake: late phase begins between $early_value and $late_value s after the edge"
+
+* Release so that power-good rises at the earliest late phase found, the worst phase
+let release = $cycles_value * $period_value + $late_value - $delay_value
 let stop = release + 420n
-alterparam trelease = $&release
+set release_value = "$&release"
+set stop_value = "$&stop"
+alterparam trelease = $release_value
 reset
-tran 50p $&stop
+tran 0.5n $stop_value
 rusage time
 
 set wr_singlescale
 set wr_vecnames
-linearize
 wrdata wake_waves.txt v(clk) v(pd) v(xdut.pg) v(valid) v(code_0) v(code_1) v(code_2) v(code_3)
 .endc
 

@@ -309,6 +309,7 @@ module alkrest_ctrl_tb;
 
         $display("unknown_outputs = %0d", unknown);
         $display("pre_rises = %0d", pre_rises);
+        $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end

@@ -101,6 +101,8 @@ def column_run(release=4, cycles=130, first_write=20, code_fault=None, valid_fau
     for row in range(ROWS):
         waves[f"v(act_{row})"] = levels(act, row)
     waves["vdd_charge"] = -1e-3 * time
+    waves["vddc_charge"] = -0.6e-3 * time
+    waves["vddl_charge"] = -0.2e-3 * time
     waves["v(xdut.cl)"] = np.full_like(time, 1.0 + margin)
     waves["v(xdut.rl)"] = np.full_like(time, 1.0)
     return time, waves

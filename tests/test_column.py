@@ -68,6 +68,13 @@ def test_energy_from_a_known_current():
     assert report.energy_pj == pytest.approx(180.0, rel=1e-3)
 
 
+def test_rail_shares_from_known_currents():
+    print("column: 0.6 mA on VDDC and 0.2 mA on VDDL at 1.8 V over 100 ns")
+    report = analyse(*column_run(), SUPPLY)
+    assert report.energies["vddc"] == pytest.approx(108.0, rel=1e-3)
+    assert report.energies["vddl"] == pytest.approx(36.0, rel=1e-3)
+
+
 def test_energy_picks_the_supply_sign():
     print("column: a current of the other sign gives negative energy")
     time, waves = column_run()

@@ -33,7 +33,6 @@ def test_a_wrong_code_withholds_the_wake_time(capsys, tmp_path):
     time, waves = wake_run(code=8)
     assert not measure(time, waves, SUPPLY, 9)["code_right"]
     write_waves(tmp_path / "wake_waves.txt", time, waves)
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 30\n")
     main([str(tmp_path), "--count", "9", "--vdd", str(SUPPLY)])
     assert "wake_ns" not in capsys.readouterr().out
 

@@ -21,3 +21,31 @@ ABC merged the clock into the word-line decode gates despite keep attributes, wh
 ## Input hold with zero input delay
 
 The activation latches and the write flops close a clock-gate delay after the sampling edge, while a CPU's flops change the inputs right after that edge. A timing run with propagated clocks and zero input delay missed hold by 0.10 ns (fast), 0.15 ns (typical) and 0.28 ns (slow). Each of the 21 data inputs now passes through a kit delay cell (dlygate4sd3) before it reaches a latch or a flop.
+
+## Rail shares larger than the supply's energy
+
+The first VDDC and VDDL shares, integrated from the headers' drain currents, added up to more than the energy drawn at the VDD pin. The kit's device current reads as a magnitude, so when VDD drooped through the bench's 1 ohm supply and the VDDL decoupling capacitor drove current back through its headers, that reverse current was counted as forward. A one-header bench with a drooping supply showed the same error. The column bench now signs each header sum with the voltage across the headers, which matched the load's charge to five digits in that bench.
+
+## Comparator hysteresis from the RS latch load
+
+In the first comparator the RS latch's driver and keeper gates sat directly on the StrongArm's latch nodes. Their load depended on the last decision, which gave 2.75 mV of hysteresis each way between rising and falling input ramps without mismatch. The latch nodes now drive small inverters only, which return low at every reset, and those inverters drive the RS latch. The rising and falling ramps then agree within the offset bench's 0.25 mV step, and the delay at ss_cold grew by about 0.06 ns.
+
+## Offset bench range
+
+A ramp of 30 mV each way left some samples of a badly matched comparator outside the range, and a sample that never flips prints no figure, which the sign-off counts as a failed run rather than a large offset. The ramp now spans 40 mV each way in 0.5 mV steps, which gave the same figures on the design.
+
+## Power-down pulse timer spread
+
+The first PD pulse timer charged a MIM through a long-channel hvt PMOS. Its current spread 3.6 to 1 over the corners and supply, and it held power-good low for only 38.5 ns at the fast process, 1.95 V and -40 C, short of two clock periods. A low-threshold device was no better. The timer is now a poly resistor and MIM time constant, which spreads about 1.6 to 1, sized for at least 54 ns at that crossing.
+
+## Rail detector trip point
+
+A plain inverter sensing VDDC cannot trip at 80% of VDD at 1.6 V and -40 C, because the sense PMOS threshold there is 0.55 to 0.8 V. The detector uses a low-threshold sense PMOS against a long NMOS and trips at 57 to 77% of VDD over the corners. Stage 2 turns on with a ramped gate, which limits the inrush that the earlier trip would otherwise allow.
+
+## Power-good delay at ss_cold
+
+With 20 um of stage 1 header on VDDC, the power-good delay in the power control bench was 30 ns at ss_cold, most of the 40 ns budget. Stage 1 was widened to 30 um, which brought it to 20 ns with the VDD droop still 19 mV or less.
+
+## Wake bench released at the wrong phase
+
+The first wake bench released PD so that power-good rose 0.5 ns after the clock edge at the CLK pin. At ss_cold and sf_cold the synchroniser samples later than that, behind its clock gate, so power-good still made the first sampling edge and the bench read a wake time 20 ns short of the worst case. The bench now searches in six short runs for the phase at which power-good just misses the sampling edge, and makes its full run there.

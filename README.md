@@ -1,0 +1,98 @@
+# Alkrest
+
+Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro beside a microcontroller's CPU. Fifteen 6T cells each hold one weight bit. When the column converts, every row whose activation and weight are both one pushes one unit of charge onto a shared compute line, and a 4-bit charge-redistribution SAR on the same line returns the count as a code. The comparator is a StrongArm latch followed by the symmetric AND-OR RS latch of the StrongArm and symmetric RS latch comparator paper (Section 3), whose two outputs have equal drive and delay. The column converts once every five clock cycles (100 ns at 50 MHz), and it sleeps with its periphery switched off and its weights kept.
+
+## Block diagram
+
+```
+                 VDD (always on)                                  VREF (1.0 V)
+                   |                                                |
+  PD --------> [power control: PD filter, staged headers] --> VDDC, VDDL (switched)
+                   |                                                |
+  WE WADDR WDATA -> [control logic] --> [word-line drivers] --> 15 x [bitcell]
+  ACT[14:0] ------> [control logic] --> [activation drivers] -->   6T + AND pair + Cu
+  CLK ------------> [control logic] --> [DAC drivers] --> [DAC 8,4,2,1 Cu + Cu/2]
+                         ^                                   |  bottom plates
+                         |                                   v
+                         +--- [comparator] <-- CL (top plates) <-- [precharge switch] <-- VREF
+                              StrongArm          RL (replica)  <-- [precharge switch] <-- VREF
+                              + AND-OR RS latch
+  CODE[3:0] VALID <-- [output clamps] <-- control logic
+```
+
+## Results
+
+Every figure below comes from the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet. The runs are `signoff sim signoff/alkrest.toml BENCH --corner CORNER` unless the table says otherwise, and `signoff run signoff/alkrest.toml` repeats all of them.
+
+| Row | Limit | Result | Where | Run | Source |
+|---|---|---|---|---|---|
+| codes_typical | 0 wrong codes | 0 | tt | column bench | schematic |
+| codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column bench | schematic |
+| codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column bench at 100 MHz | schematic |
+| offset_sigma | 5 mV (stretch 3 mV) | 2.29 mV, mean -0.38 mV | tt, 30 samples | comparator_offset bench | schematic |
+| comparator_delay | 2 ns | 0.77 ns | ss_cold (0.54 ns at tt) | comparator_delay bench | schematic |
+| energy | 6 pJ | 5.53 pJ (VDDC 4.11, VDDL 1.33) | tt | column bench | schematic |
+| powerdown_current | 2 uA | 0.035 uA with every weight kept | ff_hot | powerdown bench | schematic |
+| wake_up | 300 ns | 245.7 ns | ss_cold (243.7 ns at tt) | wake bench | schematic |
+| model_lsb | 3% | not built | | | model |
+| logic_bench, logic_reset | 0 | not built | | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | | | |
+| logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl bench | RTL |
+
+The column bench also prints the smallest line overdrive just before a decision: 25.9 mV at tt, 22.1 mV at ss_cold and 16.8 mV at ss_cold and 100 MHz. One column run at ss_cold took 7.7 CPU minutes, as the bench prints. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 4.27 pJ a conversion, of which 1.91 pJ runs on the free clock.
+
+The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
+
+## Building and testing
+
+You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the SKY130 kit in `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, and runs the whole column at typical, printing each conversion's count and code |
+| `make test` | Runs the measurement tests (pytest) and `signoff run signoff/alkrest.toml` |
+| `make review` | Runs the design review's block benches (precharge settling, cell leakage and writes, power control at every corner, the logic power report) |
+| `make logic-sim` | Runs the RTL bench of the control logic in Icarus |
+
+`.ci/run` installs what the build uses and calls `make test`, then prints `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| ACT[14:0] | input | VDDC | Activations, captured at the rising edge that starts cycle 1 |
+| WE, WADDR[3:0], WDATA | input | VDDC | Weight write port, synchronous to CLK. Every cycle with WE high at a rising edge writes one row (0 to 14) in the low half of the next cycle. Address 15 writes nothing. Writes are ignored from PD assertion until VALID first rises after release, including a write sampled on that edge |
+| CLK | input | VDDC | 50 MHz clock (100 MHz stretch) |
+| PD | input | VDD | Power-down, active high, asynchronous. Any PD pulse holds power-good low for at least two clock periods |
+| VREF | analog input | none | 1.0 V common-mode reference |
+| CODE[3:0] | output | VDD clamp | Count of rows whose activation and weight are both one, updated at the edge that starts cycle 0 |
+| VALID | output | VDD clamp | High while CODE is right for its conversion. Low for the first conversion after release and for a conversion during whose cycles 1 to 4 a row was written |
+| VDD, VSS | supply | | 1.6 to 1.95 V |
+
+CODE takes the result of the first conversion after release while VALID stays low. A write to address 15 does not mark its conversion invalid. A write cut short by PD leaves its row undefined.
+
+## Conversion
+
+| Cycle | Rising edge | Falling edge |
+|---|---|---|
+| 0, reset | Cell plates low, DAC plates high, half plate low, CL and RL joined to VREF, comparator in reset | CL and RL released from VREF together |
+| 1, bit 3 | Activations captured, cell plates driven with ACT AND W, DAC 8 low, half plate high | Comparator decides d3 |
+| 2, bit 2 | DAC 8 stays low if d3, DAC 4 low | Decides d2 |
+| 3 and 4 | Bits 1 and 0 in the same way | Decide d1 and d0 |
+| next 0 | CODE takes d3 d2 d1 d0, VALID updated | |
+
+After bit k has been tried, CL = VREF + (N - D + 1/2) LSB, where N is the count, D the trial code and LSB = Cu VDDL / Ct. Every decision therefore has at least half an LSB of overdrive.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | One hand-written SPICE subcircuit a block, and the column top |
+| rtl/, tb/, flow/ | Control logic, its Icarus bench, and its synthesis and power scripts |
+| bench/ | ngspice benches (the stimulus files are written by tools/column_stimulus.py) |
+| signoff/ | The locked limits, the sign-off configuration and the pending list |
+| alkrest/, tests/ | Python measurement code and its pytest cases |
+| tools/ | gm/ID table script, stimulus writer, logic netlist writer |
+| doc/ | Design review table and design notes |
+
+Packages used beyond the machine's tools are numpy, scipy and pytest from PyPI and make and patch from Debian.
