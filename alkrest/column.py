@@ -1,14 +1,12 @@
 """Column bench measurement."""
 
-import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasurementError, analysis_seconds, crossings, logic_at, read_waves, signal, value_at
+from .waves import MeasurementError, analysis_seconds, bench_parser, crossings, logic_at, read_run, signal, value_at
 
 ROWS = 15
 COUNTS = range(16)
@@ -155,20 +153,13 @@ def analyse(time, waves, supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the run folder holding column_waves.txt and run.log")
-    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
+    parser = bench_parser(__doc__, "column_waves.txt and run.log")
     parser.add_argument("--list", action="store_true", help="print every conversion on standard output")
     arguments = parser.parse_args(argv)
-    folder = Path(arguments.folder)
-    supply = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(supply) or supply <= 0:
-        raise SystemExit("column: no supply voltage given")
+    supply, time, waves = read_run("column", arguments, "column_waves.txt")
     try:
-        print(f"column: reading {folder / 'column_waves.txt'}", file=sys.stderr)
-        time, waves = read_waves(folder / "column_waves.txt")
         report = analyse(time, waves, supply)
-        seconds = analysis_seconds(folder / "run.log")
+        seconds = analysis_seconds(Path(arguments.folder) / "run.log")
     except MeasurementError as error:
         raise SystemExit(f"column: {error}")
     listing = sys.stdout if arguments.list else sys.stderr

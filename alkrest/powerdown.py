@@ -1,14 +1,12 @@
 """Power-down bench measurement."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .column import ROWS, accepted_writes, bus
-from .waves import MeasurementError, analysis_seconds, crossings, integral, logic_at, read_waves, signal
+from .waves import MeasurementError, analysis_seconds, bench_parser, crossings, integral, logic_at, read_run, signal
 
 WINDOW = 200e-9
 
@@ -44,19 +42,11 @@ def measure(time, waves, supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the run folder holding powerdown_waves.txt and run.log")
-    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
-    arguments = parser.parse_args(argv)
-    folder = Path(arguments.folder)
-    supply = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(supply) or supply <= 0:
-        raise SystemExit("powerdown: no supply voltage given")
+    arguments = bench_parser(__doc__, "powerdown_waves.txt and run.log").parse_args(argv)
+    supply, time, waves = read_run("powerdown", arguments, "powerdown_waves.txt")
     try:
-        print(f"powerdown: reading {folder / 'powerdown_waves.txt'}", file=sys.stderr)
-        time, waves = read_waves(folder / "powerdown_waves.txt")
         found = measure(time, waves, supply)
-        seconds = analysis_seconds(folder / "run.log")
+        seconds = analysis_seconds(Path(arguments.folder) / "run.log")
     except MeasurementError as error:
         raise SystemExit(f"powerdown: {error}")
     print(f"cpu_minutes = {seconds / 60:.3f}")

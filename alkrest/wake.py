@@ -1,13 +1,7 @@
 """Wake bench measurement."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
-
-import numpy as np
-
-from .waves import MeasurementError, crossings, logic_at, read_waves, signal
+from .waves import MeasurementError, bench_parser, crossings, logic_at, read_run, signal
 
 
 def measure(time, waves, supply, count):
@@ -43,18 +37,11 @@ def measure(time, waves, supply, count):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the run folder holding wake_waves.txt")
+    parser = bench_parser(__doc__, "wake_waves.txt")
     parser.add_argument("--count", type=int, required=True, help="the count that the bench's weights and activations give")
-    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
-    folder = Path(arguments.folder)
-    supply = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(supply) or supply <= 0:
-        raise SystemExit("wake: no supply voltage given")
+    supply, time, waves = read_run("wake", arguments, "wake_waves.txt")
     try:
-        print(f"wake: reading {folder / 'wake_waves.txt'}", file=sys.stderr)
-        time, waves = read_waves(folder / "wake_waves.txt")
         found = measure(time, waves, supply, arguments.count)
     except MeasurementError as error:
         raise SystemExit(f"wake: {error}")

@@ -1,7 +1,10 @@
 """Waveform reading and edge measurement."""
 
+import argparse
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -91,3 +94,25 @@ def analysis_seconds(log_path):
     if not math.isfinite(seconds) or seconds < 0:
         raise MeasurementError(f"{path}: analysis time {found[-1]} is not a time")
     return seconds
+
+
+def bench_parser(description, waves_file):
+    """A command line that takes a run folder and the supply."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", help=f"the run folder holding {waves_file}")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
+    return parser
+
+
+def read_run(script, arguments, waves_file):
+    """The supply, time and waveforms of a run folder. Anything missing stops the script with its name."""
+    supply = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(supply) or supply <= 0:
+        raise SystemExit(f"{script}: no supply voltage given")
+    path = Path(arguments.folder) / waves_file
+    print(f"{script}: reading {path}", file=sys.stderr)
+    try:
+        time, waves = read_waves(path)
+    except MeasurementError as error:
+        raise SystemExit(f"{script}: {error}")
+    return supply, time, waves

@@ -17,10 +17,11 @@ Vpre pre_source 0 pulse(0 {vdd} {start} 100p 100p {tclk/2} {10*tclk})
 Rpre pre_source PRE 1k
 
 * Line loads, 36 units each
-Xlineup CLUP 0 sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
-Xreplup RLUP 0 sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
-Xlinedn CLDN 0 sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
-Xrepldn RLDN 0 sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+* Draw each line as one 15.75 um square MIM, which has the modelled area of 36 units.
+Xlineup CLUP 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+Xreplup RLUP 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+Xlinedn CLDN 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+Xrepldn RLDN 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
 
 * Switches from 15 LSB above and below VREF
 Xup PRE CLUP RLUP VREF VDD VDD 0 precharge

@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A transmission-gate precharge switch sits in weak inversion at 1.6 V and -40 C, so CL is still 2 to 3 LSB off VREF when the first valid conversion starts.
      - Blocks wake_up and codes_every_corner.
      - A native nfet_03v3_nvt (4 um by 0.5 um) gated from VDDC, with a half-size dummy on each line.
-     - The precharge_settle bench starts CL 15 LSB above and below VREF and measures the time to 0.05 LSB from the start of the precharge pulse. At ss_cold it settles in 3.95 ns from above and 1.90 ns from below, and at sf_cold in 2.93 ns and 1.38 ns, against the 10 ns budget (``make review-precharge``). The wake bench starts CL 0.7 V below VREF and meets wake_up at every corner.
+     - The precharge_settle bench starts CL 15 LSB above and below VREF and measures the time to 0.05 LSB from the start of the precharge pulse. With 36 units on each line it settles at ss_cold in 4.06 ns from above and 1.97 ns from below, and at sf_cold in 3.00 ns and 1.43 ns, against the 10 ns budget (``make review-precharge``). The wake bench starts CL 0.7 V below VREF and meets wake_up at every corner.
    * - 2
      - The line, ten free-running flops and the gated registers put the energy at 6.3 to 7.2 pJ a conversion.
      - Blocks energy.
