@@ -1,6 +1,7 @@
 """Wake bench measurement."""
 
 import sys
+
 from .waves import MeasurementError, bench_parser, crossings, logic_at, read_run, signal
 
 

@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Ten whole-column runs and faults on column rows take CI to 34 to 50 minutes.
      - Costs CI time.
      - The 100 MHz row runs at tt and ss_cold only, no fault names a column row, and the column bench prints its CPU time.
-     - The column bench at ss_cold took 7.7 CPU minutes, against a budget of 12. One whole ``signoff run`` on 8 cores took 13.6 minutes, of which the benches took 12.4 and the planted fault 1.3.
+     - The column bench at ss_cold took 7.8 CPU minutes, against a budget of 12. One whole run of ``.ci/run`` from a clean clone took 15 minutes on 8 cores, of which the benches took 13.1 and the planted fault 1.4.
    * - 11
      - A 0.2 to 0.4 ns PD pulse resets part of the logic.
      - Minor.
