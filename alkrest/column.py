@@ -119,7 +119,7 @@ def analyse(time, waves, supply):
 
     # Judge codes and flags
     for conversion in report.conversions:
-        if conversion.expect_valid is False and conversion.valid and conversion.start_edge + 5 > first_valid:
+        if conversion.expect_valid is False and conversion.valid:
             report.valid_errors += 1
     judged = [c for c in report.conversions if c.count is not None and c.start_edge + 5 >= first_valid]
     for count in COUNTS:

@@ -55,6 +55,12 @@ def test_valid_high_during_a_write_is_counted():
     assert report.valid_errors == 1
 
 
+def test_a_first_conversion_marked_valid_is_counted():
+    print("column: VALID high for the first conversion after release")
+    time, waves = column_run(valid_fault=lambda number, valid: valid or number == 0)
+    assert analyse(time, waves, SUPPLY).valid_errors == 1
+
+
 def test_a_count_never_converted_is_an_error():
     print("column: count 4 is never presented")
     report = analyse(*column_run(skip_counts=(4,)), SUPPLY)
