@@ -31,9 +31,13 @@ class Report:
     valid_errors: int = 0
     missing_counts: list = field(default_factory=list)
     wrong_counts: list = field(default_factory=list)
-    energy_pj: float = None
     energies: dict = field(default_factory=dict)
     margin_mv: float = None
+
+    @property
+    def energy_pj(self):
+        """Mean energy a conversion at the VDD pin, or None where no count was converted."""
+        return self.energies.get("vdd")
 
 
 def bus(time, waves, name, width, when, supply):
@@ -142,7 +146,6 @@ def analyse(time, waves, supply):
             energies.append(-supply * float(delivered[1] - delivered[0]) * 1e12)
         if energies:
             report.energies[name] = float(np.mean(energies))
-    report.energy_pj = report.energies.get("vdd")
 
     # Take the line's overdrive 0.2 ns before each judged decision
     line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")
