@@ -24,7 +24,10 @@ Ccode3 CODE_3 0 20f
 Cvalid VALID 0 20f
 
 * Let the step follow the edges; a small print step would cap every step at that size.
-.tran 0.5n {tstop}
+* Bypass skips the model evaluation of a device whose voltages have not moved beyond the Newton tolerances,
+* which most of the logic's devices are at most time points.
+.option bypass=1
+.tran 2n {tstop}
 
 .control
 save v(vdd) v(clk) v(xdut.pre) v(xdut.pg) v(xdut.cl) v(xdut.rl) v(xdut.vddc) v(xdut.vddl)

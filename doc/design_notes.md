@@ -49,3 +49,7 @@ With 20 um of stage 1 header on VDDC, the power-good delay in the power control 
 ## Wake bench released at the wrong phase
 
 The first wake bench released PD so that power-good rose 0.5 ns after the clock edge at the CLK pin. At ss_cold and sf_cold the synchroniser samples later than that, behind its clock gate, so power-good still made the first sampling edge and the bench read a wake time 20 ns short of the worst case. The bench now searches in six short runs for the phase at which power-good just misses the sampling edge, and makes its full run there.
+
+## Column run time on a loaded machine
+
+The column run at ss_cold took 7.8 CPU minutes in one clean-clone run of `.ci/run` and 14.4 in a later one of the same commit, where eight runs shared the machine, against a budget of 12. In a 60-cycle profile of that run, three quarters of the analysis time went into evaluating transistor models, at about five Newton iterations a time point, and three quarters of the column's 1700 transistors are the logic's. Tolerance and iteration-limit options changed the iteration count by less than 5%. A clock drawn as a smooth function of time, with no breakpoints, halved the time points but let the step straddle clock edges, and the run returned 15 wrong codes. The bench keeps the pulse clock, takes a print step of 2 ns and turns on device bypass. In `signoff sim signoff/alkrest.toml column --corner ss_cold` the run then took 6.9 CPU minutes instead of 9.4, with the same codes, the energy within 0.1% and the smallest decision overdrive within 0.2 mV.
