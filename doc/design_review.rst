@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - With the comparator, switch and wiring, half an LSB is 23.5 mV at 1.6 V, and the plan spent 24.7 mV of it.
      - Costs the five-sigma cover.
      - Ct of 36 Cu or less, and an offset design of 2.5 mV.
-     - Offset sigma is 2.29 mV at tt (offset_sigma row). The column bench prints the smallest line overdrive seen just before a decision (decision_margin_mv): 22.2 mV at sf_cold and 22.1 mV at ss_cold, close to the ideal half LSB.
+     - Offset sigma is 2.29 mV at tt (offset_sigma row). The column bench prints the smallest line overdrive seen just before a decision (decision_margin_mv): 22.0 mV at sf_cold and 22.2 mV at ss_cold, close to the ideal half LSB.
    * - 7
      - Cells with 0.42 um pfet_01v8 pull-ups leak 1.1 to 5.5 uA at ff_hot.
      - Blocks powerdown_current.
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Ten whole-column runs and faults on column rows take CI to 34 to 50 minutes.
      - Costs CI time.
      - The 100 MHz row runs at tt and ss_cold only, no fault names a column row, and the column bench prints its CPU time.
-     - The column bench at ss_cold took 7.8 CPU minutes, against a budget of 12. One whole run of ``.ci/run`` from a clean clone took 15 minutes on 8 cores, of which the benches took 13.1 and the planted fault 1.4.
+     - The column bench at ss_cold took 9.9 CPU minutes, against a budget of 12, in a whole run of ``.ci/run`` from a clean clone that took 22 minutes on 8 cores, of which the benches took 19.2 and the planted fault 2.2. The slowest column run, at sf_cold, took 11.8. The design notes keep an earlier run of the same bench that took 14.4 minutes while eight runs shared the machine, and the changes that brought it down.
    * - 11
      - A 0.2 to 0.4 ns PD pulse resets part of the logic.
      - Minor.
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Minimum AND-pair PMOS settle 15 rows to 0.1 LSB in 5.2 ns at ss_cold, too slow for 100 MHz.
      - Minor.
      - AND-pair PMOS of 0.84 um.
-     - The column bench at 100 MHz returns every count at tt and ss_cold (codes_100mhz row). The smallest decision overdrive at ss_cold and 100 MHz was 16.8 mV against 22.1 mV at 50 MHz. The one-cell settling run has not been made.
+     - The column bench at 100 MHz returns every count at tt and ss_cold (codes_100mhz row). The smallest decision overdrive at ss_cold and 100 MHz was 17.5 mV against 22.2 mV at 50 MHz. The one-cell settling run has not been made.
    * - 13
      - The model_lsb row can pass while the SystemVerilog model divides by the 30.5 drawn units instead of Ct, because the bench computes the LSB from its own equation.
      - Would hide a wrong model.
