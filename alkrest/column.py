@@ -137,15 +137,12 @@ def analyse(time, waves, supply):
     # Energy from the supply over each counted conversion
     # The window starts a quarter period before cycle 0, where the line and the logic are quiet.
     firsts = [next(c for c in judged if c.count == count) for count in COUNTS if count not in report.missing_counts]
+    starts = np.array([edges[c.start_edge] - period / 4 for c in firsts])
     for name in ("vdd", "vddc", "vddl"):
         charge = signal(waves, f"{name}_charge")
-        energies = []
-        for conversion in firsts:
-            start = edges[conversion.start_edge] - period / 4
-            delivered = value_at(time, charge, [start, start + 5 * period])
-            energies.append(-supply * float(delivered[1] - delivered[0]) * 1e12)
-        if energies:
-            report.energies[name] = float(np.mean(energies))
+        if firsts:
+            delivered = value_at(time, charge, starts + 5 * period) - value_at(time, charge, starts)
+            report.energies[name] = float(np.mean(-supply * delivered * 1e12))
 
     # Take the line's overdrive 0.2 ns before each judged decision
     line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")

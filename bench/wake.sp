@@ -125,7 +125,6 @@ set stop_value = "$&stop"
 alterparam trelease = $release_value
 reset
 tran 0.5n $stop_value
-rusage time
 
 set wr_singlescale
 set wr_vecnames
