@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Ten whole-column runs and faults on column rows take CI to 34 to 50 minutes.
      - Costs CI time.
      - The 100 MHz row runs at tt and ss_cold only, no fault names a column row, and the column bench prints its CPU time.
-     - The column bench at ss_cold took 9.9 CPU minutes, against a budget of 12, in a whole run of ``.ci/run`` from a clean clone that took 22 minutes on 8 cores, of which the benches took 19.2 and the planted fault 2.2. The slowest column run, at sf_cold, took 11.8. The design notes keep an earlier run of the same bench that took 14.4 minutes while eight runs shared the machine, and the changes that brought it down.
+     - The column bench at ss_cold took 10.8 CPU minutes, against a budget of 12, in a whole run of ``.ci/run`` from a clean clone that took 22 minutes on 8 cores, of which the benches took 19.3 and the planted fault 2.0. The slowest column run, at sf_cold, took 12.2, over the budget that the plan sets for ss_cold. An earlier clean-clone run of the same bench gave 9.9 and 11.8. The design notes keep an earlier run of the same bench that took 14.4 minutes while eight runs shared the machine, and the changes that brought it down.
    * - 11
      - A 0.2 to 0.4 ns PD pulse resets part of the logic.
      - Minor.

@@ -39,7 +39,7 @@ Every figure below comes from the schematic with junction areas and estimated wi
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | | | |
 | logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl bench | RTL |
 
-The column bench also prints the smallest line overdrive just before a decision: 24.8 mV at tt, 22.2 mV at ss_cold and 17.5 mV at ss_cold and 100 MHz. One column run at ss_cold took 9.9 CPU minutes, as the bench prints in the clean-clone run of `.ci/run`, which took 22 minutes in all on 8 cores. The CPU time grows when other runs share the machine, so the same run took 6.9 minutes in `signoff sim` beside only its 100 MHz twin. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 4.27 pJ a conversion, of which 1.91 pJ runs on the free clock.
+The column bench also prints the smallest line overdrive just before a decision: 24.8 mV at tt, 22.2 mV at ss_cold and 17.5 mV at ss_cold and 100 MHz. One column run at ss_cold took 10.8 CPU minutes, as the bench prints in the clean-clone run of `.ci/run`, which took 22 minutes in all on 8 cores. The slowest column run, at sf_cold, took 12.2. The CPU time grows when other runs share the machine, so the ss_cold run took 6.9 minutes in `signoff sim` beside only its 100 MHz twin. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 4.27 pJ a conversion, of which 1.91 pJ runs on the free clock.
 
 The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
 
