@@ -5,10 +5,12 @@ SIM_FOLDER := build/signoff/alkrest.sim
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all tables stimulus column test pytest signoff review review-precharge review-leakage review-write review-power
+.PHONY: all tables stimulus column test pytest signoff review review-precharge review-leakage review-write review-power review-noise
 .DEFAULT_GOAL := all
 
 include flow/logic.mk
+include layout/layout.mk
+include bench/review.mk
 
 all: tables logic stimulus column
 
@@ -22,8 +24,8 @@ build/gmid/done: tools/gmid.py
 # Bench stimulus, generated and committed
 stimulus: bench/column_stimulus.inc bench/powerdown_stimulus.inc
 
-bench/column_stimulus.inc bench/powerdown_stimulus.inc &: tools/column_stimulus.py
-	$(PYTHON) tools/column_stimulus.py --folder bench
+bench/column_stimulus.inc bench/powerdown_stimulus.inc &: tools/column_stimulus.py alkrest/schedule.py
+	$(PYTHON) -m tools.column_stimulus --folder bench
 
 # Whole column at typical, with each conversion's code
 column: logic stimulus
@@ -36,11 +38,15 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: logic stimulus
-	signoff run $(SIGNOFF_CONFIG)
+# Run both configurations, and fail if either fails
+signoff: logic stimulus layout
+	status=0; \
+	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	signoff run signoff/comparator.toml || status=1; \
+	exit $$status
 
 # Design review runs
-review: review-precharge review-leakage review-write review-power logic-power
+review: review-precharge review-leakage review-write review-power review-noise logic-power
 
 review-precharge:
 	signoff sim $(SIGNOFF_CONFIG) precharge_settle --corner ss_cold
@@ -57,3 +63,6 @@ review-power:
 	for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
 		signoff sim $(SIGNOFF_CONFIG) power_control --corner $$corner || exit 1; \
 	done
+
+review-noise:
+	signoff sim $(SIGNOFF_CONFIG) comparator_noise --corner tt,ss_cold,ff_hot,sf_cold,fs_hot

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .schedule import ROWS
 from .waves import MeasurementError, analysis_seconds, bench_parser, crossings, logic_at, read_run, signal, value_at
 
-ROWS = 15
 COUNTS = range(16)
+RAILS = ("vdd", "vddc", "vddl")
 
 
 @dataclass
@@ -22,6 +23,7 @@ class Conversion:
     valid: bool = None
     expect_valid: bool = True
     reason: str = ""
+    all_ones: bool = False
 
 
 @dataclass
@@ -32,12 +34,14 @@ class Report:
     missing_counts: list = field(default_factory=list)
     wrong_counts: list = field(default_factory=list)
     energies: dict = field(default_factory=dict)
+    energy_max_pj: float = None
+    sweep_problem: str = ""
     margin_mv: float = None
 
     @property
     def energy_pj(self):
-        """Mean energy a conversion at the VDD pin, or None where no count was converted."""
-        return self.energies.get("vdd")
+        """Mean energy a conversion of the count sweep from VDD and VREF, or None where the sweep is incomplete."""
+        return self.energies.get("total")
 
 
 def bus(time, waves, name, width, when, supply):
@@ -66,6 +70,26 @@ def conversion_edges(edges, pre_falls):
     if np.any(steps != 5):
         raise MeasurementError(f"conversions are not five cycles apart: {sorted(set(steps.tolist()))}")
     return starts
+
+
+def sweep_energies(time, waves, supply, edges, period, sweep):
+    """Mean rail energies over the sweep's conversions in pJ, and the largest conversion's energy.
+
+    Each window starts a quarter period before cycle 0, where the line and the logic are quiet. VREF's
+    share counts the magnitude of each conversion's charge, because a reference buffer spends energy
+    whether it sources or sinks.
+    """
+    starts = np.array([edges[c.start_edge] - period / 4 for c in sweep])
+    stops = starts + 5 * period
+    per_conversion = {}
+    for name in RAILS:
+        charge = signal(waves, f"{name}_charge")
+        per_conversion[name] = -supply * (value_at(time, charge, stops) - value_at(time, charge, starts)) * 1e12
+    vref_energy = signal(waves, "vref_energy")
+    per_conversion["vref"] = np.abs(value_at(time, vref_energy, stops) - value_at(time, vref_energy, starts)) * 1e12
+    per_conversion["total"] = per_conversion["vdd"] + per_conversion["vref"]
+    means = {name: float(np.mean(values)) for name, values in per_conversion.items()}
+    return means, float(np.max(per_conversion["total"]))
 
 
 def analyse(time, waves, supply):
@@ -120,6 +144,7 @@ def analyse(time, waves, supply):
             conversion.expect_valid, conversion.reason = None, "an active row holds its power-up weight"
         else:
             conversion.count = sum(weights[row] for row in active)
+            conversion.all_ones = all(weight is True for weight in weights)
 
     # Judge codes and flags
     for conversion in report.conversions:
@@ -134,15 +159,13 @@ def analyse(time, waves, supply):
             report.wrong_counts.append(count)
     report.code_errors = len(report.missing_counts) + len(report.wrong_counts)
 
-    # Energy from the supply over each counted conversion
-    # The window starts a quarter period before cycle 0, where the line and the logic are quiet.
-    firsts = [next(c for c in judged if c.count == count) for count in COUNTS if count not in report.missing_counts]
-    starts = np.array([edges[c.start_edge] - period / 4 for c in firsts])
-    for name in ("vdd", "vddc", "vddl"):
-        charge = signal(waves, f"{name}_charge")
-        if firsts:
-            delivered = value_at(time, charge, starts + 5 * period) - value_at(time, charge, starts)
-            report.energies[name] = float(np.mean(-supply * delivered * 1e12))
+    # Energy over the count sweep
+    sweep = [c for c in judged if c.all_ones]
+    sweep_counts = sorted(c.count for c in sweep)
+    if sweep_counts != list(COUNTS):
+        report.sweep_problem = f"the conversions with every weight at one have counts {sweep_counts}, not 0 to 15 once each"
+    else:
+        report.energies, report.energy_max_pj = sweep_energies(time, waves, supply, edges, period, sweep)
 
     # Take the line's overdrive 0.2 ns before each judged decision
     line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")
@@ -173,10 +196,13 @@ def main(argv=None):
         print(f"column: counts with a wrong code or VALID low: {report.wrong_counts}", file=sys.stderr)
     print(f"code_errors = {report.code_errors}")
     print(f"valid_errors = {report.valid_errors}")
-    if report.energy_pj is not None:
+    if report.sweep_problem:
+        print(f"column: no energy figure, {report.sweep_problem}", file=sys.stderr)
+    else:
         print(f"energy_pj = {report.energy_pj:.4f}")
-        print(f"energy_vddc_pj = {report.energies['vddc']:.4f}")
-        print(f"energy_vddl_pj = {report.energies['vddl']:.4f}")
+        print(f"energy_max_pj = {report.energy_max_pj:.4f}")
+        for name in (*RAILS, "vref"):
+            print(f"energy_{name}_pj = {report.energies[name]:.4f}")
     if report.margin_mv is not None:
         print(f"decision_margin_mv = {report.margin_mv:.3f}")
     print(f"cpu_minutes = {seconds / 60:.3f}")

@@ -34,7 +34,7 @@ save v(vdd) v(clk) v(xdut.pre) v(xdut.pg) v(xdut.cl) v(xdut.rl) v(xdut.vddc) v(x
 + v(act_0) v(act_1) v(act_2) v(act_3) v(act_4) v(act_5) v(act_6) v(act_7)
 + v(act_8) v(act_9) v(act_10) v(act_11) v(act_12) v(act_13) v(act_14)
 + v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata)
-+ v(code_0) v(code_1) v(code_2) v(code_3) v(valid) i(vvdd) i(vref)
++ v(code_0) v(code_1) v(code_2) v(code_3) v(valid) v(vref_source) i(vvdd) i(vref)
 + @m.xdut.xpower.xh1_c.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c1.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c2.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c3.msky130_fd_pr__pfet_01v8_hvt[id]
 + @m.xdut.xpower.xh2_c4.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c5.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c6.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c7.msky130_fd_pr__pfet_01v8_hvt[id]
 + @m.xdut.xpower.xh2_c8.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c9.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c10.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c11.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xpower.xh2_c12.msky130_fd_pr__pfet_01v8_hvt[id]
@@ -59,6 +59,9 @@ let vddl_current = -vddl_direction * (@m.xdut.xpower.xh1_l.msky130_fd_pr__pfet_0
 let vddc_charge = integ(vddc_current)
 let vddl_charge = integ(vddl_current)
 
+* Integrate the energy that VREF delivers
+let vref_energy = integ(-v(vref_source) * i(vref))
+
 * Write the waveforms at the simulator's own time points for the measurement script
 set wr_singlescale
 set wr_vecnames
@@ -66,7 +69,7 @@ wrdata column_waves.txt v(clk) v(xdut.pre) v(xdut.pg) v(xdut.cl) v(xdut.rl) v(xd
 + v(act_0) v(act_1) v(act_2) v(act_3) v(act_4) v(act_5) v(act_6) v(act_7)
 + v(act_8) v(act_9) v(act_10) v(act_11) v(act_12) v(act_13) v(act_14)
 + v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata)
-+ v(code_0) v(code_1) v(code_2) v(code_3) v(valid) vdd_charge vddc_charge vddl_charge
++ v(code_0) v(code_1) v(code_2) v(code_3) v(valid) vdd_charge vddc_charge vddl_charge vref_energy
 .endc
 
 .end

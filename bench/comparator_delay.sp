@@ -30,13 +30,19 @@ Xline_rl rl 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
 * Comparator
 Xdut cl rl clk en outp outn vddc 0 comparator
 
-* Logic load and its dummy
-Xload_p outp 0 0 0 vddc vddc load_p_q sky130_fd_sc_hd__dlxtp_1
-Xload_n outn 0 0 0 vddc vddc load_n_q sky130_fd_sc_hd__dlxtp_1
-
-* Wire estimates to the logic
-Cwire_outp outp 0 10f
-Cwire_outn outn 0 10f
+* Column loads
+* Load each output as the column loads CMP: three decision latches, the code latch and 6 fF of wire.
+* The column gives CMPB a dummy of the same load.
+Xload_p1 outp 0 0 0 vddc vddc load_p1_q sky130_fd_sc_hd__dlxtp_1
+Xload_p2 outp 0 0 0 vddc vddc load_p2_q sky130_fd_sc_hd__dlxtp_1
+Xload_p3 outp 0 0 0 vddc vddc load_p3_q sky130_fd_sc_hd__dlxtp_1
+Xload_p4 outp 0 vddc 0 0 vddc vddc load_p4_q sky130_fd_sc_hd__dlrtp_1
+Xload_n1 outn 0 0 0 vddc vddc load_n1_q sky130_fd_sc_hd__dlxtp_1
+Xload_n2 outn 0 0 0 vddc vddc load_n2_q sky130_fd_sc_hd__dlxtp_1
+Xload_n3 outn 0 0 0 vddc vddc load_n3_q sky130_fd_sc_hd__dlxtp_1
+Xload_n4 outn 0 vddc 0 0 vddc vddc load_n4_q sky130_fd_sc_hd__dlrtp_1
+Cwire_outp outp 0 6f
+Cwire_outn outn 0 6f
 
 .tran 5p {4*period+2n}
 

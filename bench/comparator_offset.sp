@@ -4,11 +4,15 @@
 
 .param period={1000n/fclk_mhz}
 .param rvref=50
-.param span=80m
-.param step=0.5m
+.param outer=80m
+.param inner=20m
+.param coarse=2m
+.param fine=0.5m
 .param edge=100p
 .param first_evaluation={1n+period/2}
-.param ramp_end={first_evaluation+span/step*period}
+.param fine_start={first_evaluation+(outer-inner)/coarse*period}
+.param fine_end={fine_start+2*inner/fine*period}
+.param ramp_end={fine_end+(outer-inner)/coarse*period}
 
 * Supply
 Vsupply vddc 0 {vdd}
@@ -20,9 +24,10 @@ Venable enable_source 0 {vdd}
 Renable enable_source en 1k
 
 * Differential ramp about VREF
-* Step the difference by one step a period, so evaluation k sees -span/2 + k step.
-Vplus plus_source 0 pwl(0 {vref-span/4} {first_evaluation} {vref-span/4} {ramp_end} {vref+span/4})
-Vminus minus_source 0 pwl(0 {vref+span/4} {first_evaluation} {vref+span/4} {ramp_end} {vref-span/4})
+* Move the difference by 2 mV a period beyond 20 mV and by 0.5 mV a period inside, so a badly
+* matched sample still flips inside 80 mV while the design's samples get the fine step.
+Vplus plus_source 0 pwl(0 {vref-outer/2} {first_evaluation} {vref-outer/2} {fine_start} {vref-inner/2} {fine_end} {vref+inner/2} {ramp_end} {vref+outer/2})
+Vminus minus_source 0 pwl(0 {vref+outer/2} {first_evaluation} {vref+outer/2} {fine_start} {vref+inner/2} {fine_end} {vref-inner/2} {ramp_end} {vref-outer/2})
 Rplus plus_source cl {rvref}
 Rminus minus_source rl {rvref}
 
@@ -34,13 +39,19 @@ Xline_rl rl 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
 * Comparator
 Xdut cl rl clk en outp outn vddc 0 comparator
 
-* Logic load and its dummy
-Xload_p outp 0 0 0 vddc vddc load_p_q sky130_fd_sc_hd__dlxtp_1
-Xload_n outn 0 0 0 vddc vddc load_n_q sky130_fd_sc_hd__dlxtp_1
-
-* Wire estimates to the logic
-Cwire_outp outp 0 10f
-Cwire_outn outn 0 10f
+* Column loads
+* Load each output as the column loads CMP: three decision latches, the code latch and 6 fF of wire.
+* The column gives CMPB a dummy of the same load.
+Xload_p1 outp 0 0 0 vddc vddc load_p1_q sky130_fd_sc_hd__dlxtp_1
+Xload_p2 outp 0 0 0 vddc vddc load_p2_q sky130_fd_sc_hd__dlxtp_1
+Xload_p3 outp 0 0 0 vddc vddc load_p3_q sky130_fd_sc_hd__dlxtp_1
+Xload_p4 outp 0 vddc 0 0 vddc vddc load_p4_q sky130_fd_sc_hd__dlrtp_1
+Xload_n1 outn 0 0 0 vddc vddc load_n1_q sky130_fd_sc_hd__dlxtp_1
+Xload_n2 outn 0 0 0 vddc vddc load_n2_q sky130_fd_sc_hd__dlxtp_1
+Xload_n3 outn 0 0 0 vddc vddc load_n3_q sky130_fd_sc_hd__dlxtp_1
+Xload_n4 outn 0 vddc 0 0 vddc vddc load_n4_q sky130_fd_sc_hd__dlrtp_1
+Cwire_outp outp 0 6f
+Cwire_outn outn 0 6f
 
 .tran 0.1n {ramp_end+period/2}
 

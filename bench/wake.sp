@@ -6,6 +6,7 @@
 .param tclk={1e-6/fclk_mhz}
 .param tedge=100p
 .param trelease=60n
+.param release_shift=0
 
 * Supply and reference
 Vvdd vdd_source 0 {vdd}
@@ -21,6 +22,8 @@ Vperiod period 0 {tclk}
 Rperiod period 0 1meg
 Vhalf half 0 {vdd/2}
 Rhalf half 0 1meg
+Vshift shift 0 {release_shift}
+Rshift shift 0 1meg
 
 * Power-down release
 Vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
@@ -78,7 +81,7 @@ Cvalid VALID 0 20f
 + v(xdut.xcell14.q)={vdd} v(xdut.xcell14.qb)=0
 
 .control
-save v(clk) v(pd) v(xdut.pg) v(xdut.pre) v(valid) v(code_0) v(code_1) v(code_2) v(code_3) v(period) v(half)
+save v(clk) v(pd) v(xdut.pg) v(xdut.pre) v(valid) v(code_0) v(code_1) v(code_2) v(code_3) v(period) v(half) v(shift)
 
 * Measure the power-good delay in a short first run
 * Each run starts a new plot and drops the vectors of the last one, so values that must outlive a run
@@ -86,6 +89,7 @@ save v(clk) v(pd) v(xdut.pg) v(xdut.pre) v(valid) v(code_0) v(code_1) v(code_2) 
 tran 0.5n 200n
 meas tran power_good when v(xdut.pg)=v(half) rise=1
 meas tran period_found find v(period) at=1n
+meas tran shift_found find v(shift) at=1n
 let delay = power_good - 60n
 let cycles = ceil((60n + delay) / period_found)
 let late = period_found / 2
@@ -94,6 +98,7 @@ set cycles_value = "$&cycles"
 set period_value = "$&period_found"
 set early_value = 0
 set late_value = "$&late"
+set shift_value = "$&shift_found"
 
 * Find the phase at which power-good just misses a sampling edge
 * The synchroniser samples a clock-tree delay after the edge at the pin. Releasing two edges after
@@ -118,7 +123,8 @@ end
 echo "wake: late phase begins between $early_value and $late_value s after the edge"
 
 * Release so that power-good rises at the earliest late phase found, the worst phase
-let release = $cycles_value * $period_value + $late_value - $delay_value
+* A nonzero release_shift moves the release from that phase, to compare the two phases.
+let release = $cycles_value * $period_value + $late_value + $shift_value - $delay_value
 let stop = release + 420n
 set release_value = "$&release"
 set stop_value = "$&stop"

@@ -87,6 +87,15 @@ Xdac SAR_3 SAR_2 SAR_1 SAR_0 HALF_LOW CL VDDL VSS dac
 Xprecharge PRE CL RL VREF VDDC VDD VSS precharge
 Xcomparator CL RL CLK CMP_EN CMP CMPB VDDC VSS comparator
 
+* CMPB dummy load
+* Load CMPB exactly as the logic loads CMP (three decision latches, the code latch and their wire),
+* because the symmetric RS latch has equal delays only with equal loads.
+Xcmpb_load1 CMPB VSS VSS VSS VDDC VDDC cmpb_load1_q sky130_fd_sc_hd__dlxtp_1
+Xcmpb_load2 CMPB VSS VSS VSS VDDC VDDC cmpb_load2_q sky130_fd_sc_hd__dlxtp_1
+Xcmpb_load3 CMPB VSS VSS VSS VDDC VDDC cmpb_load3_q sky130_fd_sc_hd__dlxtp_1
+Xcmpb_load4 CMPB VSS VDDC VSS VSS VDDC VDDC cmpb_load4_q sky130_fd_sc_hd__dlrtp_1
+Cwcmpb_logic CMPB VSS 3f
+
 * Output clamps
 Xclamp0 CODE_INT_0 CODE_0 PG VDD VSS output_clamp
 Xclamp1 CODE_INT_1 CODE_1 PG VDD VSS output_clamp
@@ -99,6 +108,7 @@ Xclamp4 VALID_INT VALID PG VDD VSS output_clamp
 Cwcl CL VSS 30f
 Cwclk CLK VSS 20f
 Cwcmp CMP VSS 3f
+Cwcmpb CMPB VSS 3f
 Cwpg PG VSS 10f
 Cwpgb PGB VSS 15f
 

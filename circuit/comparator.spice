@@ -2,6 +2,12 @@
 
 .subckt comparator INP INN CLK EN OUTP OUTN VDDC VSS
 
+* Output loads
+* In the column OUTP (CMP) drives three decision latches and the code latch with 6 fF of wire, and
+* OUTN (CMPB) drives a dummy of the same cells and wire. The offset, delay and noise benches load both
+* outputs in that way. The symmetric RS latch has equal delays only with equal loads, and the dummy
+* costs 0.06 pJ a conversion at tt, against unequal delays in the column without it.
+
 * Enable inverter
 Xen_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives one NOR input
 Xen_p enb EN VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
@@ -14,13 +20,13 @@ Xnor_p1 nor_stack enb VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 a
 Xnor_p2 eval0 CLK nor_stack VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ same as its partner
 
 * Clock buffer
-Xbuf1_n evalb eval0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out near 3 from the NOR
-Xbuf1_p evalb eval0 VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
-Xbuf2_n eval evalb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset switches off
-Xbuf2_p eval evalb VDDC VDDC sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ raises the tail and reset gates, about 20 fF, in one FO4 delay
+Xbuf1_n evalb eval0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fan-out near 3 from the NOR
+Xbuf1_p evalb eval0 VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS
+Xbuf2_n eval evalb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the reset switches off
+Xbuf2_p eval evalb VDDC VDDC sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ raises the tail and reset gates, about 15 fF; half of 6 um saved 31 fJ an evaluation for 0.02 ns at ss_cold
 
 * Tail switch
-Xtail tail eval VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W/L 40 against the pair's 32, so the tail drop leaves the pair its overdrive
+Xtail tail eval VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 27, enough that the tail drop leaves the pair its overdrive; 6 um cost 12 fJ more an evaluation for 0.002 ns at ss_cold
 
 * Input pair
 Xin_p p INP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ WL 4 um2 for 2.4 mV pair sigma, gm/ID 6 to 9 at 1.0 V common mode
@@ -35,10 +41,11 @@ Xlatch_px x y VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.5
 Xlatch_py y x VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its partner
 
 * Reset switches
+* Reset x and y only. The NMOS latch pair then restores p and q to about VDDC less a threshold.
+* Switches on p and q cost 65 fJ an evaluation on the extraction, and without them rising and
+* falling ramps still trip within 0.001 mV, so the comparator keeps no memory of its last decision.
 Xreset_x x eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets x well within the reset half period
 Xreset_y y eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its partner
-Xreset_p p eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the pair's drains, so no memory of the last decision
-Xreset_q q eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its partner
 
 * Latch output inverters
 * Load x and y with these inverters alone. Their outputs return low on every reset, so the load
@@ -73,17 +80,5 @@ Xkeep_nu1 keep_nu xb VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as
 Xkeep_nu2 OUTN OUTP keep_nu VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as OUTP
 Xkeep_nd1 OUTN ybb keep_nd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as OUTP
 Xkeep_nd2 keep_nd OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as OUTP
-
-* Wire estimates
-Cwire_inp INP VSS 2f
-Cwire_inn INN VSS 2f
-Cwire_eval eval VSS 4f
-Cwire_tail tail VSS 1f
-Cwire_p p VSS 1f
-Cwire_q q VSS 1f
-Cwire_x x VSS 1.5f
-Cwire_y y VSS 1.5f
-Cwire_outp OUTP VSS 1f
-Cwire_outn OUTN VSS 1f
 
 .ends comparator

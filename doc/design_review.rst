@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults that they could show. The table below keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. A second reading of the plan and the specification added the last two cases. Figures come from the runs named in the last column. Every transistor figure here is from the schematic with estimated wire loads, since no block is drawn yet.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults that they could show. The table below keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. A second reading of the plan and the specification added cases 13 and 14. A review of the first cut and of the amended plan, which ran a clean-clone CI run and a column bench of its own with random weights and activations, added cases 15 to 23. Figures come from the runs named in the last column. Rows 1 to 14 give figures from the schematic with estimated wire loads, taken before the comparator was drawn. Rows 15 to 23 say for each figure whether the comparator was simulated from its schematic or its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Releasing PD just after an edge reads the worst case only when the power-good delay is a multiple of the period.
      - The row could pass a failing part.
      - The wake bench measures the power-good delay first, then searches in six short runs for the phase at which power-good just misses the synchroniser's sampling edge, and releases PD there.
-     - The search found that the synchroniser samples 0.8 to 0.9 ns after the edge at the clock pin at ss_cold, where a release aimed 0.5 ns after the pin's edge had read 20 ns short. The comparison of both phases at ss_cold as a separate record has not been run.
+     - The search found that the synchroniser samples 0.8 to 0.9 ns after the edge at the clock pin at ss_cold, where a release aimed 0.5 ns after the pin's edge had read 20 ns short. ``make review-wake-phases`` at ss_cold read 245.761 ns in the worst phase, 235.761 ns half a period later and 226.762 ns just before the sampling edge, 10.000 ns and 18.999 ns less against 10 ns and 19 ns expected (Design review runs, "Wake-up at both release phases", schematic comparator).
    * - 9
      - A model bench without the comparator's load reads an LSB 4 to 5.5% high.
      - Blocks model_lsb.
@@ -66,12 +66,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A 0.2 to 0.4 ns PD pulse resets part of the logic.
      - Minor.
      - The PD filter holds power-good low for at least two clock periods after any PD pulse.
-     - The power_control bench measured the power-good low time after a 0.1 ns PD pulse: 61 ns at ff_hot, 113 ns at ss_cold and at least 54 ns at every corner run (``make review-power``). The wake bench with PD pulses of 0.1, 0.3, 1 and 3 ns and the long clock stop at ff_hot have not been run and are listed in signoff/pending.
+     - The power_control bench measured the power-good low time after a 0.1 ns PD pulse: 61 ns at ff_hot, 113 ns at ss_cold and at least 54 ns at every corner run (``make review-power``). ``make review-pd-pulses`` drove PD pulses of 0.1, 0.3, 1 and 3 ns through the whole column at ff_hot and ss_cold. Every pulse reset the whole logic, VALID stayed low until the codes were right again, and every weight was kept. VALID returned 336.1 ns after the pulse at ss_cold (340.9 ns in the worst phase) and 295.5 ns at ff_hot, because the stretch of 57 to 100 ns comes before the usual 240 ns of wake-up. That is over the 300 ns wake-up limit if a short pulse counts as a power-down release, and it stays open in signoff/pending. ``make review-clock-stop`` stopped the clock for 10 us with PD low at ff_hot with the line floating. CL minus RL moved 0.087 mV and every code after the restart was right (Design review runs, schematic comparator).
    * - 12
      - Minimum AND-pair PMOS settle 15 rows to 0.1 LSB in 5.2 ns at ss_cold, too slow for 100 MHz.
      - Minor.
      - AND-pair PMOS of 0.84 um.
-     - The column bench at 100 MHz returns every count at tt and ss_cold (codes_100mhz row). The smallest decision overdrive at ss_cold and 100 MHz was 17.5 mV against 22.2 mV at 50 MHz. The one-cell settling run has not been made.
+     - The column bench at 100 MHz returns every count at tt and ss_cold (codes_100mhz row). The smallest decision overdrive at ss_cold and 100 MHz was 17.5 mV against 22.2 mV at 50 MHz. ``make review-plate-settle`` timed one cell with its real plate load: 1.21 ns to 0.05 LSB at ss_cold, 1.08 ns at sf_cold and 0.64 ns at tt, within the 3.5 ns budget at 100 MHz (Design review runs, "Plate settling").
    * - 13
      - The model_lsb row can pass while the SystemVerilog model divides by the 30.5 drawn units instead of Ct, because the bench computes the LSB from its own equation.
      - Would hide a wrong model.
@@ -82,3 +82,48 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Field failure.
      - The logic ignores every write from reset until VALID first rises after release, and the port table says so.
      - The RTL bench presents writes during reset and the held-invalid conversion and checks that none lands, then writes every row (logic_rtl_bench row, met).
+   * - 15
+     - The column bench changed one activation a conversion and read 5.53 pJ. Random weights and activations give 5.8 pJ on average and single conversions of 6.3 to 6.4 pJ, because the logic took 4.3 pJ.
+     - Costs margin.
+     - The energy figure is the mean over a sweep of the counts 0 to 15, each from a random row set, with VREF's share counted and the largest conversion printed. The logic was reworked for energy (design notes, "Energy on random row sets"), and the comparator's wiring and clock buffers were cut (design notes, "Comparator wiring energy").
+     - ``signoff sim signoff/alkrest.toml column --corner tt`` with the comparator's extraction read 5.90 pJ a conversion over the sweep (largest conversion 6.49 pJ), of which 4.65 pJ passed through the VDDC headers, 1.12 pJ through the VDDL headers and 0.0003 pJ came from VREF. That meets the 6 pJ limit. The design target of 5.4 pJ is not met and stands in signoff/pending, after three recorded attempts on the logic and three on the comparator (design notes).
+   * - 16
+     - Every row written to one and counts built by adding rows in order, so an AND pair that passes ACT alone, or a cell that cannot be written from zero to one, would pass.
+     - Could pass a failing part.
+     - The column bench writes every row to zero and converts with every row active, writes every row to one and sweeps the counts in a shuffled order from random row sets (seed 1515), then writes zeros into seven rows and converts two complementary halves of a random split. The schedule is alkrest/schedule.py.
+     - The column bench at every corner (codes_typical, codes_every_corner, codes_100mhz). At tt the run returned every count right with VALID right, with the comparator's extraction. ``signoff run signoff/alkrest.toml`` runs the column at every corner, and the README's results table gives that run's figures.
+   * - 17
+     - CMP drove four latch inputs and 6 fF of wire in the column while CMPB drove nothing, and the benches loaded each output with one latch and 10 fF.
+     - Minor.
+     - CMPB drives a dummy of three dlxtp_1 and one dlrtp_1 inputs and 6 fF in the column, and the offset, delay and noise benches load both outputs in the same way, so the RS latch sees equal loads everywhere and the benches see the column's load. Without the dummy the column saved 0.06 pJ a conversion at tt, which was not worth unequal delays.
+     - The delay bench with the column's loads, ``signoff run signoff/comparator.toml`` on the extraction: 0.955 ns at tt, 1.437 ns at ss_cold, 0.766 ns at ff_hot, 1.225 ns at sf_cold and 1.171 ns at fs_hot, against 2 ns. The schematic with the earlier estimated wire loads read 0.76 ns at ss_cold.
+   * - 18
+     - The half-LSB margin was judged against five offset sigmas alone, with no noise estimate.
+     - Minor.
+     - bench/comparator_noise.sp holds x and y at the supply, the state at the start of integration, runs .noise with the sparse solver, and integrates the input-referred spectrum from 1 kHz up, weighted by the sinc squared response of the integration window that a transient of the same deck measures. The line's kT/C takes 36 units of 14.0 fF on each line. Both are estimates from .noise and a formula, not from a transient with noise.
+     - ``make review-noise`` on the schematic comparator: input-referred noise 0.79 mV rms at tt, 0.62 at ss_cold, 0.98 at ff_hot, 0.69 at sf_cold and 0.88 at fs_hot, with kT/C of 0.11 to 0.15 mV. With the offset sigma of OFFSET_SIGMA mV on the extraction, five times the root sum of squares is NOISE_COVER mV against the half LSB of 22 mV at 1.6 V.
+   * - 19
+     - End dummies of the input pair with a gate on VSS are devices that the schematic lacks, so LVS fails.
+     - Blocks the comparator's LVS.
+     - Each dummy has its gate and both diffusions on the drain it abuts, so it is dropped as shorted. The enable inverter, clock NOR and buffers sit on the axis, uncopied.
+     - ``signoff run signoff/comparator.toml``: lvs matches 39 devices and 8 ports, drc is clean in Magic and KLayout.
+   * - 20
+     - With the layout key set, a fault that edits only circuit/comparator.spice changes nothing that is simulated.
+     - Blocks the faults check.
+     - The minimum-length input pair fault patches layout/comparator.py as well, and its entry rebuilds the layout (build = "make layout"). The offset bench's ramp now reaches 80 mV each way, so every sample of the faulty comparator flips inside it.
+     - The faults check of ``signoff run signoff/alkrest.toml``. On a copy of the tree with the patch applied, ``signoff sim signoff/alkrest.toml comparator_offset --corner tt`` read a sigma of 29.9 mV over all 30 samples, against the 5 mV limit. That copy had the latch track order before its last change.
+   * - 21
+     - A schedule with every count, every row written both ways and random energy needs about 175 cycles, 15 to 17 CPU minutes a column run on a loaded machine.
+     - Costs CPU time.
+     - The schedule fits 165 cycles at 50 MHz, because write blocks follow a vector by three cycles only and each vector is held for exactly one conversion.
+     - The column bench prints its CPU time. The column run at tt took 5.2 CPU minutes at 50 MHz and 4.6 at 100 MHz in ``signoff sim`` beside two other runs.
+   * - 22
+     - The stock flow could time a netlist that no bench simulates, and a zero minimum delay on PG or CMP makes false checks.
+     - Blocks the flow rows' meaning.
+     - Hand-placed cells dont_touch, PG false-pathed, CMP's arrival from the comparator's delays, and the netlist that is simulated is the one timed.
+     - Not built yet. The flow bench and its rows are listed in signoff/pending.
+   * - 23
+     - A model bench that takes Ct from the measured step compares an equation with itself, and a model that divides by the 30.5 drawn units is never run.
+     - Costs the coverage of the model row.
+     - The model bench runs the model in Icarus and reads its step, with Ct measured without the count step.
+     - Not built yet. The model bench and its row are listed in signoff/pending, with this rule.

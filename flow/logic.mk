@@ -5,7 +5,7 @@ LOGIC_CELLS    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_LIBERTY ?= $(LOGIC_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_SPICE    = $(LOGIC_CELLS)/spice/sky130_fd_sc_hd.spice
 LOGIC_MODELS   = $(LOGIC_CELLS)/verilog
-LOGIC_RTL      = rtl/alkrest_ctrl.sv
+LOGIC_RTL     ?= rtl/alkrest_ctrl.sv
 LOGIC_TB       = tb/alkrest_ctrl_tb.sv
 
 .PHONY: logic logic-sim logic-sim-gates logic-power
@@ -16,7 +16,7 @@ logic: $(LOGIC_BUILD)/alkrest_ctrl.spice
 $(LOGIC_BUILD)/alkrest_ctrl.v $(LOGIC_BUILD)/alkrest_ctrl.json: $(LOGIC_RTL) flow/logic_synth.tcl
 	@mkdir -p $(LOGIC_BUILD)
 	@echo "logic: synthesising $(LOGIC_RTL)"
-	LOGIC_LIBERTY=$(LOGIC_LIBERTY) LOGIC_BUILD=$(LOGIC_BUILD) TMPDIR=/tmp \
+	LOGIC_LIBERTY=$(LOGIC_LIBERTY) LOGIC_BUILD=$(LOGIC_BUILD) LOGIC_RTL=$(LOGIC_RTL) TMPDIR=/tmp \
 		yosys -q -l $(LOGIC_BUILD)/synth.log -c flow/logic_synth.tcl
 	@cat $(LOGIC_BUILD)/alkrest_ctrl_cells.txt
 

@@ -5,10 +5,11 @@ yosys logger -nowarn "Latch inferred.*"
 
 set liberty $::env(LOGIC_LIBERTY)
 set build $::env(LOGIC_BUILD)
+set rtl $::env(LOGIC_RTL)
 
 # Read the design
 read_liberty -lib $liberty
-read_verilog -sv -DSYNTHESIS rtl/alkrest_ctrl.sv
+read_verilog -sv -DSYNTHESIS $rtl
 hierarchy -check -top alkrest_ctrl
 
 # Map to kit cells

@@ -235,6 +235,10 @@ module alkrest_ctrl_tb;
         act = bits;
     endtask
 
+    int          sweep_order[16] = '{4, 11, 6, 2, 8, 12, 3, 10, 9, 13, 0, 14, 7, 15, 1, 5};
+    logic [14:0] previous_act;
+    int          act_changes = 0;
+
     initial begin
         $timeformat(-9, 1, " ns", 10);
         $display("Reset with writes presented");
@@ -262,14 +266,20 @@ module alkrest_ctrl_tb;
         $dumpfile(`ALKREST_VCD);
         $dumpvars(0, dut);
 `endif
-        for (int count = 0; count < 16; count++) begin
+        // Take the counts in a shuffled order, each from a random row set, so
+        // that about half the activations change between conversions as with
+        // random data.
+        for (int index = 0; index < 16; index++) begin
             wait_cycle(0);
-            set_act(count, count + 7);
+            previous_act = act;
+            set_act(sweep_order[index], sweep_order[index] + 7);
+            act_changes += ones(act ^ previous_act);
         end
         wait_cycle(0);
 `ifdef ALKREST_VCD
         $dumpoff;
 `endif
+        $display("activation_changes_per_conversion = %0.2f", act_changes / 16.0);
         wait_cycle(1);
         for (int count = 0; count < 16; count++)
             check(valid_codes[count] > 0, $sformatf("count %0d returned with valid", count));

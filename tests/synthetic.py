@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from alkrest.schedule import VECTOR_CYCLES, column_plan
+
 PERIOD = 20e-9
 STEP = 0.25e-9
 SUPPLY = 1.8
@@ -19,11 +21,14 @@ def ramp_wave(time, changes, start=0.0, edge=0.1e-9):
     return values
 
 
-def column_run(release=4, cycles=130, first_write=20, code_fault=None, valid_fault=None, skip_counts=(), margin=0.02):
+def column_run(release=4, cycles=170, first_write=20, code_fault=None, valid_fault=None, skip_counts=(), margin=0.02,
+               plan=None):
     """A run of the column bench schedule with a column that behaves as specified, unless a fault is asked for.
 
-    code_fault(count, code) and valid_fault(index, valid) may change what the column returns.
+    code_fault(count, code) and valid_fault(index, valid) may change what the column returns. A count in
+    skip_counts is never presented: its sweep vector repeats the one before it.
     """
+    plan = plan or column_plan()
     time = np.arange(0, cycles * PERIOD, STEP)
     clock = ((time % PERIOD) < PERIOD / 2).astype(float) * SUPPLY
     delay = 0.3e-9
@@ -33,20 +38,16 @@ def column_run(release=4, cycles=130, first_write=20, code_fault=None, valid_fau
     address = np.zeros(cycles, int)
     data = np.zeros(cycles, bool)
     act = np.zeros(cycles, int)
-    for row in range(ROWS):
-        we[first_write - 1 + row] = True
-        address[first_write - 1 + row] = row
-        data[first_write - 1 + row] = True
-    start_counts = first_write + 15
-    for count in range(1, 16):
-        if count not in skip_counts:
-            act[start_counts + 5 * (count - 1):] = (1 << count) - 1
-    final = start_counts + 78
-    for step, row in enumerate((3, 9)):
-        we[final + step] = True
-        address[final + step] = row
-        data[final + step] = False
-    act[final:] = (1 << ROWS) - 1
+    offset = first_write - 1
+    last = offset + plan.cycles
+    we[offset:last] = plan.write_enable
+    address[offset:last] = plan.address
+    data[offset:last] = plan.data
+    act[offset:last] = plan.activations
+    address[last:], data[last:], act[last:] = plan.address[-1], plan.data[-1], plan.activations[-1]
+    for count in skip_counts:
+        index = plan.sweep_start + VECTOR_CYCLES * plan.sweep_counts.index(count)
+        act[offset + index:offset + index + 5] = act[offset + index - 1]
 
     # Column behaviour: conversions from the release edge, writes after the first VALID
     weights = [False] * ROWS
@@ -103,6 +104,7 @@ def column_run(release=4, cycles=130, first_write=20, code_fault=None, valid_fau
     waves["vdd_charge"] = -1e-3 * time
     waves["vddc_charge"] = -0.6e-3 * time
     waves["vddl_charge"] = -0.2e-3 * time
+    waves["vref_energy"] = 1e-5 * time
     waves["v(xdut.cl)"] = np.full_like(time, 1.0 + margin)
     waves["v(xdut.rl)"] = np.full_like(time, 1.0)
     return time, waves

@@ -5,7 +5,8 @@ import pytest
 
 from alkrest.column import analyse, main
 from alkrest.waves import MeasurementError
-from synthetic import SUPPLY, column_run, write_waves
+from alkrest.schedule import column_plan
+from synthetic import PERIOD, SUPPLY, column_run, write_waves
 
 
 def test_a_correct_column_has_no_code_error():
@@ -69,9 +70,11 @@ def test_a_count_never_converted_is_an_error():
 
 
 def test_energy_from_a_known_current():
-    print("column: 1 mA at 1.8 V over 100 ns is 180 pJ")
+    print("column: 1 mA at 1.8 V and 10 uA at 1.0 V over 100 ns are 180 pJ and 1 pJ")
     report = analyse(*column_run(), SUPPLY)
-    assert report.energy_pj == pytest.approx(180.0, rel=1e-3)
+    assert report.energies["vdd"] == pytest.approx(180.0, rel=1e-3)
+    assert report.energies["vref"] == pytest.approx(1.0, rel=1e-3)
+    assert report.energy_pj == pytest.approx(181.0, rel=1e-3)
 
 
 def test_rail_shares_from_known_currents():
@@ -82,10 +85,66 @@ def test_rail_shares_from_known_currents():
 
 
 def test_energy_picks_the_supply_sign():
-    print("column: a current of the other sign gives negative energy")
+    print("column: a VDD current of the other sign gives negative energy")
     time, waves = column_run()
     waves["vdd_charge"] = -waves["vdd_charge"]
-    assert analyse(time, waves, SUPPLY).energy_pj == pytest.approx(-180.0, rel=1e-3)
+    report = analyse(time, waves, SUPPLY)
+    assert report.energies["vdd"] == pytest.approx(-180.0, rel=1e-3)
+    assert report.energy_pj == pytest.approx(-179.0, rel=1e-3)
+
+
+def test_vref_counts_sunk_charge_too():
+    print("column: VREF sinking 10 uA still costs 1 pJ a conversion")
+    time, waves = column_run()
+    waves["vref_energy"] = -waves["vref_energy"]
+    assert analyse(time, waves, SUPPLY).energies["vref"] == pytest.approx(1.0, rel=1e-3)
+
+
+def with_extra_energy(count, picojoules):
+    """A run in which the sweep conversion of one count draws extra energy from VDD."""
+    plan = column_plan()
+    time, waves = column_run(plan=plan)
+    report = analyse(time, waves, SUPPLY)
+    conversion = next(c for c in report.conversions if c.all_ones and c.count == count)
+    middle = (conversion.start_edge + 2.5) * PERIOD
+    waves["vdd_charge"] = waves["vdd_charge"] - picojoules * 1e-12 / SUPPLY * (time > middle)
+    return analyse(time, waves, SUPPLY)
+
+
+def test_largest_conversion_early_or_late_in_the_sweep():
+    plan = column_plan()
+    for count in (plan.sweep_counts[0], plan.sweep_counts[-1]):
+        print(f"column: 10 pJ more in the sweep conversion of count {count}")
+        report = with_extra_energy(count, 10.0)
+        assert report.energy_max_pj == pytest.approx(191.0, rel=1e-3)
+        assert report.energy_pj == pytest.approx(181.0 + 10.0 / 16, rel=1e-3)
+
+
+def test_energy_only_over_the_sweep():
+    print("column: extra energy in a conversion outside the sweep changes nothing")
+    time, waves = column_run()
+    report = analyse(time, waves, SUPPLY)
+    outside = next(c for c in report.conversions if c.count is not None and not c.all_ones and c.start_edge > 100)
+    waves["vdd_charge"] = waves["vdd_charge"] - 10e-12 / SUPPLY * (time > (outside.start_edge + 2.5) * PERIOD)
+    assert analyse(time, waves, SUPPLY).energy_max_pj == pytest.approx(181.0, rel=1e-3)
+
+
+def test_an_incomplete_sweep_gives_no_energy():
+    print("column: count 4 missing from the sweep")
+    report = analyse(*column_run(skip_counts=(4,)), SUPPLY)
+    assert report.energy_pj is None
+    assert "not 0 to 15" in report.sweep_problem
+
+
+def test_every_row_written_both_ways_and_read():
+    print("column: the schedule writes each row to zero and to one, and reads both")
+    plan = column_plan()
+    report = analyse(*column_run(plan=plan), SUPPLY)
+    judged = [c for c in report.conversions if c.count is not None and c.valid]
+    assert any(c.count == 0 and not c.all_ones for c in judged)
+    assert sorted(c.count for c in judged if c.all_ones) == list(range(16))
+    assert len(plan.mixed_zero_rows) == 7
+    assert plan.cycles + 19 + 8 <= 180
 
 
 def test_a_missing_waveform_fails():
@@ -104,6 +163,9 @@ def test_the_script_prints_its_figures(tmp_path, capsys):
     main([str(tmp_path), "--vdd", str(SUPPLY)])
     printed = capsys.readouterr().out
     assert "code_errors = 0" in printed
+    assert "energy_pj = 181.0000" in printed
+    assert "energy_vref_pj = 1.0000" in printed
+    assert "energy_max_pj = 181.0000" in printed
     assert "cpu_minutes = 1.000" in printed
 
 

@@ -1,0 +1,100 @@
+# Crossing and review runs
+
+CROSSINGS_CONFIG := bench/crossings.toml
+CROSSINGS_FOLDER := build/crossings
+CROSSINGS_JOBS ?= 3
+
+.PHONY: crossings crossings-runs crossings-table
+
+# Crossings of the specification's ranges
+CROSSINGS := slow_cold fast_hot_low_supply fast_cold_high_supply ss_passives_low ff_passives_high
+CROSSINGS_BENCHES := precharge_settle cell_write cell_leakage power_control comparator_offset comparator_delay wake
+
+crossing_slow_cold := --corner ss_cold --at vdd=1.6 --at temp=-40
+crossing_fast_hot_low_supply := --corner ff_hot --at vdd=1.6 --at temp=125
+crossing_fast_cold_high_supply := --corner ff_hot --at vdd=1.95 --at temp=-40
+crossing_ss_passives_low := --corner ss_passives_low
+crossing_ff_passives_high := --corner ff_passives_high
+samples_comparator_offset := --samples 30
+
+CROSSINGS_LOGS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_FOLDER)/$(crossing)/$(bench).log))
+
+crossings: logic stimulus
+	$(MAKE) -j $(CROSSINGS_JOBS) crossings-runs
+	$(MAKE) crossings-table
+
+crossings-runs: $(CROSSINGS_LOGS)
+
+crossings-table:
+	$(PYTHON) tools/crossings_table.py --folder $(CROSSINGS_FOLDER) --out doc/crossings.md
+
+# Run one bench on one core with its log
+# Each run keeps its log beside its run folder, with the exit status as its last line, so a run
+# that fails is recorded and the table marks it failed. The comparator stays schematic.
+logged_sim = mkdir -p $(dir $(1)); \
+	command="signoff sim $(CROSSINGS_CONFIG) $(2) --schematic -j 1 --out $(1)"; \
+	echo "command: $$command" > $(1).log.partial; \
+	$$command >> $(1).log.partial 2>&1; \
+	echo "exit status $$?" >> $(1).log.partial; \
+	mv $(1).log.partial $(1).log; \
+	tail -n 3 $(1).log
+
+# Run one bench at one crossing
+define crossing_run
+$(CROSSINGS_FOLDER)/$(1)/$(2).log: $(CROSSINGS_CONFIG) bench/$(2).sp $(wildcard circuit/*.spice) $(if $(filter wake,$(2)),$(LOGIC_BUILD)/alkrest_ctrl.spice)
+	@echo "crossings: $(2) at $(1)"
+	@$$(call logged_sim,$(CROSSINGS_FOLDER)/$(1)/$(2),$(2) $(crossing_$(1)) $(samples_$(2)))
+endef
+
+$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSINGS_BENCHES),$(eval $(call crossing_run,$(crossing),$(bench)))))
+
+# Design review runs
+REVIEW_FOLDER := $(CROSSINGS_FOLDER)/review
+PULSE_WIDTHS := 0.1n 0.3n 1n 3n
+
+.PHONY: review-runs review-wake-phases review-pd-pulses review-clock-stop review-plate-settle
+
+# Run one review bench, with any further prerequisites
+define review_run
+$(REVIEW_FOLDER)/$(1).log: $(CROSSINGS_CONFIG) bench/$(2).sp $(wildcard circuit/*.spice) $(4)
+	@echo "review: $(1)"
+	@$$(call logged_sim,$(REVIEW_FOLDER)/$(1),$(2) $(3))
+endef
+
+# Wake phases at ss_cold: the worst phase, half a period later, and just before the sampling edge
+$(eval $(call review_run,wake_worst_phase,wake,--corner ss_cold,$(LOGIC_BUILD)/alkrest_ctrl.spice))
+$(eval $(call review_run,wake_half_period_later,wake,--corner ss_cold --at release_shift=10n,$(LOGIC_BUILD)/alkrest_ctrl.spice))
+$(eval $(call review_run,wake_before_edge,wake,--corner ss_cold --at release_shift=-1n,$(LOGIC_BUILD)/alkrest_ctrl.spice))
+REVIEW_WAKE := $(addprefix $(REVIEW_FOLDER)/,wake_worst_phase.log wake_half_period_later.log wake_before_edge.log)
+
+# PD pulses through the whole column
+$(foreach corner,ff_hot ss_cold,$(foreach width,$(PULSE_WIDTHS),$(eval $(call review_run,pd_pulse_$(corner)_$(width),pd_pulse,--corner $(corner) --at pulse_width=$(width),$(LOGIC_BUILD)/alkrest_ctrl.spice))))
+REVIEW_PULSES := $(foreach corner,ff_hot ss_cold,$(foreach width,$(PULSE_WIDTHS),$(REVIEW_FOLDER)/pd_pulse_$(corner)_$(width).log))
+
+# 1 ns pulses moved so that power-good returns just after the synchroniser's sampling edge
+# The shifts come from the runs above, where power-good returned 5.8 ns (ss_cold) and 2.7 ns
+# (ff_hot) after the pin's edge, against sampling 0.8 ns and 0.4 ns after it.
+$(eval $(call review_run,pd_pulse_ss_cold_late_phase,pd_pulse,--corner ss_cold --at pulse_width=1n --at tpulse=420.2n,$(LOGIC_BUILD)/alkrest_ctrl.spice))
+$(eval $(call review_run,pd_pulse_ff_hot_late_phase,pd_pulse,--corner ff_hot --at pulse_width=1n --at tpulse=422.9n,$(LOGIC_BUILD)/alkrest_ctrl.spice))
+REVIEW_PULSES += $(REVIEW_FOLDER)/pd_pulse_ss_cold_late_phase.log $(REVIEW_FOLDER)/pd_pulse_ff_hot_late_phase.log
+
+# Clock stopped for 10 us with PD low
+$(eval $(call review_run,clock_stop_ff_hot,clock_stop,--corner ff_hot,$(LOGIC_BUILD)/alkrest_ctrl.spice))
+
+# One cell's plate settling, at every locked corner
+$(foreach corner,tt ss_cold ff_hot sf_cold fs_hot,$(eval $(call review_run,plate_settle_$(corner),plate_settle,--corner $(corner))))
+REVIEW_PLATES := $(foreach corner,tt ss_cold ff_hot sf_cold fs_hot,$(REVIEW_FOLDER)/plate_settle_$(corner).log)
+
+review-wake-phases: logic
+	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_WAKE)
+
+review-pd-pulses: logic
+	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_PULSES)
+
+review-clock-stop: logic
+	$(MAKE) $(REVIEW_FOLDER)/clock_stop_ff_hot.log
+
+review-plate-settle:
+	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_PLATES)
+
+review-runs: review-plate-settle review-wake-phases review-pd-pulses review-clock-stop

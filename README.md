@@ -50,9 +50,13 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 | Command | What it does |
 |---|---|
 | `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, and runs the whole column at typical, printing each conversion's count and code |
-| `make test` | Runs the measurement tests (pytest) and `signoff run signoff/alkrest.toml` |
-| `make review` | Runs the design review's block benches (precharge settling, cell leakage and writes, power control at every corner, the logic power report) |
+| `make layout` | Draws the comparator with layout/comparator.py into build/gds/comparator.gds |
+| `make test` | Runs the measurement tests (pytest), then `signoff run` on signoff/alkrest.toml and on signoff/comparator.toml |
+| `make review` | Runs the design review's block benches (precharge settling, cell leakage and writes, power control at every corner, the comparator noise estimate, the logic power report) |
+| `make review-runs` | Runs the design review's longer records (wake phases, PD pulses, clock stop, plate settling), whose results doc/review_runs.md keeps |
+| `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges and writes doc/crossings.md |
 | `make logic-sim` | Runs the RTL bench of the control logic in Icarus |
+| `make layout-png` | Draws doc/comparator_layout.png from the GDS with KLayout |
 
 `.ci/run` installs what the build uses and calls `make test`, then prints `signoff/pending`.
 
@@ -89,10 +93,11 @@ After bit k has been tried, CL = VREF + (N - D + 1/2) LSB, where N is the count,
 |---|---|
 | circuit/ | One hand-written SPICE subcircuit a block, and the column top |
 | rtl/, tb/, flow/ | Control logic, its Icarus bench, and its synthesis and power scripts |
-| bench/ | ngspice benches (the stimulus files are written by tools/column_stimulus.py) |
-| signoff/ | The locked limits, the sign-off configuration and the pending list |
+| bench/ | ngspice benches (the stimulus files are written by tools/column_stimulus.py), and bench/crossings.toml with the crossing corners and the review benches that CI does not run |
+| signoff/ | The locked limits, the two sign-off configurations (the column and the drawn comparator) and the pending list |
+| layout/ | The comparator's gdstk layout script and its picture script |
 | alkrest/, tests/ | Python measurement code and its pytest cases |
 | tools/ | gm/ID table script, stimulus writer, logic netlist writer |
 | doc/ | Design review table and design notes |
 
-Packages used beyond the machine's tools are numpy, scipy and pytest from PyPI and make and patch from Debian.
+Packages used beyond the machine's tools are numpy, scipy, pytest and gdstk from PyPI and make and patch from Debian.

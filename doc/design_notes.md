@@ -20,7 +20,7 @@ ABC merged the clock into the word-line decode gates despite keep attributes, wh
 
 ## Input hold with zero input delay
 
-The activation latches and the write flops close a clock-gate delay after the sampling edge, while a CPU's flops change the inputs right after that edge. A timing run with propagated clocks and zero input delay missed hold by 0.10 ns (fast), 0.15 ns (typical) and 0.28 ns (slow). Each of the 21 data inputs now passes through a kit delay cell (dlygate4sd3) before it reaches a latch or a flop.
+The activation latches and the write flops close a clock-gate delay after the sampling edge, while a CPU's flops change the inputs right after that edge. A timing run with propagated clocks and zero input delay missed hold by 0.10 ns (fast), 0.15 ns (typical) and 0.28 ns (slow). Each of the 21 data inputs now passes through a kit delay cell before it reaches a latch or a flop. The activations pass through dlygate4sd1 cells behind a capture gate split in three, and the write port keeps dlygate4sd3 cells. A single capture gate behind dlygate4sd1 cells left only 0.015 ns of hold slack, because its net carried fifteen latches, and the split gate brings the worst input hold slack to 0.099 ns in an OpenSTA run at five Liberty corners with a 5% derate. That run is a script of its own and not the flow's hold row, which is not built yet.
 
 ## Rail shares larger than the supply's energy
 
@@ -53,3 +53,74 @@ The first wake bench released PD so that power-good rose 0.5 ns after the clock 
 ## Column run time on a loaded machine
 
 The column run at ss_cold took 7.8 CPU minutes in one clean-clone run of `.ci/run` and 14.4 in a later one of the same commit, where eight runs shared the machine, against a budget of 12. In a 60-cycle profile of that run, three quarters of the analysis time went into evaluating transistor models, at about five Newton iterations a time point, and three quarters of the column's 1700 transistors are the logic's. Tolerance and iteration-limit options changed the iteration count by less than 5%. A clock drawn as a smooth function of time, with no breakpoints, halved the time points but let the step straddle clock edges, and the run returned 15 wrong codes. The bench keeps the pulse clock, takes a print step of 2 ns and turns on device bypass. In `signoff sim signoff/alkrest.toml column --corner ss_cold` the run then took 6.9 CPU minutes instead of 9.4, with the same codes, the energy within 0.1% and the smallest decision overdrive within 0.2 mV.
+
+## Energy on random row sets
+
+The column bench first changed one activation a conversion and read 5.53 pJ at tt. With the sweep of counts taken from random row sets in a shuffled order, about nine activations change between conversions, and `signoff sim signoff/alkrest.toml column --corner tt` read 6.03 pJ (largest single conversion 6.40 pJ), over the 6 pJ limit. VREF's share was 0.0001 pJ. The logic was the cause. Its power report at 50 MHz read 4.27 pJ on the RTL bench's old activity and 4.50 pJ once that bench also swept shuffled random row sets. The attempts to win it back are listed below, each with its `make logic-power` figure in pJ a conversion, and every one passed the RTL and gate-level benches (5687 checks each).
+
+| Attempt | Change | Logic | Free clock |
+|---|---|---|---|
+| 0 | Logic of the first cut, bench with shuffled random row sets | 4.50 | 1.91 |
+| 1 | Sequencer as gated master and slave latches, nor2 low-half gates with active-low enables, and2b high-half gates, write port rebuilt, precharge gate replaced by a late release flag | 4.03 | 0.51 |
+| 2 | Sequencer back to three flops, code gate opened by a latch that moves only in cycles 4 and 0 | 3.59 | 1.21 |
+| 3 | Capture gate split in three, dlygate4sd1 cells on the activations | 3.56 | 1.23 |
+| 4 | Release flags stop opening once settled, and the last inserted buffer is gone | 3.51 | 1.24 |
+| 5 | write_seen on a low-half gate of its own, and a hand-placed clkinv_1 on the half plate and activation gates | 3.57 | 1.25 |
+
+With the logic of attempt 5, `signoff sim signoff/alkrest.toml column --corner tt` read 5.40 pJ with the comparator's schematic and its estimated wire loads. A logic-only transistor deck with the same random activations showed that the logic itself saved only 0.29 pJ on transistors, against 0.93 pJ in the power report, because Liberty charges a closed latch about 15 fJ for each data edge. The rest of the column's saving came through VDDL.
+
+## Power report charged the free clock to closed clock gates
+
+With the clock created on the clk port, OpenSTA carried the clock through each hand-placed high-half gate and gave the outputs of closed gates, and every cell behind them, the free clock's activity. A closed gate then looked as if it switched every cycle. The power script now creates a virtual clock, so every net takes its activity from the bench, and it stops with an error unless CLK's annotated activity is 50 MHz.
+
+## Gated latch sequencer cost more than three flops
+
+A master and slave latch for each Johnson bit, opened only at that bit's two steps, was expected to cost about 210 fJ a bit against 300 fJ for a flop. Liberty charges a dlrtp about 15 fJ for each data edge while closed and more for its transparent arcs, so the sequencer came to about 1250 fJ with its gates. The three flops came back.
+
+## Sequencer latches raced their gates in the RTL bench
+
+With blocking assignments, Icarus could move a latch that stands in for a flop stage before the low-half gate of the same edge had closed, so write_seen loaded the next state's value and VALID stayed low in 434 checks. Those latches now assign with nonblocking assignments, as flops do.
+
+## Comparator layout opens and li rules
+
+The first drawing placed a metal pad at each contact of a track without joining the pads, so LVS found 129 nets against 26. Each track is now drawn from its first to its last contact. The next drawing matched but failed the kit's li.5 and li.6 rules at the gate contacts and ct.2 at the tap ring corners. The gate contacts moved 0.05 um further from the diffusion with longer li stubs, and the ring contacts start 0.7 um from each corner.
+
+## Comparator layout slow and unbalanced
+
+A drawing with the x-side, axis and y-side devices in one strip row gave 1.83 ns of delay at ss_cold and 4.4% between x and y, because xb, yb, OUTP and OUTN crossed that row twice and the x wire ran beside the enable wire. The axis devices moved to a row of their own below the core, and x and y rise on straight mirrored wires. A second pair row that repeated the first row's tracks left p and q 4.3% apart, so the second row now swaps them. Adjacent x and y tracks coupled 3.1 fF, so p, q and VDDC tracks now sit between them.
+
+## Narrow latch fingers raised the offset
+
+The first clean comparator layout drew each latch device as four 0.5 um fingers and read an offset sigma of 4.42 mV on its extraction, against 2.30 mV on the schematic. The kit's mismatch at 0.5 um width is larger than the device area implies. A schematic with the latch split the same way read 4.04 mV (`signoff sim signoff/alkrest.toml comparator_offset --corner tt --schematic` on a copy of the tree). The latch devices are now drawn as two 1 um fingers each, and the extraction of the present layout reads 2.25 mV.
+
+## Systematic offset from the latch track order
+
+The order of the latch tracks sets how much eval and p couple into x against y. One order that matched p and q to 0.15% gave a mean offset of +6.07 mV. The offset deck was run once with mismatch off on each trial extraction, and of eleven orders, which gave -6.25 to +6.25 mV, the one kept gave +0.75 mV.
+
+## Comparator energy on the extraction
+
+The first clean layout was 12.3 um wide and 55.8 um tall and carried 128 fF of wiring, most of it on nets that switch every evaluation (x and y 13.6 fF each, p and q 8.9 fF, eval 9.0 fF). A copy of the delay bench at tt, with the supply charge integrated over two evaluations, gave 681 fJ an evaluation against 417 fJ on the schematic, and `signoff sim signoff/alkrest.toml column --corner tt` then read 6.40 pJ a conversion, over the 6 pJ limit. The supply charge split by the PMOS devices that recharge each net showed no crowbar current at the evaluation edge (0.25 fC), so the energy is the recharge of p, q, x, y and the clock nets. The attempts are listed below, each with its energy an evaluation from that deck and the column's energy at tt.
+
+| Attempt | Change | Evaluation | Column |
+|---|---|---|---|
+| 1 | Layout redrawn with the x-side and y-side devices beside the latch rows, 17.3 um by 37.7 um, 103 fF of wiring (x and y 7.5 fF, p and q 7.3 fF) | 664 fJ | not run |
+| 2 | Final clock buffer from 6 um and 2 um to 3 um and 1 um, first buffer halved, tail from 6 um to 4 um | 611 fJ | 6.17 pJ |
+| 3 | p and q reset switches removed, so the NMOS latch pair restores p and q from x and y | 547 fJ | 5.90 pJ |
+
+The delay at ss_cold was 1.44 ns after attempt 1, 1.53 ns after attempt 2 and 1.47 ns after attempt 3, against the 2 ns limit. Without the p and q switches the rising and falling ramps of the offset deck, with mismatch off, trip within 0.001 mV, so the comparator keeps no memory of its last decision at 50 MHz. Removing the switches also left x and y 2.66% apart and p and q 2.81% apart, and moved the layout's systematic offset from 0.55 mV to 2.55 mV, because the redrawn track orders had balanced p and q tracks that the n-well row no longer holds. A search over the source and drain track orders of the n-well row and the NMOS latch row, 24 and 120 orders on `signoff extract` and tools/extracted_caps.py, then the offset deck with mismatch off on the four best, brought x and y to 0.37%, p and q to 0.00% and the systematic offset to 0.05 mV. The column's energy stays over the 5.4 pJ design target, which is 10% under the limit. Li and poly straps inside the latch and output devices in place of metal tracks, and reset switches beside the pair, were not tried.
+
+## Offset bench range under a planted fault
+
+With the input pair at minimum length, 2 of the 30 samples did not flip inside the offset bench's 40 mV ramp and printed no figure. The ramp now runs to 80 mV each way with 2 mV steps beyond 20 mV and 0.5 mV steps inside, in fewer periods than before.
+
+## Noise deck under KLU
+
+KLU breaks .noise, and the configuration turns KLU on for every bench. The noise deck switches to the sparse solver with `option sparse` after its transient and before its noise run. It holds x and y at the supply through resistors that are open during the transient and set to 1 ohm by `alter`, because a deck cannot add an element after it has been parsed.
+
+## Cells flipped by a coarse step in the PD pulse bench
+
+The first PD pulse runs used the wake bench's 0.5 ns largest step. At ff_hot with a 0.1 ns pulse, rows 0, 1 and 7 lost their ones and 12 readings showed VALID high with a wrong code, while the word lines stayed below 8 mV. The solver had taken one step across the turn-on of the stage 1 headers, in which VDDC rose from 0.12 V to 0.79 V, and landed the cells in the other state. With a 50 ps step the same case keeps every cell within 4 mV of its rail, so the PD pulse bench now steps at most 50 ps. The wake and column benches cross the same turn-on with 0.5 ns and 2 ns steps. A cell flipped there would show as a wrong code, so those benches can fail falsely but not pass falsely.
+
+## Restart after a short PD pulse is slow
+
+After a PD pulse of 0.1 to 3 ns, power-good stays low for the whole stretch of its RC timer (57 ns at ff_hot, 100 ns at ss_cold), and the usual 240 ns of wake-up follows. VALID then returns 340.9 ns after the pulse at ss_cold in the worst phase, over the 300 ns wake-up limit if a short pulse counts as a release. The stretch spreads from 54 to 113 ns over the crossings, so no setting of the present timer gives at least 40 ns everywhere and at most 60 ns at ss_cold. This is not mended and stands in signoff/pending.
