@@ -41,11 +41,10 @@ Xlatch_px x y VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.5
 Xlatch_py y x VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its partner
 
 * Reset switches
-* Reset x and y only. The NMOS latch pair then restores p and q to about VDDC less a threshold.
-* Switches on p and q cost 65 fJ an evaluation on the extraction, and without them rising and
-* falling ramps still trip within 0.001 mV, so the comparator keeps no memory of its last decision.
 Xreset_x x eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets x well within the reset half period
 Xreset_y y eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its partner
+Xreset_p p eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the pair's drains, so no memory of the last decision
+Xreset_q q eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its partner
 
 * Latch output inverters
 * Load x and y with these inverters alone. Their outputs return low on every reset, so the load
