@@ -84,39 +84,39 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The RTL bench presents writes during reset and the held-invalid conversion and checks that none lands, then writes every row (logic_rtl_bench row, met).
    * - 15
      - The column bench changed one activation a conversion and read 5.53 pJ. Random weights and activations give 5.8 pJ on average and single conversions of 6.3 to 6.4 pJ, because the logic took 4.3 pJ.
-     - Costs margin.
-     - The energy figure is the mean over a sweep of the counts 0 to 15, each from a random row set, with VREF's share counted and the largest conversion printed. The logic was reworked for energy (design notes, "Energy on random row sets"), and the comparator's wiring and clock buffers were cut (design notes, "Comparator wiring energy").
-     - ``signoff sim signoff/alkrest.toml column --corner tt`` with the comparator's extraction read 5.90 pJ a conversion over the sweep (largest conversion 6.49 pJ), of which 4.65 pJ passed through the VDDC headers, 1.12 pJ through the VDDL headers and 0.0003 pJ came from VREF. That meets the 6 pJ limit. The design target of 5.4 pJ is not met and stands in signoff/pending, after three recorded attempts on the logic and three on the comparator (design notes).
+     - Costs margin, and with the extracted comparator blocks energy.
+     - The energy figure is the mean over a sweep of the counts 0 to 15, each from a random row set, with VREF's share counted and the largest conversion printed. The logic was reworked for energy (design notes, "Energy on random row sets"), and the comparator's wiring and clock buffers were cut (design notes, "Comparator energy on the extraction").
+     - ``signoff sim signoff/alkrest.toml column --corner tt`` with the comparator's extraction read 6.17 pJ a conversion over the sweep (largest conversion 6.76 pJ), of which 4.92 pJ passed through the VDDC headers, 1.13 pJ through the VDDL headers and 0.0003 pJ came from VREF. That misses the 6 pJ limit, and the energy row stands in signoff/pending with this figure. The logic took three recorded attempts and the comparator three, and the one comparator change that reached 5.90 pJ returned wrong codes at sf_cold and was taken back (design notes). Not fixed.
    * - 16
      - Every row written to one and counts built by adding rows in order, so an AND pair that passes ACT alone, or a cell that cannot be written from zero to one, would pass.
      - Could pass a failing part.
      - The column bench writes every row to zero and converts with every row active, writes every row to one and sweeps the counts in a shuffled order from random row sets (seed 1515), then writes zeros into seven rows and converts two complementary halves of a random split. The schedule is alkrest/schedule.py.
-     - The column bench at every corner (codes_typical, codes_every_corner, codes_100mhz). At tt the run returned every count right with VALID right, with the comparator's extraction. ``signoff run signoff/alkrest.toml`` runs the column at every corner, and the README's results table gives that run's figures.
+     - The column bench at every corner (codes_typical, codes_every_corner, codes_100mhz). At tt the run returned every count right with VALID right, with the comparator's extraction. In the CI run of dc4244b the column returned every count right at all five corners, and at tt and ss_cold at 100 MHz. An earlier run, of the comparator without its p and q reset switches, returned ten wrong codes at sf_cold (design notes).
    * - 17
      - CMP drove four latch inputs and 6 fF of wire in the column while CMPB drove nothing, and the benches loaded each output with one latch and 10 fF.
      - Minor.
      - CMPB drives a dummy of three dlxtp_1 and one dlrtp_1 inputs and 6 fF in the column, and the offset, delay and noise benches load both outputs in the same way, so the RS latch sees equal loads everywhere and the benches see the column's load. Without the dummy the column saved 0.06 pJ a conversion at tt, which was not worth unequal delays.
-     - The delay bench with the column's loads, ``signoff run signoff/comparator.toml`` on the extraction: 0.955 ns at tt, 1.437 ns at ss_cold, 0.766 ns at ff_hot, 1.225 ns at sf_cold and 1.171 ns at fs_hot, against 2 ns. The schematic with the earlier estimated wire loads read 0.76 ns at ss_cold.
+     - The delay bench with the column's loads, ``signoff run signoff/comparator.toml`` on the extraction in the CI run of dc4244b: 1.04 ns at tt, 1.53 ns at ss_cold, 0.83 ns at ff_hot, 1.28 ns at sf_cold and 1.29 ns at fs_hot, against 2 ns. The schematic with the earlier estimated wire loads read 0.76 ns at ss_cold.
    * - 18
      - The half-LSB margin was judged against five offset sigmas alone, with no noise estimate.
      - Minor.
      - bench/comparator_noise.sp holds x and y at the supply, the state at the start of integration, runs .noise with the sparse solver, and integrates the input-referred spectrum from 1 kHz up, weighted by the sinc squared response of the integration window that a transient of the same deck measures. The line's kT/C takes 36 units of 14.0 fF on each line. Both are estimates from .noise and a formula, not from a transient with noise.
-     - ``make review-noise`` on the schematic comparator: input-referred noise 0.79 mV rms at tt, 0.62 at ss_cold, 0.98 at ff_hot, 0.69 at sf_cold and 0.88 at fs_hot, with kT/C of 0.11 to 0.15 mV. With the offset sigma of OFFSET_SIGMA mV on the extraction, five times the root sum of squares is NOISE_COVER mV against the half LSB of 22 mV at 1.6 V.
+     - ``make review-noise`` on the schematic comparator: input-referred noise 0.79 mV rms at tt, 0.62 at ss_cold, 0.98 at ff_hot, 0.69 at sf_cold and 0.88 at fs_hot, with kT/C of 0.11 to 0.15 mV. With the offset sigma of 2.28 mV on the extraction at tt and the largest noise at 1.6 V (0.69 mV at sf_cold), five times the root sum of squares is 11.9 mV against the half LSB of 22 mV at 1.6 V. The noise figures are of the schematic comparator before its clock buffers and tail were made smaller.
    * - 19
      - End dummies of the input pair with a gate on VSS are devices that the schematic lacks, so LVS fails.
      - Blocks the comparator's LVS.
      - Each dummy has its gate and both diffusions on the drain it abuts, so it is dropped as shorted. The enable inverter, clock NOR and buffers sit on the axis, uncopied.
-     - ``signoff run signoff/comparator.toml``: lvs matches 39 devices and 8 ports, drc is clean in Magic and KLayout.
+     - ``signoff run signoff/comparator.toml``: lvs matches 41 devices and 8 ports, drc is clean in Magic and KLayout. ``signoff extract`` and tools/extracted_caps.py give x 7.56 fF against y 7.46 fF (1.43%), p 7.23 fF against q 7.31 fF (1.12%), and INP 3.91 fF against INN 3.86 fF, 97.6 fF of wiring in all. The offset bench's mean on the extraction is -0.97 mV over 30 samples (sigma 2.28 mV, the CI run of dc4244b), against -0.38 mV on the schematic with its estimated wire loads, and 0.55 mV with mismatch off.
    * - 20
      - With the layout key set, a fault that edits only circuit/comparator.spice changes nothing that is simulated.
      - Blocks the faults check.
      - The minimum-length input pair fault patches layout/comparator.py as well, and its entry rebuilds the layout (build = "make layout"). The offset bench's ramp now reaches 80 mV each way, so every sample of the faulty comparator flips inside it.
-     - The faults check of ``signoff run signoff/alkrest.toml``. On a copy of the tree with the patch applied, ``signoff sim signoff/alkrest.toml comparator_offset --corner tt`` read a sigma of 29.9 mV over all 30 samples, against the 5 mV limit. That copy had the latch track order before its last change.
+     - The faults check of ``signoff run signoff/alkrest.toml``. On a copy of the tree with the patch applied, ``signoff sim signoff/alkrest.toml comparator_offset --corner tt`` read a sigma of 29.9 mV over all 30 samples, against the 5 mV limit. That copy was of a layout without the p and q reset switches, which was taken back. The faults check of the CI run of dc4244b caught the fault on the present one.
    * - 21
      - A schedule with every count, every row written both ways and random energy needs about 175 cycles, 15 to 17 CPU minutes a column run on a loaded machine.
      - Costs CPU time.
      - The schedule fits 165 cycles at 50 MHz, because write blocks follow a vector by three cycles only and each vector is held for exactly one conversion.
-     - The column bench prints its CPU time. The column run at tt took 5.2 CPU minutes at 50 MHz and 4.6 at 100 MHz in ``signoff sim`` beside two other runs.
+     - The column bench prints its CPU time. In the clean-clone CI run of dc4244b, which took 15.4 minutes, the column run took 7.0 CPU minutes at ss_cold and 9.1 at sf_cold.
    * - 22
      - The stock flow could time a netlist that no bench simulates, and a zero minimum delay on PG or CMP makes false checks.
      - Blocks the flow rows' meaning.

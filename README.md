@@ -22,26 +22,32 @@ Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro b
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet. The runs are `signoff sim signoff/alkrest.toml BENCH --corner CORNER` unless the table says otherwise, and `signoff run signoff/alkrest.toml` repeats all of them.
+The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model is not built yet. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit dc4244b, whose `signoff run signoff/alkrest.toml` ended SIGNOFF OPEN, with every failing item in signoff/pending and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
 
-| Row | Limit | Result | Where | Run | Source |
+| Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
-| codes_typical | 0 wrong codes | 0 | tt | column bench | schematic |
-| codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column bench | schematic |
-| codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column bench at 100 MHz | schematic |
-| offset_sigma | 5 mV (stretch 3 mV) | 2.29 mV, mean -0.38 mV | tt, 30 samples | comparator_offset bench | schematic |
-| comparator_delay | 2 ns | 0.77 ns | ss_cold (0.54 ns at tt) | comparator_delay bench | schematic |
-| energy | 6 pJ | 5.53 pJ (VDDC 4.11, VDDL 1.33) | tt | column bench | schematic |
-| powerdown_current | 2 uA | 0.035 uA with every weight kept | ff_hot | powerdown bench | schematic |
-| wake_up | 300 ns | 245.7 ns | ss_cold (243.7 ns at tt) | wake bench | schematic |
+| codes_typical | 0 wrong codes | 0 | tt | column | schematic, comparator extracted |
+| codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column | schematic, comparator extracted |
+| codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column at 100 MHz | schematic, comparator extracted |
+| offset_sigma | 5 mV (stretch 3 mV) | 2.28 mV, mean -0.97 mV | tt, 30 samples | comparator_offset | extracted |
+| comparator_delay | 2 ns | 1.51 ns (1.53 ns in signoff/comparator.toml) | ss_cold (1.03 ns at tt) | comparator_delay | extracted |
+| energy | 6 pJ | 6.17 pJ, missed (largest conversion 6.76 pJ, VDDC 4.92, VDDL 1.13, VREF 0.0003) | tt | column | schematic, comparator extracted |
+| powerdown_current | 2 uA | 0.038 uA with every weight kept | ff_hot | powerdown | schematic, comparator extracted |
+| wake_up | 300 ns | 245.8 ns | ss_cold (243.7 ns at tt) | wake | schematic, comparator extracted |
 | model_lsb | 3% | not built | | | model |
 | logic_bench, logic_reset | 0 | not built | | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | | | |
-| logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl bench | RTL |
+| logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl | RTL |
 
-The column bench also prints the smallest line overdrive just before a decision: 24.8 mV at tt, 22.2 mV at ss_cold and 17.5 mV at ss_cold and 100 MHz. One column run at ss_cold took 10.8 CPU minutes, as the bench prints in the clean-clone run of `.ci/run`, which took 22 minutes in all on 8 cores. The slowest column run, at sf_cold, took 12.2. The CPU time grows when other runs share the machine, so the ss_cold run took 6.9 minutes in `signoff sim` beside only its 100 MHz twin. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 4.27 pJ a conversion, of which 1.91 pJ runs on the free clock.
+The column bench also prints the smallest line overdrive just before a decision (24.7 mV at tt, 21.6 mV at ss_cold, 21.1 mV at sf_cold and 21.9 mV at ss_cold and 100 MHz) and its CPU time (7.0 minutes at ss_cold, and 9.1 at sf_cold, the slowest, while the other runs shared the machine). That run of `.ci/run` took 15.4 minutes on 8 cores. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted, and it misses the 6 pJ limit, as signoff/pending records. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 3.57 pJ a conversion, of which 1.25 pJ runs on the free clock, on the RTL bench's shuffled random activity.
 
-The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
+Each block's shortest bench was also run at the crossings of the specification's ranges, which doc/crossings.md records, and the design review's longer runs (wake phases, PD pulses, a clock stop, plate settling) are in doc/review_runs.md. A PD pulse of a few nanoseconds is followed by a restart that takes up to 340.9 ns at ss_cold, which signoff/pending lists. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
+
+## Comparator layout
+
+![Comparator layout](doc/comparator_layout.png)
+
+The comparator is 17.3 um by 36.4 um. Its input pair has four 2 um fingers a device at L 0.5 um in two rows, ABBA over BAAB around the tail sources, with an end dummy at each row end tied to the drain it abuts. The latch pairs are two 1 um fingers a device, interdigitated, and the x-side and y-side devices of the RS latch mirror each other beside the latch rows. The enable inverter, clock NOR and buffers sit on the axis below the core. The extraction holds 97.6 fF of wiring, with x at 7.56 fF against y at 7.46 fF (1.43%) and p at 7.23 fF against q at 7.31 fF (1.12%), from `signoff extract signoff/comparator.toml comparator` and tools/extracted_caps.py.
 
 ## Building and testing
 

@@ -91,11 +91,11 @@ A drawing with the x-side, axis and y-side devices in one strip row gave 1.83 ns
 
 ## Narrow latch fingers raised the offset
 
-The first clean comparator layout drew each latch device as four 0.5 um fingers and read an offset sigma of 4.42 mV on its extraction, against 2.30 mV on the schematic. The kit's mismatch at 0.5 um width is larger than the device area implies. A schematic with the latch split the same way read 4.04 mV (`signoff sim signoff/alkrest.toml comparator_offset --corner tt --schematic` on a copy of the tree). The latch devices are now drawn as two 1 um fingers each, and the extraction of the present layout reads 2.25 mV.
+The first clean comparator layout drew each latch device as four 0.5 um fingers and read an offset sigma of 4.42 mV on its extraction, against 2.30 mV on the schematic. The kit's mismatch at 0.5 um width is larger than the device area implies. A schematic with the latch split the same way read 4.04 mV (`signoff sim signoff/alkrest.toml comparator_offset --corner tt --schematic` on a copy of the tree). The latch devices are now drawn as two 1 um fingers each, and `signoff sim signoff/alkrest.toml comparator_offset --corner tt` on the extraction of the present layout reads 2.28 mV.
 
 ## Systematic offset from the latch track order
 
-The order of the latch tracks sets how much eval and p couple into x against y. One order that matched p and q to 0.15% gave a mean offset of +6.07 mV. The offset deck was run once with mismatch off on each trial extraction, and of eleven orders, which gave -6.25 to +6.25 mV, the one kept gave +0.75 mV.
+The order of the latch tracks sets how much eval and p couple into x against y. One order that matched p and q to 0.15% gave a mean offset of +6.07 mV. The offset deck was run once with mismatch off on each trial extraction, and of eleven orders, which gave -6.25 to +6.25 mV, the one kept gave +0.75 mV, and 0.55 mV once the clock buffers and tail were made smaller.
 
 ## Comparator energy on the extraction
 
@@ -107,7 +107,11 @@ The first clean layout was 12.3 um wide and 55.8 um tall and carried 128 fF of w
 | 2 | Final clock buffer from 6 um and 2 um to 3 um and 1 um, first buffer halved, tail from 6 um to 4 um | 611 fJ | 6.17 pJ |
 | 3 | p and q reset switches removed, so the NMOS latch pair restores p and q from x and y | 547 fJ | 5.90 pJ |
 
-The delay at ss_cold was 1.44 ns after attempt 1, 1.53 ns after attempt 2 and 1.47 ns after attempt 3, against the 2 ns limit. Without the p and q switches the rising and falling ramps of the offset deck, with mismatch off, trip within 0.001 mV, so the comparator keeps no memory of its last decision at 50 MHz. Removing the switches also left x and y 2.66% apart and p and q 2.81% apart, and moved the layout's systematic offset from 0.55 mV to 2.55 mV, because the redrawn track orders had balanced p and q tracks that the n-well row no longer holds. A search over the source and drain track orders of the n-well row and the NMOS latch row, 24 and 120 orders on `signoff extract` and tools/extracted_caps.py, then the offset deck with mismatch off on the four best, brought x and y to 0.37%, p and q to 0.00% and the systematic offset to 0.05 mV. The column's energy stays over the 5.4 pJ design target, which is 10% under the limit. Li and poly straps inside the latch and output devices in place of metal tracks, and reset switches beside the pair, were not tried.
+The delay at ss_cold was 1.44 ns after attempt 1, 1.53 ns after attempt 2 and 1.47 ns after attempt 3, against the 2 ns limit. Attempt 3 failed and was taken back, as the next note says, so the comparator stands at attempt 2 and the column at 6.17 pJ, over the 6 pJ limit. The energy row stands in signoff/pending with that figure. Li and poly straps inside the latch and output devices in place of metal tracks, and reset switches beside the pair, were not tried.
+
+## p and q without reset switches failed at sf_cold
+
+With the p and q reset switches removed, the offset deck at tt read 2.25 mV of sigma, and its rising and falling ramps with mismatch off tripped within 0.001 mV, so the comparator looked free of memory. The clean-clone CI run then returned ten codes one below their count at sf_cold, and the wake bench there found no right code. At slow NMOS, 1.6 V and -40 C the NMOS latch pair, whose gates sit at only 1.6 V, leaves p and q far below VDDC by the end of the reset half period, and the side that last fell starts lower. The switches are back, with the track orders that balanced them. A memory check at tt alone does not cover a change that weakens a reset path, so such a change must be run at the slow corners before it is kept.
 
 ## Offset bench range under a planted fault
 
