@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .schedule import ROWS
-from .waves import MeasurementError, analysis_seconds, bench_parser, crossings, logic_at, read_run, signal, value_at
+from .waves import MeasurementError, analysis_seconds, bench_parser, bus, crossings, logic_at, read_run, signal, value_at
 
 COUNTS = range(16)
 RAILS = ("vdd", "vddc", "vddl")
@@ -42,12 +42,6 @@ class Report:
     def energy_pj(self):
         """Mean energy a conversion of the count sweep from VDD and VREF, or None where the sweep is incomplete."""
         return self.energies.get("total")
-
-
-def bus(time, waves, name, width, when, supply):
-    """A bus of saved pins v(NAME_0) and up, read as integers at the given times."""
-    bits = [logic_at(time, signal(waves, f"v({name}_{bit})"), when, supply) for bit in range(width)]
-    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
 
 
 def accepted_writes(edges, write_enable, address, data, ready):

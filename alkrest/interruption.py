@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .waves import MeasurementError, bench_parser, crossings, logic_at, read_run, signal, value_at
+from .waves import MeasurementError, bench_parser, bus, crossings, logic_at, read_run, signal, value_at
 
 WEIGHTS = (1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 1, 0, 1, 1)
 LEAD = 1e-9
@@ -12,9 +12,7 @@ LEAD = 1e-9
 
 def outputs(time, waves, when, supply):
     """CODE as an integer and VALID at the given times."""
-    code = np.zeros(len(when), dtype=int)
-    for bit in range(4):
-        code += logic_at(time, signal(waves, f"v(code_{bit})"), when, supply).astype(int) << bit
+    code = bus(time, waves, "code", 4, when, supply)
     valid = logic_at(time, signal(waves, "v(valid)"), when, supply)
     return code, valid
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .column import ROWS, accepted_writes, bus
-from .waves import MeasurementError, analysis_seconds, bench_parser, crossings, integral, logic_at, read_run, signal
+from .column import ROWS, accepted_writes
+from .waves import MeasurementError, analysis_seconds, bench_parser, bus, crossings, integral, logic_at, read_run, signal
 
 WINDOW = 200e-9
 

@@ -89,10 +89,3 @@ def column_plan(seed=SEED):
     plan.vector(mask(first_half))
     plan.vector(ALL_ROWS ^ mask(first_half))
     return plan
-
-
-def changed_activations(plan):
-    """Mean number of activations that change from one sweep vector to the next."""
-    vectors = [plan.activations[i] for i in range(1, plan.cycles) if plan.activations[i] != plan.activations[i - 1]]
-    changes = [bin(a ^ b).count("1") for a, b in zip(vectors, vectors[1:])]
-    return float(np.mean(changes)) if changes else 0.0

@@ -2,7 +2,7 @@
 
 import sys
 
-from .waves import MeasurementError, bench_parser, crossings, logic_at, read_run, signal
+from .waves import MeasurementError, bench_parser, bus, crossings, read_run, signal
 
 
 def measure(time, waves, supply, count):
@@ -31,8 +31,7 @@ def measure(time, waves, supply, count):
     settled = settled[settled >= rises[0]]
     if not len(settled):
         raise MeasurementError("VALID never reached 90% of the supply")
-    bits = [logic_at(time, signal(waves, f"v(code_{bit})"), [settled[0]], supply)[0] for bit in range(4)]
-    code = sum(int(bit) << index for index, bit in enumerate(bits))
+    code = int(bus(time, waves, "code", 4, [settled[0]], supply)[0])
     return {"wake_ns": (rises[0] - release) * 1e9, "pg_delay_ns": (goods[0] - release) * 1e9,
             "pg_phase_ns": (goods[0] - before[-1]) * 1e9, "code": code, "code_right": code == count}
 

@@ -72,6 +72,12 @@ def logic_at(time, values, when, supply):
     return volts > 0.5 * supply
 
 
+def bus(time, waves, name, width, when, supply):
+    """A bus of saved pins v(NAME_0) and up, read as integers at the given times."""
+    bits = [logic_at(time, signal(waves, f"v({name}_{bit})"), when, supply) for bit in range(width)]
+    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
+
+
 def integral(time, values, start, stop):
     """Trapezoid integral of values from start to stop."""
     if not time[0] <= start < stop <= time[-1]:

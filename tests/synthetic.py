@@ -47,7 +47,7 @@ def column_run(release=4, cycles=170, first_write=20, code_fault=None, valid_fau
     address[last:], data[last:], act[last:] = plan.address[-1], plan.data[-1], plan.activations[-1]
     for count in skip_counts:
         index = plan.sweep_start + VECTOR_CYCLES * plan.sweep_counts.index(count)
-        act[offset + index:offset + index + 5] = act[offset + index - 1]
+        act[offset + index:offset + index + VECTOR_CYCLES] = act[offset + index - 1]
 
     # Column behaviour: conversions from the release edge, writes after the first VALID
     weights = [False] * ROWS
