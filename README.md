@@ -39,7 +39,7 @@ The comparator is drawn (layout/comparator.py, picture below) and every bench of
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | | | |
 | logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl | RTL |
 
-The column bench also prints the smallest line overdrive just before a decision (24.7 mV at tt, 21.6 mV at ss_cold, 21.1 mV at sf_cold and 21.9 mV at ss_cold and 100 MHz) and its CPU time (7.0 minutes at ss_cold, and 9.1 at sf_cold, the slowest, while the other runs shared the machine). That run of `.ci/run` took 15.4 minutes on 8 cores. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted, and it misses the 6 pJ limit, as signoff/pending records. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 3.57 pJ a conversion, of which 1.25 pJ runs on the free clock, on the RTL bench's shuffled random activity.
+The column bench also prints the smallest line overdrive just before a decision (24.7 mV at tt, 21.6 mV at ss_cold, 21.1 mV at sf_cold and 21.9 mV at ss_cold and 100 MHz) and its CPU time (7.0 minutes at ss_cold, and 9.1 at sf_cold, the slowest, while the other runs shared the machine). That run of `.ci/run` took 15.4 minutes on 8 cores. A second clean-clone run on commit 9da85c3, which changed only how the measurement scripts read the CODE bus, gave the same figures and verdicts in 15.4 minutes. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted, and it misses the 6 pJ limit, as signoff/pending records. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 3.57 pJ a conversion, of which 1.25 pJ runs on the free clock, on the RTL bench's shuffled random activity.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges, which doc/crossings.md records, and the design review's longer runs (wake phases, PD pulses, a clock stop, plate settling) are in doc/review_runs.md. A PD pulse of a few nanoseconds is followed by a restart that takes up to 340.9 ns at ss_cold, which signoff/pending lists. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
 
