@@ -5,12 +5,14 @@ SIM_FOLDER := build/signoff/alkrest.sim
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all tables stimulus column test pytest signoff review review-precharge review-leakage review-write review-power review-noise
+.PHONY: all tables stimulus column test pytest signoff review review-precharge review-leakage review-write review-power review-noise datasheet-runs datasheet-plots
 .DEFAULT_GOAL := all
 
 include flow/logic.mk
 include layout/layout.mk
 include bench/review.mk
+include model/model.mk
+include flow/flow.mk
 
 all: tables logic stimulus column
 
@@ -66,3 +68,19 @@ review-power:
 
 review-noise:
 	signoff sim $(SIGNOFF_CONFIG) comparator_noise --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+
+# Datasheet runs and curves
+# The offset, energy and wake-up curves come from a whole signoff run (SIGNOFF_RUN).
+DATASHEET_RUNS := build/datasheet
+SIGNOFF_RUN ?= build/signoff/alkrest
+
+# The sweep goes below the row's 10 mV, where the delay passes 2 ns and signoff sim
+# exits non-zero, so the target checks that every point was measured instead.
+datasheet-runs: logic stimulus layout
+	-signoff sim -j 2 $(SIGNOFF_CONFIG) comparator_delay --corner tt,ss_cold,ff_hot \
+		--at overdrive=1m,2m,5m,10m,20m,50m,100m --out $(DATASHEET_RUNS)/delay
+	test "$$(grep -c '^comparator_delay,' $(DATASHEET_RUNS)/delay/spec/values.csv)" -eq 21
+
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py --signoff-run $(SIGNOFF_RUN) --delay-run $(DATASHEET_RUNS)/delay \
+		--model build/model --out doc

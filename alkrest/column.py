@@ -35,6 +35,7 @@ class Report:
     wrong_counts: list = field(default_factory=list)
     energies: dict = field(default_factory=dict)
     energy_max_pj: float = None
+    sweep_totals: dict = field(default_factory=dict)
     sweep_problem: str = ""
     margin_mv: float = None
 
@@ -67,7 +68,7 @@ def conversion_edges(edges, pre_falls):
 
 
 def sweep_energies(time, waves, supply, edges, period, sweep):
-    """Mean rail energies over the sweep's conversions in pJ, and the largest conversion's energy.
+    """Mean rail energies over the sweep's conversions in pJ, the largest conversion's energy, and each total.
 
     Each window starts a quarter period before cycle 0, where the line and the logic are quiet. VREF's
     share counts the magnitude of each conversion's charge, because a reference buffer spends energy
@@ -83,7 +84,8 @@ def sweep_energies(time, waves, supply, edges, period, sweep):
     per_conversion["vref"] = np.abs(value_at(time, vref_energy, stops) - value_at(time, vref_energy, starts)) * 1e12
     per_conversion["total"] = per_conversion["vdd"] + per_conversion["vref"]
     means = {name: float(np.mean(values)) for name, values in per_conversion.items()}
-    return means, float(np.max(per_conversion["total"]))
+    totals = [float(value) for value in per_conversion["total"]]
+    return means, float(np.max(per_conversion["total"])), totals
 
 
 def analyse(time, waves, supply):
@@ -159,7 +161,8 @@ def analyse(time, waves, supply):
     if sweep_counts != list(COUNTS):
         report.sweep_problem = f"the conversions with every weight at one have counts {sweep_counts}, not 0 to 15 once each"
     else:
-        report.energies, report.energy_max_pj = sweep_energies(time, waves, supply, edges, period, sweep)
+        report.energies, report.energy_max_pj, totals = sweep_energies(time, waves, supply, edges, period, sweep)
+        report.sweep_totals = {c.count: total for c, total in zip(sweep, totals)}
 
     # Take the line's overdrive 0.2 ns before each judged decision
     line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")
@@ -172,6 +175,7 @@ def analyse(time, waves, supply):
 def main(argv=None):
     parser = bench_parser(__doc__, "column_waves.txt and run.log")
     parser.add_argument("--list", action="store_true", help="print every conversion on standard output")
+    parser.add_argument("--energy-csv", help="write each sweep conversion's count and energy to this file")
     arguments = parser.parse_args(argv)
     supply, time, waves = read_run("column", arguments, "column_waves.txt")
     try:
@@ -197,6 +201,10 @@ def main(argv=None):
         print(f"energy_max_pj = {report.energy_max_pj:.4f}")
         for name in (*RAILS, "vref"):
             print(f"energy_{name}_pj = {report.energies[name]:.4f}")
+        if arguments.energy_csv:
+            rows = [f"{count},{report.sweep_totals[count]:.4f}" for count in sorted(report.sweep_totals)]
+            Path(arguments.energy_csv).write_text("count,energy_pj\n" + "\n".join(rows) + "\n")
+            print(f"column: wrote {arguments.energy_csv}", file=sys.stderr)
     if report.margin_mv is not None:
         print(f"decision_margin_mv = {report.margin_mv:.3f}")
     print(f"cpu_minutes = {seconds / 60:.3f}")

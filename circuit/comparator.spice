@@ -20,13 +20,13 @@ Xnor_p1 nor_stack enb VDDC VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 a
 Xnor_p2 eval0 CLK nor_stack VDDC sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ same as its partner
 
 * Clock buffer
-Xbuf1_n evalb eval0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fan-out near 3 from the NOR
-Xbuf1_p evalb eval0 VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS
-Xbuf2_n eval evalb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the reset switches off
-Xbuf2_p eval evalb VDDC VDDC sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ raises the tail and reset gates, about 15 fF; half of 6 um saved 31 fJ an evaluation for 0.02 ns at ss_cold
+Xbuf1_n evalb eval0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, fan-out near 2 into the final buffer
+Xbuf1_p evalb eval0 VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS
+Xbuf2_n eval evalb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lowers eval to start the reset, which has the whole half period
+Xbuf2_p eval evalb VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ raises the tail and reset gates, about 15 fF; 1.5 um saved 3 fJ an evaluation but lost codes at sf_cold
 
 * Tail switch
-Xtail tail eval VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 27, enough that the tail drop leaves the pair its overdrive; 6 um cost 12 fJ more an evaluation for 0.002 ns at ss_cold
+Xtail tail eval VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 13, enough that the tail drop leaves the pair its overdrive; 3 um cost 7 fJ more an evaluation for 0.08 ns less at ss_cold
 
 * Input pair
 Xin_p p INP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ WL 4 um2 for 2.4 mV pair sigma, gm/ID 6 to 9 at 1.0 V common mode
@@ -41,10 +41,10 @@ Xlatch_px x y VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.5
 Xlatch_py y x VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its partner
 
 * Reset switches
-Xreset_x x eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets x well within the reset half period
-Xreset_y y eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its partner
-Xreset_p p eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the pair's drains, so no memory of the last decision
-Xreset_q q eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its partner
+Xreset_x x eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, resets x well within the reset half period
+Xreset_y y eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as its partner
+Xreset_p p eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, clears the pair's drains, so no memory of the last decision, also at sf_cold
+Xreset_q q eval VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as its partner
 
 * Latch output inverters
 * Load x and y with these inverters alone. Their outputs return low on every reset, so the load

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults that they could show. The table below keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. A second reading of the plan and the specification added cases 13 and 14. A review of the first cut and of the amended plan, which ran a clean-clone CI run and a column bench of its own with random weights and activations, added cases 15 to 23. Figures come from the runs named in the last column. Rows 1 to 14 give figures from the schematic with estimated wire loads, taken before the comparator was drawn. Rows 15 to 23 say for each figure whether the comparator was simulated from its schematic or its extraction.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults that they could show. The table below keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. A second reading of the plan and the specification added cases 13 and 14. A review of the first cut and of the amended plan, which ran a clean-clone CI run and a column bench of its own with random weights and activations, added cases 15 to 23. Figures come from the runs named in the last column. Rows 1 to 14 give figures from the schematic with estimated wire loads, taken before the comparator was drawn, except the model and flow figures of rows 4, 9 and 13, which were taken with the comparator's extraction. Rows 15 to 23 say for each figure whether the comparator was simulated from its schematic or its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Inputs captured by latches that close after the edge take the CPU's next vector.
      - Blocks the code rows with a CPU-like bench.
      - ACT and the write port are captured at the edge, and each input passes through a kit delay cell, so hold holds with zero input delay.
-     - The column bench changes ACT and the write port 0.3 ns after each edge at every corner. The flow's hold row (flow_hold_slack) is not built yet and is listed in signoff/pending.
+     - The column bench changes ACT and the write port 0.3 ns after each edge at every corner. The flow bench times the routed logic and the simulated Yosys netlist with a minimum input delay of zero at the slow and fast Liberty corners with a 5% derate (flow_hold_slack row).
    * - 5
      - Kickback and injection land on CL but not on VREF, so the offset depends on the bench's source impedance.
      - Costs the five-sigma cover.
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A model bench without the comparator's load reads an LSB 4 to 5.5% high.
      - Blocks model_lsb.
      - The model bench loads CL with the comparator held in reset, the switch and the wire.
-     - Not built yet. The model and its bench are listed in signoff/pending.
+     - The model bench's line deck (bench/model_line.sp) holds the 15 cells, their activation drivers, the DAC, the precharge switch, the comparator's extraction held in reset and the 30 fF wire, and reads CL half a period after each count step. ``signoff sim signoff/alkrest.toml model --corner CORNER`` read lsb_error_pct of 0.165% at tt and 0.471% at ff_hot, the worst of the five corners (Model runs). The same deck at tt without the comparator read a step of 54.345 mV, 2.76% above the model's, in a run made once by hand and not kept as a bench.
    * - 10
      - Ten whole-column runs and faults on column rows take CI to 34 to 50 minutes.
      - Costs CI time.
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The model_lsb row can pass while the SystemVerilog model divides by the 30.5 drawn units instead of Ct, because the bench computes the LSB from its own equation.
      - Would hide a wrong model.
      - The model bench runs model/alkrest_column.sv in Icarus with the extracted Cu and Ct, reads the line step from the model itself, and compares that step with the transistors.
-     - Not built yet. The rule stands in the model bench's entry in signoff/pending.
+     - tests/test_model.py runs model/alkrest_column.sv in Icarus with Ct set to 30.5 drawn units of the tt Cu and compares its step with the tt transistor step typed into the test. It reads 11.5% high and fails the 3% row. The model bench's own Ct is 34.1 units at tt, not the 36 of the budget, so the drawn-unit model reads 11.5% high here rather than 18%.
    * - 14
      - Writes made just after PD release are dropped while the logic is still in reset, and nothing tells the CPU.
      - Field failure.
@@ -120,10 +120,10 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 22
      - The stock flow could time a netlist that no bench simulates, and a zero minimum delay on PG or CMP makes false checks.
      - Blocks the flow rows' meaning.
-     - Hand-placed cells dont_touch, PG false-pathed, CMP's arrival from the comparator's delays, and the netlist that is simulated is the one timed.
-     - Not built yet. The flow bench and its rows are listed in signoff/pending.
+     - Hand-placed cells dont_touch, PG false-pathed, CMP's arrival from the comparator's delays, and the netlist that is simulated is the one timed. The flow starts from the Yosys netlist that the column simulates (SYNTH_NETLIST_FILES), and flow/flow.sh also times that netlist itself in OpenSTA with the same constraints, so the flow bench prints the worse slack of the routed and the simulated netlist.
+     - The flow bench (``make flow``, flow_setup_slack, flow_hold_slack and flow_violations rows). In a first run the simulated netlist missed setup by 0.11 ns at ss_n40C_1v60 on the activation plates, which the routed netlist met only through a buffer that the flow had added, so the half_low inverter became a clkinv_2 (design notes, "Plate outputs late in the simulated netlist"). ``signoff sim signoff/alkrest.toml flow`` then read a setup slack of 0 ns (a latch borrowing time at the decision latches), a hold slack of 0.065 ns and no routing violation. The routed logic's report_power at 50 MHz with the RTL bench's activity is 4.34 pJ a conversion (``make flow-power``), against 3.57 pJ for the simulated netlist without wire parasitics (``make logic-power``), beside the column's 6.17 pJ at tt.
    * - 23
      - A model bench that takes Ct from the measured step compares an equation with itself, and a model that divides by the 30.5 drawn units is never run.
      - Costs the coverage of the model row.
      - The model bench runs the model in Icarus and reads its step, with Ct measured without the count step.
-     - Not built yet. The model bench and its row are listed in signoff/pending, with this rule.
+     - The model bench measures Ct from the line's response to a 5 um square cap_mim_m3_1 stepped onto CL (bench/model_probe.sp) and Cu from a DAC unit's charge (bench/model_charge.sp), runs the model in Icarus and reads the step from the model's own line at the first decision of real conversions. The yield record takes its offset sigma from the offset bench's 30 samples at each corner (Model runs, "Right-code yield"). The model_lsb row at every corner, and the planted fault that types the bitcell's unit 2.25 um long, which reads 10.3% at tt (model_lsb row, faults check).

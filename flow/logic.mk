@@ -43,3 +43,32 @@ logic-sim-gates: $(LOGIC_BUILD)/alkrest_ctrl.v
 logic-power: logic-sim-gates
 	LOGIC_LIBERTY=$(LOGIC_LIBERTY) LOGIC_BUILD=$(LOGIC_BUILD) \
 		openroad -no_init -exit flow/logic_power.tcl | tee $(LOGIC_BUILD)/power.log
+
+# Logic bench and reset test around the model
+# Each bench prints its figure last, so a missing figure means a run that
+# stopped early, and the target fails. Failed checks are a figure, not an error.
+LOGIC_MODEL     = model/alkrest_column.sv
+LOGIC_COLUMN_TB = tb/alkrest_column_tb.sv
+LOGIC_RESET_TB  = tb/alkrest_reset_tb.sv
+LOGIC_BENCH     = $(LOGIC_BUILD)/bench
+
+.PHONY: logic-bench
+
+logic-bench:
+	@mkdir -p $(LOGIC_BENCH)
+	@rm -f $(LOGIC_BENCH)/column.log $(LOGIC_BENCH)/reset.log
+	@echo "logic-bench: compiling the column bench and the reset test"
+	@iverilog -g2012 -o $(LOGIC_BENCH)/column.vvp $(LOGIC_COLUMN_TB) $(LOGIC_MODEL) $(LOGIC_RTL) \
+		2> $(LOGIC_BENCH)/column_compile.log || { cat $(LOGIC_BENCH)/column_compile.log; exit 1; }
+	@iverilog -g2012 -o $(LOGIC_BENCH)/reset.vvp $(LOGIC_RESET_TB) $(LOGIC_MODEL) $(LOGIC_RTL) \
+		2> $(LOGIC_BENCH)/reset_compile.log || { cat $(LOGIC_BENCH)/reset_compile.log; exit 1; }
+	@echo "logic-bench: running the column bench"
+	@vvp -n -l $(LOGIC_BENCH)/column.log $(LOGIC_BENCH)/column.vvp \
+		|| { echo "logic-bench: the column bench stopped with an error"; exit 1; }
+	@grep -q -E "^failures = [0-9]+$$" $(LOGIC_BENCH)/column.log \
+		|| { echo "logic-bench: the column bench stopped before its figure"; exit 1; }
+	@echo "logic-bench: running the reset test"
+	@vvp -n -l $(LOGIC_BENCH)/reset.log $(LOGIC_BENCH)/reset.vvp \
+		|| { echo "logic-bench: the reset test stopped with an error"; exit 1; }
+	@grep -q -E "^unknown_outputs = [0-9]+$$" $(LOGIC_BENCH)/reset.log \
+		|| { echo "logic-bench: the reset test stopped before its figure"; exit 1; }

@@ -12,7 +12,7 @@ MET1_LABEL, MET2_LABEL = (68, 5), (69, 5)
 
 SWAP = {"x": "y", "p": "q", "INP": "INN", "xb": "yb", "xbb": "ybb", "OUTP": "OUTN",
         "keep_pu": "keep_nu", "keep_pd": "keep_nd"}
-SWAP.update({"yb@l": "xb@r", "OUTN@l": "OUTP@r"})
+SWAP.update({"OUTN@l": "OUTP@r"})
 SWAP.update({value: key for key, value in SWAP.items()})
 INTERNAL = {"keep_pu", "keep_nu", "keep_pd", "keep_nd", "nor_stack"}
 
@@ -142,13 +142,6 @@ def riser(net, x, port=None, low=-1e9, high=1e9, reach=(), tracks=None):
     risers.append((net, x, port, low, high, reach, tracks))
 
 
-def bridge(x, lower, upper):
-    """Join two tracks of one net, such as a gate copy on the far side, with a riser at x and its mirror."""
-    for side, swap in ((x, lambda name: name), (-x, SWAP.get)):
-        keys = [only(swap(name), low, high, pick) for name, low, high, pick in (lower, upper)]
-        riser(keys[0][0], side, tracks=keys)
-
-
 def only(net, low, high, pick):
     ys = [y for (name, y) in segments if name == net and low <= y <= high]
     if not ys:
@@ -206,12 +199,12 @@ def axis(islands):
 AXIS_SD, AXIS_GATES = [{"enb", "eval0", "evalb"}, {"eval"}], [{"EN", "CLK"}, {"enb", "eval0"}, {"evalb"}]
 axis_p = axis([(0.84, 0.15, ["VDDC", "enb"], ["EN"]),
                (1.68, 0.15, ["VDDC", "nor_stack", "eval0"], ["enb", "CLK"]),
-               (1, 0.15, ["evalb", "VDDC"], ["eval0"]),
-               (1, 0.15, ["eval", "VDDC", "eval", "VDDC"], ["evalb"] * 3)])
+               (0.84, 0.15, ["evalb", "VDDC"], ["eval0"]),
+               (1, 0.15, ["VDDC", "eval", "VDDC"], ["evalb"] * 2)])
 axis_n = axis([(0.42, 0.15, ["VSS", "enb"], ["EN"]),
                (0.42, 0.15, ["eval0", "VSS", "eval0"], ["enb", "CLK"]),
-               (0.5, 0.15, ["evalb", "VSS"], ["eval0"]),
-               (0.5, 0.15, ["VSS", "eval", "VSS"], ["evalb"] * 2)])
+               (0.42, 0.15, ["evalb", "VSS"], ["eval0"]),
+               (0.5, 0.15, ["eval", "VSS"], ["evalb"])])
 axis_bottom = 0.0
 cursor = row(axis_bottom + RING + 0.4, True, axis_p, AXIS_SD + [{"VDDC"}], AXIS_GATES)
 axis_top = cursor + 0.1 + RING
@@ -221,7 +214,7 @@ edge = EDGE
 # Core NMOS: axis NMOS, tail, input pair, NMOS latch and the strip's NMOS
 core_bottom = axis_top + 1.0
 cursor = row(core_bottom + RING + 0.4, False, axis_n, AXIS_SD + [{"VSS"}], AXIS_GATES)
-tail = (1, 0.15, ["tail", "VSS", "tail", "VSS", "tail"], ["eval"] * 4)
+tail = (1, 0.15, ["VSS", "tail", "VSS"], ["eval"] * 2)
 cursor = row(cursor, False, line_up([tail], 0), [{"tail"}, {"VSS"}], [{"eval"}], inside=True)
 
 pair = (2, 0.5, ["p", "p", "tail", "q", "tail", "p", "p"], ["p", "INP", "INN", "INN", "INP", "p"], "dummy")
@@ -243,29 +236,29 @@ def strip(side, inner):
 latch_bottom = cursor = cursor + 1.0
 latch_n = [(1, 0.3, ["p", "x"], ["y"]), (1, 0.3, ["q", "y", "q"], ["x", "x"]), (1, 0.3, ["x", "p"], ["y"])]
 strip_n = strip([(0.42, 0.15, ["xbb", "VSS", "xb"], ["xb", "x"]),
-                 (0.5, 0.15, ["OUTP", "VSS"], ["yb"]),
+                 (0.5, 0.15, ["OUTN@l", "VSS"], ["xb"]),
                  (0.42, 0.15, ["VSS", "keep_pd", "OUTP"], ["OUTN@l", "xbb"])], STRIP)
 half = len(strip_n) // 2
 # Order the tracks so that x and y, and p and q, carry equal capacitance
 cursor = row(cursor, True, strip_n[:half] + line_up(latch_n, 0.3) + strip_n[half:],
-             [{"p", "OUTN"}, {"x", "yb", "ybb"}, {"VSS"}, {"y", "xb", "xbb"}, {"q", "OUTP"}],
-             [{"xb"}, {"x", "ybb", "OUTN@l", "OUTP@r"}, {"y", "xbb"}, {"yb"}])
+             [{"p", "OUTN", "OUTN@l"}, {"x", "yb", "ybb"}, {"VSS"}, {"y", "xb", "xbb"}, {"q", "OUTP", "OUTP@r"}],
+             [{"xb", "yb"}, {"x", "ybb", "OUTN@l", "OUTP@r"}, {"y", "xbb"}])
 core_top = cursor + 0.1 + RING
 ring(core_bottom, core_top, False, "VSS")
 
 # PMOS latch between the reset switches, with the strip's PMOS, in one n-well row
 well_bottom = core_top + 1.0
 cursor = well_bottom + RING + 0.4
-reset = (1, 0.15, ["p", "VDDC", "x"], ["eval", "eval"])
+reset = (0.42, 0.15, ["p", "VDDC", "x"], ["eval", "eval"])
 latch_p = (1, 0.3, ["y", "VDDC", "x", "VDDC", "y"], ["x", "y", "y", "x"])
 strip_p = strip([(0.84, 0.15, ["xbb", "VDDC", "xb"], ["xb", "x"]),
                  (1, 0.15, ["OUTP", "VDDC"], ["xbb"]),
-                 (0.42, 0.15, ["VDDC", "keep_pu", "OUTP"], ["yb@l", "OUTN"])], STRIP)
+                 (0.42, 0.15, ["OUTN@l", "keep_nu", "VDDC"], ["OUTP", "xb"])], STRIP)
 # Keep eval between the y and x gate tracks. Its coupling into x and y sets the mean offset,
 # 0.75 mV here against 6 mV with eval beside the latch.
 cursor = row(cursor, False, strip_p[:half] + line_up([reset, latch_p, mirror(reset)], 0.3) + strip_p[half:],
-             [{"x", "yb", "ybb"}, {"y", "xb", "xbb"}, {"p", "q", "OUTP", "OUTN"}, {"VDDC"}],
-             [{"y", "xbb"}, {"eval"}, {"x", "ybb"}, {"xb", "yb", "yb@l", "xb@r"}, {"OUTN"}, {"OUTP"}])
+             [{"x", "yb", "ybb"}, {"y", "xb", "xbb"}, {"p", "q", "OUTP", "OUTN", "OUTN@l", "OUTP@r"}, {"VDDC"}],
+             [{"y", "xbb"}, {"eval"}, {"x", "ybb"}, {"xb", "yb"}, {"OUTN"}, {"OUTP"}])
 well_top = cursor + 0.1 + RING
 ring(well_bottom, well_top, True, "VDDC")
 
@@ -301,13 +294,15 @@ for net in ("INP", "INN"):
 pair_riser("x", -1.0, low=latch_bottom)
 pair_riser("xbb", strip_first["xbb"])
 pair_riser("xb", strip_last["xb"])
-pair_riser("OUTP", strip_last["OUTP"], level("OUTP", max))
+pair_riser("OUTP", strip_first["OUTP"], level("OUTP", max))
 
-# Join each far gate copy to the one crossing track of its net
-# A net named net@l or net@r is a gate copy on the far side, so each cross-coupled net crosses the core once.
-keeper = strip_p[0][0] + END + 0.075
-bridge(keeper - 0.415, ("OUTN@l", core_bottom, core_top, max), ("OUTN", well_bottom, well_top, min))
-bridge(keeper, ("yb", latch_bottom, core_top, max), ("yb@l", well_bottom, well_top, min))
+# Join each far copy of an output to the output's crossing track
+# A net named net@l or net@r is an output on the far side, so each output crosses the core once and the
+# latch outputs xb and yb, which switch on every evaluation, stay on their own side.
+outer = strip_p[0][0] - 0.05
+for side, copy, home in ((outer, "OUTN@l", "OUTN"), (-outer, "OUTP@r", "OUTP")):
+    keys = [key for key in segments if key[0] == copy]
+    riser(copy, side, tracks=keys + [only(home, well_bottom, well_top, min)])
 
 # Join the two VDDC rings at both sides
 for side in (-1, 1):

@@ -211,8 +211,10 @@ module alkrest_ctrl (
     assign cmp_en = converting;
 
     // Drive half_low and the 15 activation output gates from one inverter
+    // A clkinv_1 left the activation plates 0.11 ns late for their 7 ns settling
+    // budget at the slow corner, so the inverter is a clkinv_2.
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__clkinv_1 half_low_driver (
+    sky130_fd_sc_hd__clkinv_2 half_low_driver (
         .A(converting),
         .Y(half_low)
     );

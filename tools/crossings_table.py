@@ -178,9 +178,8 @@ def write_table(results, commands, problems, path):
              "crossings are locked corners with the supply or the temperature moved by `--at`.", "",
              "Every figure here comes from the schematics with their estimated wire loads, because each run passes "
              "`--schematic`. The comparator's schematic holds no wire loads, since its layout carries them. Its clock "
-             "buffers and tail were made smaller and its p and q reset switches removed after these runs, to save "
-             "energy, so its rows here are of the earlier comparator, and the crossings were not run on its "
-             "extraction. The wake bench runs the whole column with the synthesised logic.", "",
+             "buffers and tail were made smaller after these runs, to save energy, so its rows here are of the "
+             "earlier comparator, and the crossings were not run on its extraction. The wake bench runs the whole column with the synthesised logic.", "",
              "You repeat every run with `make crossings`, which runs three benches at a time on one core each and "
              "writes this file with tools/crossings_table.py from the logs in build/crossings/. Each log begins with "
              "its exact command and ends with its exit status.", "",

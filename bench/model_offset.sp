@@ -1,0 +1,92 @@
+* Alkrest model comparator offset
+
+.include header.spice
+.include cells.spice
+
+.param period={1000n/fclk_mhz}
+.param rvref=50
+.param span=20m
+.param fine=0.5m
+.param edge=100p
+.param first_evaluation={1n+period/2}
+.param ramp_end={first_evaluation+span/fine*period}
+
+* Supply
+Vsupply vddc 0 {vdd}
+
+* Clock and enable
+Vclock clock_source 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+Rclock clock_source clk 1k
+Venable enable_source 0 {vdd}
+Renable enable_source en 1k
+
+* Differential ramp about VREF
+* Ramp the difference through 20 mV by 0.5 mV a period. The run has no mismatch, so the trip point
+* stays near the extracted layout's own asymmetry, well inside the span.
+Vplus plus_source 0 pwl(0 {vref-span/2} {first_evaluation} {vref-span/2} {ramp_end} {vref+span/2})
+Vminus minus_source 0 pwl(0 {vref+span/2} {first_evaluation} {vref+span/2} {ramp_end} {vref-span/2})
+Rplus plus_source cl {rvref}
+Rminus minus_source rl {rvref}
+
+* Line loads, 36 units each
+* Draw each line as one 15.75 um square MIM, which has the modelled area of 36 units.
+Xline_cl cl 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+Xline_rl rl 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+
+* Comparator
+Xdut cl rl clk en outp outn vddc 0 comparator
+
+* Column loads
+* Load each output as the column loads CMP: three decision latches, the code latch and 6 fF of wire.
+* The column gives CMPB a dummy of the same load.
+Xload_p1 outp 0 0 0 vddc vddc load_p1_q sky130_fd_sc_hd__dlxtp_1
+Xload_p2 outp 0 0 0 vddc vddc load_p2_q sky130_fd_sc_hd__dlxtp_1
+Xload_p3 outp 0 0 0 vddc vddc load_p3_q sky130_fd_sc_hd__dlxtp_1
+Xload_p4 outp 0 vddc 0 0 vddc vddc load_p4_q sky130_fd_sc_hd__dlrtp_1
+Xload_n1 outn 0 0 0 vddc vddc load_n1_q sky130_fd_sc_hd__dlxtp_1
+Xload_n2 outn 0 0 0 vddc vddc load_n2_q sky130_fd_sc_hd__dlxtp_1
+Xload_n3 outn 0 0 0 vddc vddc load_n3_q sky130_fd_sc_hd__dlxtp_1
+Xload_n4 outn 0 vddc 0 0 vddc vddc load_n4_q sky130_fd_sc_hd__dlrtp_1
+Cwire_outp outp 0 6f
+Cwire_outn outn 0 6f
+
+.tran 0.1n {ramp_end+period/2}
+
+.control
+save v(vddc) v(clk) v(outp) v(plus_source) v(minus_source)
+run
+rusage time
+let half = v(vddc)[0] / 2
+
+* Find the first evaluation and the clock period
+let first_fall = -1
+let clock_period = -1
+meas tran first_fall when v(clk)=$&half fall=1
+meas tran clock_period trig v(clk) val=$&half fall=1 targ v(clk) val=$&half fall=2
+
+* Check that the first decision was low
+let first_check = first_fall + clock_period / 4
+let first_outp = 2 * half
+meas tran first_outp find v(outp) at=$&first_check
+
+* Find the first rise of OUTP after the first decision
+let flip_time = -1
+meas tran flip_time when v(outp)=$&half rise=1 td=$&first_check
+
+* Find the clock fall that started the flipping evaluation
+let flip_window = flip_time - clock_period / 2
+let flip_fall = -1
+meas tran flip_fall when v(clk)=$&half fall=1 td=$&flip_window
+
+* Take the input midway between the last low and the first high decision
+if first_outp < half and flip_time > 0 and flip_fall > first_fall
+  let last_low_fall = flip_fall - clock_period
+  let input_difference = v(plus_source) - v(minus_source)
+  meas tran input_high find input_difference at=$&flip_fall
+  meas tran input_low find input_difference at=$&last_low_fall
+  let offset_mv = 1e3 * (input_high + input_low) / 2
+  echo offset_mv = $&offset_mv
+end
+.endc
+
+.end

@@ -22,7 +22,7 @@ Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro b
 
 ## Results
 
-The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model is not built yet. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit dc4244b, whose `signoff run signoff/alkrest.toml` ended SIGNOFF OPEN, with every failing item in signoff/pending and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
+The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit dc4244b, whose `signoff run signoff/alkrest.toml` ended SIGNOFF OPEN, with every failing item in signoff/pending and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -34,9 +34,12 @@ The comparator is drawn (layout/comparator.py, picture below) and every bench of
 | energy | 6 pJ | 6.17 pJ, missed (largest conversion 6.76 pJ, VDDC 4.92, VDDL 1.13, VREF 0.0003) | tt | column | schematic, comparator extracted |
 | powerdown_current | 2 uA | 0.038 uA with every weight kept | ff_hot | powerdown | schematic, comparator extracted |
 | wake_up | 300 ns | 245.8 ns | ss_cold (243.7 ns at tt) | wake | schematic, comparator extracted |
-| model_lsb | 3% | not built | | | model |
-| logic_bench, logic_reset | 0 | not built | | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not built | | | |
+| model_lsb | 3% | 0.47% (0.17% at tt) | ff_hot | model | model against schematic, comparator extracted |
+| logic_bench | 0 failed checks | 0 of 29489 | | logic | model with the RTL |
+| logic_reset | 0 unknown outputs | 0 | | logic | model with the RTL |
+| flow_setup_slack | 0 ns | 0 ns (latch borrowing) | slow and fast Liberty | flow | routed and simulated netlists |
+| flow_hold_slack | 0 ns | 0.065 ns | fast Liberty | flow | routed and simulated netlists |
+| flow_violations | 0 | 0 | | flow | routed |
 | logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl | RTL |
 
 The column bench also prints the smallest line overdrive just before a decision (24.7 mV at tt, 21.6 mV at ss_cold, 21.1 mV at sf_cold and 21.9 mV at ss_cold and 100 MHz) and its CPU time (7.0 minutes at ss_cold, and 9.1 at sf_cold, the slowest, while the other runs shared the machine). That run of `.ci/run` took 15.4 minutes on 8 cores. A second clean-clone run on commit 9da85c3, which changed only how the measurement scripts read the CODE bus, gave the same figures and verdicts in 15.4 minutes. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted, and it misses the 6 pJ limit, as signoff/pending records. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 3.57 pJ a conversion, of which 1.25 pJ runs on the free clock, on the RTL bench's shuffled random activity.
@@ -47,7 +50,19 @@ Each block's shortest bench was also run at the crossings of the specification's
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The comparator is 17.3 um by 36.4 um. Its input pair has four 2 um fingers a device at L 0.5 um in two rows, ABBA over BAAB around the tail sources, with an end dummy at each row end tied to the drain it abuts. The latch pairs are two 1 um fingers a device, interdigitated, and the x-side and y-side devices of the RS latch mirror each other beside the latch rows. The enable inverter, clock NOR and buffers sit on the axis below the core. The extraction holds 97.6 fF of wiring, with x at 7.56 fF against y at 7.46 fF (1.43%) and p at 7.23 fF against q at 7.31 fF (1.12%), from `signoff extract signoff/comparator.toml comparator` and tools/extracted_caps.py.
+The comparator is 17.3 um by 36.0 um. Its input pair has four 2 um fingers a device at L 0.5 um in two rows, ABBA over BAAB around the tail sources, with an end dummy at each row end tied to the drain it abuts. The latch pairs are two 1 um fingers a device, interdigitated, and the x-side and y-side devices of the RS latch mirror each other beside the latch rows, each side holding the output drivers that its own latch outputs switch. The enable inverter, clock NOR and buffers sit on the axis below the core. The extraction holds 98.5 fF of wiring, with x at 7.01 fF against y at 6.94 fF (1.02%) and p at 7.01 fF against q at 7.09 fF (1.16%), from `signoff extract signoff/comparator.toml comparator` and tools/extracted_caps.py.
+
+## Model
+
+The real-number SystemVerilog model (model/alkrest_column.sv) has the macro's ports and runs the control logic of rtl/alkrest_ctrl.sv unchanged. After each trial its line is VREF plus VDD times the sum over every plate of its capacitance and its step, divided by Ct, and its comparator decides the sign of CL minus RL plus its offset after its delay. The model bench (alkrest/model.py) measures Cu, Ct, the offset and the delay in transistor runs of its own at each corner, runs the model in Icarus with them, and compares the model's line step with the step of the transistor line, which holds the comparator's extraction in reset. Ct comes from the line's response to a kit capacitor stepped onto it, so the comparison is no identity. doc/model_runs.md gives the bench's figures at every corner and the records that CI does not run (codes against count, random weights and activations, and a right-code yield over 1000 samples of offset and unit mismatch).
+
+The logic bench (tb/alkrest_column_tb.sv) checks the RTL around the model in Icarus: every count from random weights and activations, back-to-back writes from every sequencer state, writes during reset and the held-invalid conversion, power-down in every state and wake-up. Its reset test (tb/alkrest_reset_tb.sv) counts every unknown output after release.
+
+## Logic flow
+
+flow/flow.sh takes the logic through the kit's stock OpenROAD flow (platform sky130hd) to a routed layout under build/flow, with the slow and fast Liberty corners (ss_n40C_1v60 and ff_100C_1v95) and a 5% derate. The flow starts from the Yosys netlist that the column benches simulate (SYNTH_NETLIST_FILES), and the hand-placed clock and delay cells are dont_touch. Because the flow still adds hold cells and buffers that no bench simulates, the script also times the simulated netlist itself in OpenSTA with the same constraints and derate, and the flow bench prints the worse slack of the two netlists. The constraints (flow/alkrest_ctrl.sdc) give CMP its arrival from the comparator's fastest and slowest delay after the falling edge, the plate outputs their 7 ns settling budget before that edge, every CPU input a minimum delay of zero, and PG a false path.
+
+Two details differ from the architecture's plan. The write port's capture gate is opened by WE itself, and the write flag that drives the word lines is a latch, so an idle port costs no clock. The flow builds no clock tree, because the hand-placed gates are the tree, and the routed clock network is the simulated one plus wire.
 
 ## Building and testing
 
@@ -63,6 +78,12 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges and writes doc/crossings.md |
 | `make logic-sim` | Runs the RTL bench of the control logic in Icarus |
 | `make layout-png` | Draws doc/comparator_layout.png from the GDS with KLayout |
+| `make logic-bench` | Runs the logic bench and the reset test around the model in Icarus |
+| `make flow` | Places and routes the logic with the stock flow and prints its slacks and routing violations |
+| `make flow-power` | Reports the routed logic's power with the RTL bench's activity |
+| `make model-records` | Runs the model bench and the offset bench at every corner, then the model's records (doc/model_runs.md) |
+| `make datasheet-runs` | Runs the comparator's delay against overdrive for the datasheet |
+| `make datasheet-plots` | Draws the datasheet's curves into doc/ from a whole signoff run, the delay sweep and the model records (needs ImageMagick) |
 
 `.ci/run` installs what the build uses and calls `make test`, then prints `signoff/pending`.
 
@@ -98,12 +119,13 @@ After bit k has been tried, CL = VREF + (N - D + 1/2) LSB, where N is the count,
 | Folder | Contents |
 |---|---|
 | circuit/ | One hand-written SPICE subcircuit a block, and the column top |
-| rtl/, tb/, flow/ | Control logic, its Icarus bench, and its synthesis and power scripts |
+| rtl/, tb/, flow/ | Control logic, its Icarus benches, its synthesis and power scripts, and the stock flow's script and constraints |
+| model/ | Real-number model of the column and the make targets of its records |
 | bench/ | ngspice benches (the stimulus files are written by tools/column_stimulus.py), and bench/crossings.toml with the crossing corners and the review benches that CI does not run |
 | signoff/ | The locked limits, the two sign-off configurations (the column and the drawn comparator) and the pending list |
 | layout/ | The comparator's gdstk layout script and its picture script |
 | alkrest/, tests/ | Python measurement code and its pytest cases |
-| tools/ | gm/ID table script, stimulus writer, logic netlist writer |
-| doc/ | Design review table and design notes |
+| tools/ | gm/ID table script, stimulus writer, logic netlist writer, datasheet curves |
+| doc/ | Datasheet and its curves, design review table, design notes, model runs, crossings and review runs |
 
-Packages used beyond the machine's tools are numpy, scipy, pytest and gdstk from PyPI and make and patch from Debian.
+Packages used beyond the machine's tools are numpy, scipy, pytest and gdstk from PyPI and make, patch and gawk from Debian. The datasheet curves are drawn with the machine's ImageMagick, outside CI.

@@ -2,7 +2,7 @@
 
 The specification's ranges (1.6 to 1.95 V, -40 to 125 C, every process corner) meet at corners that the five locked corners do not hold. Each block's shortest bench was run once at five such crossings, outside CI, from the configuration bench/crossings.toml. That file includes signoff/alkrest.toml and adds the two corners that set the passives against the transistors, so CI does not run them. The other three crossings are locked corners with the supply or the temperature moved by `--at`.
 
-Every figure here comes from the schematics with their estimated wire loads, because each run passes `--schematic`. The comparator's schematic holds no wire loads, since its layout carries them. Its clock buffers and tail were made smaller and its p and q reset switches removed after these runs, to save energy, so its rows here are of the earlier comparator, and the crossings were not run on its extraction. The wake bench runs the whole column with the synthesised logic.
+Every figure here comes from the schematics with their estimated wire loads, because each run passes `--schematic`. The comparator's schematic holds no wire loads, since its layout carries them. Its clock buffers and tail were made smaller after these runs, to save energy, so its rows here are of the earlier comparator, and the crossings were not run on its extraction. The wake bench runs the whole column with the synthesised logic.
 
 You repeat every run with `make crossings`, which runs three benches at a time on one core each and writes this file with tools/crossings_table.py from the logs in build/crossings/. Each log begins with its exact command and ends with its exit status.
 

@@ -109,6 +109,28 @@ The first clean layout was 12.3 um wide and 55.8 um tall and carried 128 fF of w
 
 The delay at ss_cold was 1.44 ns after attempt 1, 1.53 ns after attempt 2 and 1.47 ns after attempt 3, against the 2 ns limit. Attempt 3 failed and was taken back, as the next note says, so the comparator stands at attempt 2 and the column at 6.17 pJ, over the 6 pJ limit. The energy row stands in signoff/pending with that figure. Li and poly straps inside the latch and output devices in place of metal tracks, and reset switches beside the pair, were not tried.
 
+## Comparator energy, fourth attempt
+
+The logic's half_low inverter became a clkinv_2 to meet the plates' setup (see "Plate outputs late in the simulated netlist"), and on that tree the comparator of attempt 2 read 6.2103 pJ a conversion (`signoff sim signoff/alkrest.toml column --corner tt`). A fourth attempt then cut the comparator's evaluation energy, measured on a copy of the delay bench at tt with the supply charge integrated over two whole periods, with the delay from the same deck at ss_cold.
+
+| Step | Change | Evaluation | Delay at ss_cold | x/y | p/q | Column at tt |
+|---|---|---|---|---|---|---|
+| 4a | Reset switches at 0.42 um | 597.7 fJ | 1.505 ns | 0.73% | 1.10% | not run |
+| 4b | 4a, tail 2 um, final buffer PMOS 2 um | 574.6 fJ | 1.634 ns | 0.73% | 1.10% | 6.0641 pJ |
+| 4e | 4b, first buffer 0.84 and 0.42 um, final buffer NMOS 0.5 um | 567.8 fJ | 1.637 ns | not read | not read | not run |
+| 4f | 4e, output drivers drawn on the side of the latch outputs that switch them | 561.9 fJ | 1.596 ns | 2.21% | 1.19% | not run |
+| 4g | 4f, xb and yb on one gate track (kept) | 560.4 fJ | 1.591 ns | 1.02% | 1.16% | 6.0015 pJ |
+| 4h | 4g, final buffer PMOS 1.5 um | 557.6 fJ | 1.623 ns | 1.02% | 1.16% | 5.9885 pJ |
+| 4i | 4h, clock NOR PMOS 1.26 um | 555.4 fJ | 1.664 ns | 1.02% | 1.16% | 5.9806 pJ |
+
+Step 4g is kept and misses the 6 pJ limit by 0.0015 pJ. Step 4h returned eleven codes one below their count at sf_cold, at 50 and 100 MHz, the pattern of the earlier failure without p and q reset switches, while steps 4g and 4i and attempt 2 returned every code there. The three differ only in the timing and slope of the comparator's clock edge, so the column at sf_cold sits near an edge that was not found, and a change to the clock path must be run at sf_cold before it is kept. Step 4i read an offset sigma of 3.21 mV over the 30 samples, past the 3 mV stretch row, and was taken back (next note). Tying the pair's end dummies to VSS saved 6 fJ an evaluation on an edited extraction, but needs the dummies in the schematic. Output drivers at 0.84 and 0.42 um saved 1.5 fJ for 0.05 ns.
+
+The logic was tried again on a logic-only transistor deck at tt (ten conversions with random activations, not a project bench), whose VDDC energy a conversion was 2.502 pJ for the logic with the clkinv_2. A sequencer of dfxtp flops with a synchronous reset read 2.539 pJ. Removing the activation delay cells read 2.387 pJ, which shows their share but breaks hold. Activation latches that close at the falling edge of cycle 0, which need no delay cells, read 2.508 pJ through and2b gates and 2.485 pJ as dlxbn latches behind nand2 gates, too little to change the capture timing. With a clkinv_1 in place of the clkinv_2, the column read 5.954 pJ with step 4g, and with a nor2_2 decoding half_low from two state bits 6.0158 pJ. The clkinv_1 misses the plates' setup, so the clkinv_2 stays, and the energy row stands in signoff/pending at 6.0015 pJ.
+
+## Offset samples follow the extraction's device order
+
+Each mismatch sample is drawn in the order of the devices in the extracted netlist, which Magic sets from the geometry. A change of the clock NOR's width moved that order, and its 30 samples read a sigma of 3.22 mV against 2.74 mV for the same comparator drawn with the old NOR, with samples that bear no relation to each other. The 30-sample sigma of one design therefore moves by about 0.4 mV from one drawing to the next, as the spread of a sigma from 30 samples (about 13%) predicts. A run of a few hundred samples was not made.
+
 ## p and q without reset switches failed at sf_cold
 
 With the p and q reset switches removed, the offset deck at tt read 2.25 mV of sigma, and its rising and falling ramps with mismatch off tripped within 0.001 mV, so the comparator looked free of memory. The clean-clone CI run then returned ten codes one below their count at sf_cold, and the wake bench there found no right code. At slow NMOS, 1.6 V and -40 C the NMOS latch pair, whose gates sit at only 1.6 V, leaves p and q far below VDDC by the end of the reset half period, and the side that last fell starts lower. The switches are back, with the track orders that balanced them. A memory check at tt alone does not cover a change that weakens a reset path, so such a change must be run at the slow corners before it is kept.
@@ -128,3 +150,31 @@ The first PD pulse runs used the wake bench's 0.5 ns largest step. At ff_hot wit
 ## Restart after a short PD pulse is slow
 
 After a PD pulse of 0.1 to 3 ns, power-good stays low for the whole stretch of its RC timer (57 ns at ff_hot, 100 ns at ss_cold), and the usual 240 ns of wake-up follows. VALID then returns 340.9 ns after the pulse at ss_cold in the worst phase, over the 300 ns wake-up limit if a short pulse counts as a release. The stretch spreads from 54 to 113 ns over the crossings, so no setting of the present timer gives at least 40 ns everywhere and at most 60 ns at ss_cold. This is not mended and stands in signoff/pending.
+
+## Drawn-unit model reads 11.5% high, not 18%
+
+The plan expected a model that divides by the 30.5 drawn units to read 18% high, from a Ct of 36 units. The model bench measures Ct at 34.1 units at tt, because the comparator held in reset, the precharge switch and its dummy add only about 20 fF to the 30.5 units and the 30 fF wire. The drawn-unit model therefore reads 11.5% high and still fails the 3% row. The pytest case that runs such a model in Icarus first compared against Ct/(30.5 Cu) - 1 (11.68%), but the model at the measured Ct sits 0.17% below the transistor step, so the case now compares the drawn-unit step with the typed transistor step and reads 11.49%.
+
+## Model bench copies and Icarus output
+
+The model bench's copies of the offset and delay decks did not print `rusage time`, so the script's check for a finished analysis failed on them. Both copies now print it. vvp also printed a "$finish called at" line that the bench's strict reader rejected. The Icarus bench ends with `$finish(0)`, and its error lines start with "error", which the reader turns into a failure.
+
+## Power-good in the model lost a second PD pulse
+
+The logic bench found two faults in the model's power-good. A PD pulse within the power-good delay was lost, because the delay waited from the first release and then checked only that PD was low, so power-good rose 20 ns after the last release instead of 40 ns. With PD held low from time zero, power-good never rose, because the step of PD from x could come before the block that waits for it. Each release now schedules a check stamped with its own time, and only the latest release's check raises power-good. An initial block starts the delay for a PD held low from time zero.
+
+## Unknown rows in the logic bench
+
+The model's cells start unknown, and a row whose write PD cuts short becomes unknown, as the specification leaves it undefined. The first random traffic in the logic bench activated such rows, the model's comparator returned x, and three checks failed with an unknown code as VALID rose. The logic cannot know such a row, so the bench now activates only rows it has written and rewrites a cut row once writes are accepted again. The reset test met the same unknown rows and does the same.
+
+## Plate outputs late in the simulated netlist
+
+The first flow run met setup on the routed netlist but missed it by 0.11 ns at ss_n40C_1v60 on the simulated Yosys netlist. The path ran from a sequencer flop through the or3_1 that decodes the conversion, and the hand-placed clkinv_1 that drives half_low and the 15 activation output gates, to act_on, against the plates' 7 ns settling budget before the falling edge. The flow had met it only by adding a buffer behind that inverter, which no bench simulates. The inverter is now a clkinv_2, which gives 0.13 ns more on that path.
+
+## Stock flow and the hand-placed clock cells
+
+With every hand-placed clock cell dont_touch, the tree builder stopped with ODB-0370 when it tried to move write_clear's clock pin onto a buffer, and with the cells free it built trees on every gated clock and detailed placement failed. The tree builder now gets CLK as its only root and skips it, so the hand-placed cells are the clock tree and the routed clock network is the simulated one plus wire. The resizer then stopped with RSZ-3009 when it tried to put a hold buffer between an input port and its dont_touch delay cell, so the nets from the ports into the delay cells are dont_touch too. global_connect skips dont_touch cells (ODB-0383), which left the 37 hand-placed cells without supply pins. They are freed in the power grid step and kept again after it, and the step stops the flow if any supply pin is still open.
+
+## False hold misses through transparent latches
+
+With the plate outputs held 1.53 ns after the falling edge, the timer reported hold misses of about 1 ns from the decision latches to sar, from the capture latches to act_on, from released_late and the code gate's enable to PRE, and removal misses at write_active and write_bit. Each path is ruled out by the logic (the trial term, the half_low mask, a flag that falls only by reset, a clock gate held shut by CLK, gates that are never open together), and each has a hold-only false path with its reason in flow/alkrest_ctrl.sdc.

@@ -1,6 +1,6 @@
 # Design review runs
 
-These runs answer three items of the design review (items 8, 11 and 12 of the design review table). They are longer or more special than CI needs, so their benches sit in bench/crossings.toml, outside signoff/, and you run them with make targets from bench/review.mk. Every figure below comes from the schematics with their estimated wire loads, because every run passes `--schematic`. The comparator's clock buffers and tail were made smaller and its p and q reset switches removed after these runs, to save energy, so the comparator in them is the earlier one, and none of them was run on the comparator's extraction. The logic is the synthesised netlist that `make logic` writes, simulated with the kit's cell SPICE.
+These runs answer three items of the design review (items 8, 11 and 12 of the design review table). They are longer or more special than CI needs, so their benches sit in bench/crossings.toml, outside signoff/, and you run them with make targets from bench/review.mk. Every figure below comes from the schematics with their estimated wire loads, because every run passes `--schematic`. The comparator's clock buffers and tail were made smaller after these runs, to save energy, so the comparator in them is the earlier one, and none of them was run on the comparator's extraction. The logic is the synthesised netlist that `make logic` writes, simulated with the kit's cell SPICE.
 
 | Target | Runs | Bench |
 |---|---|---|

@@ -1,0 +1,137 @@
+# Alkrest datasheet
+
+Alkrest is a binary compute-in-memory column for SKY130, delivered as a hard macro that sits beside a microcontroller's CPU and runs small keyword and gesture classifiers. It holds fifteen one-bit weights in 6T cells. While it is awake it converts continuously, one conversion every five clock cycles, and each conversion returns a 4-bit code equal to the number of rows whose activation and weight are both one. It works from 1.6 V to 1.95 V and from -40 C to 125 C, and it sleeps with its weights kept.
+
+Each cell drives the bottom plate of a 2.5 um by 2.5 um MIM unit through an AND pair of its weight and its activation. The units' top plates form one compute line, CL. A 4-bit charge-redistribution SAR on the same line (binary DAC units 8, 4, 2 and 1, and a half unit that puts every threshold midway between two counts) brings the line back towards the 1.0 V reference, so every close decision is made at 1.0 V. A StrongArm latch compares CL against a replica line RL and drives the symmetric AND-OR RS latch of the StrongArm and symmetric RS latch comparator paper (Section 3), whose two outputs have equal drive and delay. Staged header switches power the periphery down, and the cells and output clamps stay on VDD.
+
+## Block diagram
+
+```
+                 VDD (always on)                                  VREF (1.0 V)
+                   |                                                |
+  PD --------> [power control: PD filter, staged headers] --> VDDC, VDDL (switched)
+                   |                                                |
+  WE WADDR WDATA -> [control logic] --> [word-line drivers] --> 15 x [bitcell]
+  ACT[14:0] ------> [control logic] --> [activation drivers] -->   6T + AND pair + Cu
+  CLK ------------> [control logic] --> [DAC drivers] --> [DAC 8,4,2,1 Cu + Cu/2]
+                         ^                                   |  bottom plates
+                         |                                   v
+                         +--- [comparator] <-- CL (top plates) <-- [precharge switch] <-- VREF
+                              StrongArm          RL (replica)  <-- [precharge switch] <-- VREF
+                              + AND-OR RS latch
+  CODE[3:0] VALID <-- [output clamps] <-- control logic
+```
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| ACT[14:0] | input | VDDC | Activations, captured at the rising edge that starts cycle 1 |
+| WE | input | VDDC | Write enable, sampled at every rising edge |
+| WADDR[3:0] | input | VDDC | Row to write (0 to 14). Address 15 writes nothing |
+| WDATA | input | VDDC | Weight to write |
+| CLK | input | VDDC | 50 MHz clock (100 MHz stretch) |
+| PD | input | VDD | Power-down, active high, asynchronous |
+| VREF | analog input | none | 1.0 V common-mode reference |
+| CODE[3:0] | output | VDD clamp | Count of rows whose activation and weight are both one |
+| VALID | output | VDD clamp | High while CODE is right for its conversion |
+| VDD, VSS | supply | | 1.6 V to 1.95 V |
+
+## Conversion
+
+The macro converts as long as PD is low and CLK runs. A conversion takes five cycles. You present the activations before the rising edge that starts cycle 1, and CODE and VALID change at the rising edge that starts the next cycle 0, 100 ns later at 50 MHz.
+
+| Cycle | Rising edge | Falling edge |
+|---|---|---|
+| 0, reset | Cell plates low, DAC plates high, half plate low, CL and RL joined to VREF, comparator in reset | CL and RL released from VREF together |
+| 1, bit 3 | Activations captured, cell plates driven with ACT AND W, DAC 8 low, half plate high | Comparator decides d3 |
+| 2, bit 2 | DAC 8 stays low if d3, DAC 4 low | Decides d2 |
+| 3 and 4 | Bits 1 and 0 in the same way | Decide d1 and d0 |
+| next 0 | CODE takes d3 d2 d1 d0, VALID updated | |
+
+After bit k has been tried, CL = VREF + (N - D + 1/2) LSB, where N is the count, D the trial code and LSB = Cu VDD / Ct. Ct is the whole line's capacitance, 33.4 to 34.8 units with the comparator's input, the precharge switch and the wire. One count moves the line by about VDD/34, 47.8 mV at ss_cold (1.6 V) and 52.9 mV at tt, so every decision has about half an LSB of overdrive, less the comparator's offset.
+
+## Writing weights
+
+Every cycle with WE high at a rising edge writes WDATA into row WADDR in the low half of the next cycle. Writes may run back to back, and a write may start in any cycle of a conversion. A conversion during whose cycles 1 to 4 a row (0 to 14) is written returns VALID low, because its code may mix the old and the new weight. A write to address 15 writes nothing and does not mark its conversion invalid. Writes are ignored from PD assertion until VALID first rises after release, including a write sampled on that edge.
+
+## Power-down and wake-up
+
+PD high turns both header stages off at once and drops power-good. CODE and VALID are clamped low, every word line is clamped low and the logic is held in reset, while the cells keep their weights on VDD. The clock may keep running in power-down. A write cut short by PD leaves its row undefined, so you must write that row again. Any PD pulse, however short, holds power-good low for at least two clock periods, so the logic is reset as a whole.
+
+After release the stage 1 headers charge the switched rails with a limited inrush. Power-good rises once VDDC passes about 80% of VDD, and the logic leaves reset at the second rising edge after power-good. The first conversion is held invalid while the rails settle, and VALID rises with the code of the second.
+
+| Wake-up step, worst phase, 50 MHz | Time |
+|---|---|
+| PD release to power-good | at most 60 ns |
+| Two rising edges after power-good | up to 40 ns |
+| Conversion held invalid | 100 ns |
+| First valid conversion | 100 ns |
+| Release to VALID with a right code | at most 300 ns |
+
+## Timing
+
+ACT and the write port are sampled at rising edges of CLK. A CPU's flops may change them right after the sampling edge, because every input passes through a kit delay cell ahead of its capture latch or flop. A new value must arrive within 5 ns of the rising edge that launches it. CODE and VALID leave the logic 0.43 ns (fast) to 1.46 ns (slow) after the rising edge that starts cycle 0 and then pass the output clamps. PD is asynchronous.
+
+| Parameter | Min | Max | Unit | Condition |
+|---|---|---|---|---|
+| CLK period | 20 | | ns | 50 MHz. The column also converts at 100 MHz at tt and ss_cold (stretch) |
+| Input hold after the sampling edge (ACT, WE, WADDR, WDATA) | 0 | | ns | Flow constraint, met at both Liberty corners |
+| Input valid after the preceding rising edge | | 5 | ns | Flow constraint, met at both Liberty corners |
+| CLK to CODE and VALID at the logic's outputs | 0.43 | 1.46 | ns | OpenSTA on the simulated netlist, ff_100C_1v95 and ss_n40C_1v60, 5% derate |
+| Comparator delay after the falling edge | 0.66 | 1.59 | ns | Minimum at ff_hot with 400 mV overdrive, maximum at ss_cold with 10 mV, extracted |
+
+The constraints that give these figures are in flow/alkrest_ctrl.sdc. The flow bench (`make flow`) times both the routed logic and the simulated Yosys netlist against them at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5% derate, and prints the worse slack of the two.
+
+## Model
+
+The real-number SystemVerilog model, model/alkrest_column.sv, has the macro's ports with VDD and VREF as real inputs, and it runs the control logic of rtl/alkrest_ctrl.sv unchanged. You can use it in a system simulation in place of the transistor netlist. Its parameters are measured at each corner by the model bench.
+
+| Parameter | Meaning | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| CU | Unit capacitance (fF) | 14.05 | 16.80 | 11.62 | 14.04 | 14.04 |
+| CT | Line capacitance (fF) | 478.5 | 561.7 | 404.8 | 476.1 | 477.4 |
+| OFFSET | Added to CL minus RL (mV), the negative of the comparator's nominal trip point | -0.50 | -0.50 | 0.50 | -0.50 | -0.50 |
+| DELAY_NS | Comparator delay at 10 mV (ns) | 1.03 | 1.51 | 0.83 | 1.27 | 1.28 |
+| PG_DELAY_NS | PD release to power-good (ns) | 40 | 40 | 40 | 40 | 40 |
+
+PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.47% at every corner (model_lsb row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
+
+## Results
+
+The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone CI run named above it. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner.
+
+<!-- results table: written by tools/datasheet_table.py -->
+<!-- end of results table -->
+
+## Curves
+
+Each curve is drawn by tools/datasheet_plots.py (`make datasheet-plots`) from the runs named under it.
+
+![Code against count](plot_transfer.png)
+
+Code against count at each corner, from the model with each corner's parameters (`make model-codes`). The curves are shifted slightly apart so that all five show.
+
+![Comparator delay against overdrive](plot_delay.png)
+
+Comparator clock-to-output delay against overdrive on the extraction at tt, ss_cold and ff_hot (`make datasheet-runs`).
+
+![Offset histogram](plot_offset.png)
+
+Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the CI run.
+
+![Energy against count](plot_energy.png)
+
+Energy of each conversion of the column bench's count sweep at tt, from the column bench of the CI run. Each count comes from a random row set, so the energy follows the activations that change and the decisions taken more than the count.
+
+![Wake-up](plot_wake.png)
+
+Wake-up at tt from the wake bench of the CI run. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
+
+![Comparator layout](comparator_layout.png)
+
+The comparator's layout, 17.3 um by 36.0 um, drawn by layout/comparator.py.
+
+## Known limitations
+
+The energy a conversion at tt misses the 6 pJ limit. After a PD pulse of a few nanoseconds, VALID returns up to 340.9 ns after the pulse at ss_cold, because the power-good stretch comes before the usual wake-up. Both stand in signoff/pending with their figures, and doc/design_notes.md records the attempts.
