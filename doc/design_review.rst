@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A model bench without the comparator's load reads an LSB 4 to 5.5% high.
      - Blocks model_lsb.
      - The model bench loads CL with the comparator held in reset, the switch and the wire.
-     - The model bench's line deck (bench/model_line.sp) holds the 15 cells, their activation drivers, the DAC, the precharge switch, the comparator's extraction held in reset and the 30 fF wire, and reads CL half a period after each count step. ``signoff sim signoff/alkrest.toml model --corner CORNER`` read lsb_error_pct of 0.165% at tt and 0.471% at ff_hot, the worst of the five corners (Model runs). The same deck at tt without the comparator read a step of 54.345 mV, 2.76% above the model's, in a run made once by hand and not kept as a bench.
+     - The model bench's line deck (bench/model_line.sp) holds the 15 cells, their activation drivers, the DAC, the precharge switch, the comparator's extraction held in reset and the 30 fF wire, and reads CL half a period after each count step. The model bench of the CI run of f7683f2 read lsb_error_pct of 0.14% at tt and 0.38% at ff_hot, the worst of the five corners. The same deck at tt without the comparator read a step of 54.345 mV, 2.76% above the model's, in a run made once by hand and not kept as a bench.
    * - 10
      - Ten whole-column runs and faults on column rows take CI to 34 to 50 minutes.
      - Costs CI time.
@@ -85,45 +85,45 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 15
      - The column bench changed one activation a conversion and read 5.53 pJ. Random weights and activations give 5.8 pJ on average and single conversions of 6.3 to 6.4 pJ, because the logic took 4.3 pJ.
      - Costs margin, and with the extracted comparator blocks energy.
-     - The energy figure is the mean over a sweep of the counts 0 to 15, each from a random row set, with VREF's share counted and the largest conversion printed. The logic was reworked for energy (design notes, "Energy on random row sets"), and the comparator's wiring and clock buffers were cut (design notes, "Comparator energy on the extraction").
-     - ``signoff sim signoff/alkrest.toml column --corner tt`` with the comparator's extraction read 6.17 pJ a conversion over the sweep (largest conversion 6.76 pJ), of which 4.92 pJ passed through the VDDC headers, 1.13 pJ through the VDDL headers and 0.0003 pJ came from VREF. That misses the 6 pJ limit, and the energy row stands in signoff/pending with this figure. The logic took three recorded attempts and the comparator three, and the one comparator change that reached 5.90 pJ returned wrong codes at sf_cold and was taken back (design notes). Not fixed.
+     - The energy figure is the mean over a sweep of the counts 0 to 15, each from a random row set, with VREF's share counted and the largest conversion printed. The logic was reworked for energy (design notes, "Energy on random row sets"), and the comparator's wiring, reset switches, tail and clock buffers were cut (design notes, "Comparator energy on the extraction" and "Comparator energy, fourth attempt").
+     - The column bench at tt with the comparator's extraction, in the clean-clone CI run of f7683f2: 6.0015 pJ a conversion over the sweep (largest conversion 6.58 pJ), of which 4.71 pJ passed through the VDDC headers, 1.16 pJ through the VDDL headers and 0.0004 pJ came from VREF. That misses the 6 pJ limit by 0.0015 pJ, and the energy row stands in signoff/pending with this figure. The logic and the comparator took four recorded attempts each, and the comparator changes that went under 6 pJ returned wrong codes at sf_cold or moved the offset samples past the 3 mV stretch row, so they were taken back (design notes). Not fixed.
    * - 16
      - Every row written to one and counts built by adding rows in order, so an AND pair that passes ACT alone, or a cell that cannot be written from zero to one, would pass.
      - Could pass a failing part.
      - The column bench writes every row to zero and converts with every row active, writes every row to one and sweeps the counts in a shuffled order from random row sets (seed 1515), then writes zeros into seven rows and converts two complementary halves of a random split. The schedule is alkrest/schedule.py.
-     - The column bench at every corner (codes_typical, codes_every_corner, codes_100mhz). At tt the run returned every count right with VALID right, with the comparator's extraction. In the CI run of dc4244b the column returned every count right at all five corners, and at tt and ss_cold at 100 MHz. An earlier run, of the comparator without its p and q reset switches, returned ten wrong codes at sf_cold (design notes).
+     - The column bench at every corner (codes_typical, codes_every_corner, codes_100mhz). At tt the run returned every count right with VALID right, with the comparator's extraction. In the CI run of f7683f2 the column returned every count right at all five corners, and at tt and ss_cold at 100 MHz. An earlier run, of the comparator without its p and q reset switches, returned ten wrong codes at sf_cold (design notes).
    * - 17
      - CMP drove four latch inputs and 6 fF of wire in the column while CMPB drove nothing, and the benches loaded each output with one latch and 10 fF.
      - Minor.
      - CMPB drives a dummy of three dlxtp_1 and one dlrtp_1 inputs and 6 fF in the column, and the offset, delay and noise benches load both outputs in the same way, so the RS latch sees equal loads everywhere and the benches see the column's load. Without the dummy the column saved 0.06 pJ a conversion at tt, which was not worth unequal delays.
-     - The delay bench with the column's loads, ``signoff run signoff/comparator.toml`` on the extraction in the CI run of dc4244b: 1.04 ns at tt, 1.53 ns at ss_cold, 0.83 ns at ff_hot, 1.28 ns at sf_cold and 1.29 ns at fs_hot, against 2 ns. The schematic with the earlier estimated wire loads read 0.76 ns at ss_cold.
+     - The delay bench with the column's loads, ``signoff run signoff/comparator.toml`` on the extraction in the CI run of f7683f2: 1.08 ns at tt, 1.59 ns at ss_cold, 0.87 ns at ff_hot, 1.30 ns at sf_cold and 1.36 ns at fs_hot, against 2 ns. The schematic with the earlier estimated wire loads read 0.76 ns at ss_cold.
    * - 18
      - The half-LSB margin was judged against five offset sigmas alone, with no noise estimate.
      - Minor.
      - bench/comparator_noise.sp holds x and y at the supply, the state at the start of integration, runs .noise with the sparse solver, and integrates the input-referred spectrum from 1 kHz up, weighted by the sinc squared response of the integration window that a transient of the same deck measures. The line's kT/C takes 36 units of 14.0 fF on each line. Both are estimates from .noise and a formula, not from a transient with noise.
-     - ``make review-noise`` on the schematic comparator: input-referred noise 0.79 mV rms at tt, 0.62 at ss_cold, 0.98 at ff_hot, 0.69 at sf_cold and 0.88 at fs_hot, with kT/C of 0.11 to 0.15 mV. With the offset sigma of 2.28 mV on the extraction at tt and the largest noise at 1.6 V (0.69 mV at sf_cold), five times the root sum of squares is 11.9 mV against the half LSB of 22 mV at 1.6 V. The noise figures are of the schematic comparator before its clock buffers and tail were made smaller.
+     - ``make review-noise`` on the schematic comparator: input-referred noise 0.79 mV rms at tt, 0.62 at ss_cold, 0.98 at ff_hot, 0.69 at sf_cold and 0.88 at fs_hot, with kT/C of 0.11 to 0.15 mV. With the offset sigma of 2.74 mV on the extraction at tt (CI run of f7683f2) and the largest noise at 1.6 V (0.69 mV at sf_cold), five times the root sum of squares is 14.1 mV against the half LSB of 22 mV at 1.6 V. The noise figures are of the schematic comparator before its clock buffers, tail and reset switches were made smaller, and the noise deck was not run on the present comparator.
    * - 19
      - End dummies of the input pair with a gate on VSS are devices that the schematic lacks, so LVS fails.
      - Blocks the comparator's LVS.
      - Each dummy has its gate and both diffusions on the drain it abuts, so it is dropped as shorted. The enable inverter, clock NOR and buffers sit on the axis, uncopied.
-     - ``signoff run signoff/comparator.toml``: lvs matches 41 devices and 8 ports, drc is clean in Magic and KLayout. ``signoff extract`` and tools/extracted_caps.py give x 7.56 fF against y 7.46 fF (1.43%), p 7.23 fF against q 7.31 fF (1.12%), and INP 3.91 fF against INN 3.86 fF, 97.6 fF of wiring in all. The offset bench's mean on the extraction is -0.97 mV over 30 samples (sigma 2.28 mV, the CI run of dc4244b), against -0.38 mV on the schematic with its estimated wire loads, and 0.55 mV with mismatch off.
+     - ``signoff run signoff/comparator.toml``: lvs matches 41 devices and 8 ports, drc is clean in Magic and KLayout. ``signoff extract`` and tools/extracted_caps.py give x 7.01 fF against y 6.94 fF (1.02%), p 7.01 fF against q 7.09 fF (1.16%), and INP 3.90 fF against INN 3.86 fF, 98.5 fF of wiring in all. The offset bench's mean on the extraction is -1.28 mV over 30 samples (sigma 2.74 mV, the CI run of f7683f2), against -0.38 mV on the schematic with its estimated wire loads. The earlier drawing, before the fourth energy attempt, read -0.97 mV and 2.28 mV, and 0.55 mV with mismatch off.
    * - 20
      - With the layout key set, a fault that edits only circuit/comparator.spice changes nothing that is simulated.
      - Blocks the faults check.
      - The minimum-length input pair fault patches layout/comparator.py as well, and its entry rebuilds the layout (build = "make layout"). The offset bench's ramp now reaches 80 mV each way, so every sample of the faulty comparator flips inside it.
-     - The faults check of ``signoff run signoff/alkrest.toml``. On a copy of the tree with the patch applied, ``signoff sim signoff/alkrest.toml comparator_offset --corner tt`` read a sigma of 29.9 mV over all 30 samples, against the 5 mV limit. That copy was of a layout without the p and q reset switches, which was taken back. The faults check of the CI run of dc4244b caught the fault on the present one.
+     - The faults check of ``signoff run signoff/alkrest.toml``. On a copy of the tree with the patch applied, ``signoff sim signoff/alkrest.toml comparator_offset --corner tt`` read a sigma of 29.9 mV over all 30 samples, against the 5 mV limit. That copy was of a layout without the p and q reset switches, which was taken back. After the fourth energy attempt the patch was written again against the new tail, and the same command on a patched copy read 31.6 mV. The faults check of the CI run of f7683f2 caught the fault.
    * - 21
      - A schedule with every count, every row written both ways and random energy needs about 175 cycles, 15 to 17 CPU minutes a column run on a loaded machine.
      - Costs CPU time.
      - The schedule fits 165 cycles at 50 MHz, because write blocks follow a vector by three cycles only and each vector is held for exactly one conversion.
-     - The column bench prints its CPU time. In the clean-clone CI run of dc4244b, which took 15.4 minutes, the column run took 7.0 CPU minutes at ss_cold and 9.1 at sf_cold.
+     - The column bench prints its CPU time. In the clean-clone CI run of dc4244b, which took 15.4 minutes, the column run took 7.0 CPU minutes at ss_cold and 9.1 at sf_cold. In that of f7683f2, which added the model, logic and flow benches and two faults and took 21.1 minutes, it took 5.6 at ss_cold and 7.5 at sf_cold.
    * - 22
      - The stock flow could time a netlist that no bench simulates, and a zero minimum delay on PG or CMP makes false checks.
      - Blocks the flow rows' meaning.
      - Hand-placed cells dont_touch, PG false-pathed, CMP's arrival from the comparator's delays, and the netlist that is simulated is the one timed. The flow starts from the Yosys netlist that the column simulates (SYNTH_NETLIST_FILES), and flow/flow.sh also times that netlist itself in OpenSTA with the same constraints, so the flow bench prints the worse slack of the routed and the simulated netlist.
-     - The flow bench (``make flow``, flow_setup_slack, flow_hold_slack and flow_violations rows). In a first run the simulated netlist missed setup by 0.11 ns at ss_n40C_1v60 on the activation plates, which the routed netlist met only through a buffer that the flow had added, so the half_low inverter became a clkinv_2 (design notes, "Plate outputs late in the simulated netlist"). ``signoff sim signoff/alkrest.toml flow`` then read a setup slack of 0 ns (a latch borrowing time at the decision latches), a hold slack of 0.065 ns and no routing violation. The routed logic's report_power at 50 MHz with the RTL bench's activity is 4.34 pJ a conversion (``make flow-power``), against 3.57 pJ for the simulated netlist without wire parasitics (``make logic-power``), beside the column's 6.17 pJ at tt.
+     - The flow bench (``make flow``, flow_setup_slack, flow_hold_slack and flow_violations rows). In a first run the simulated netlist missed setup by 0.11 ns at ss_n40C_1v60 on the activation plates, which the routed netlist met only through a buffer that the flow had added, so the half_low inverter became a clkinv_2 (design notes, "Plate outputs late in the simulated netlist"). The flow bench of the CI run of f7683f2 then read a setup slack of 0 ns (a decision latch borrowing time from CMP, with 0.13 ns on the worst path that borrows nothing), a hold slack of 0.065 ns and no routing violation. The routed logic's report_power at 50 MHz with the RTL bench's activity is 4.34 pJ a conversion (``make flow-power``), against 3.58 pJ for the simulated netlist without wire parasitics (``make logic-power``), beside the column's 6.0015 pJ at tt.
    * - 23
      - A model bench that takes Ct from the measured step compares an equation with itself, and a model that divides by the 30.5 drawn units is never run.
      - Costs the coverage of the model row.
      - The model bench runs the model in Icarus and reads its step, with Ct measured without the count step.
-     - The model bench measures Ct from the line's response to a 5 um square cap_mim_m3_1 stepped onto CL (bench/model_probe.sp) and Cu from a DAC unit's charge (bench/model_charge.sp), runs the model in Icarus and reads the step from the model's own line at the first decision of real conversions. The yield record takes its offset sigma from the offset bench's 30 samples at each corner (Model runs, "Right-code yield"). The model_lsb row at every corner, and the planted fault that types the bitcell's unit 2.25 um long, which reads 10.3% at tt (model_lsb row, faults check).
+     - The model bench measures Ct from the line's response to a 5 um square cap_mim_m3_1 stepped onto CL (bench/model_probe.sp) and Cu from a DAC unit's charge (bench/model_charge.sp), runs the model in Icarus and reads the step from the model's own line at the first decision of real conversions. The yield record takes its offset sigma from the offset bench's 30 samples at each corner (Model runs, "Right-code yield"). The model_lsb row at every corner, and the planted fault that types the bitcell's unit 2.25 um long, which read 10.3% at tt on a patched copy before the fourth energy attempt and which the faults check of the CI run of f7683f2 caught.

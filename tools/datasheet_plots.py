@@ -204,7 +204,7 @@ def plot_energy(folder, out):
     plot = Plot("Energy a conversion at tt, 1.8 V, 27 C", "Count", "Energy (pJ)", (-0.5, 15.5), (4, 8))
     plot.line(count[order], energy[order], COLOURS[0], "count sweep")
     plot.line([-0.5, 15.5], [6, 6], COLOURS[1], "6 pJ limit", marker=False, width=1)
-    plot.line([-0.5, 15.5], [mean, mean], COLOURS[5], f"mean {mean:.2f} pJ", marker=False, width=1)
+    plot.line([-0.5, 15.5], [mean, mean], COLOURS[5], f"mean {mean:.4f} pJ", marker=False, width=1)
     plot.write(out, range(0, 16, 3), [4, 5, 6, 7, 8])
 
 

@@ -75,7 +75,7 @@ def table(rows, values, config_name):
                 continue
             worst = max(value for value, _ in found) if "max" in row else min(value for value, _ in found)
             unit = found[0][1]
-            cells.append(f"{worst:.4g}")
+            cells.append(f"{worst:.5g}")
         if not any(cells):
             continue
         lines.append(f"| {row['name']} | {limit_text(row)} | {unit} | " + " | ".join(cells)

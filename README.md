@@ -22,27 +22,27 @@ Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro b
 
 ## Results
 
-The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit dc4244b, whose `signoff run signoff/alkrest.toml` ended SIGNOFF OPEN, with every failing item in signoff/pending and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
+The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit f7683f2, whose `signoff run signoff/alkrest.toml` ended SIGNOFF OPEN, with the energy row as the only failing item, which signoff/pending lists, and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. All three planted faults of signoff/alkrest.toml and the layout fault of signoff/comparator.toml were caught. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
 | codes_typical | 0 wrong codes | 0 | tt | column | schematic, comparator extracted |
 | codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column | schematic, comparator extracted |
 | codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column at 100 MHz | schematic, comparator extracted |
-| offset_sigma | 5 mV (stretch 3 mV) | 2.28 mV, mean -0.97 mV | tt, 30 samples | comparator_offset | extracted |
-| comparator_delay | 2 ns | 1.51 ns (1.53 ns in signoff/comparator.toml) | ss_cold (1.03 ns at tt) | comparator_delay | extracted |
-| energy | 6 pJ | 6.17 pJ, missed (largest conversion 6.76 pJ, VDDC 4.92, VDDL 1.13, VREF 0.0003) | tt | column | schematic, comparator extracted |
+| offset_sigma | 5 mV (stretch 3 mV) | 2.74 mV, mean -1.28 mV | tt, 30 samples | comparator_offset | extracted |
+| comparator_delay | 2 ns | 1.57 ns (1.59 ns in signoff/comparator.toml) | ss_cold (1.07 ns at tt) | comparator_delay | extracted |
+| energy | 6 pJ | 6.0015 pJ, missed by 0.0015 pJ (largest conversion 6.58 pJ, VDDC 4.71, VDDL 1.16, VREF 0.0004) | tt | column | schematic, comparator extracted |
 | powerdown_current | 2 uA | 0.038 uA with every weight kept | ff_hot | powerdown | schematic, comparator extracted |
 | wake_up | 300 ns | 245.8 ns | ss_cold (243.7 ns at tt) | wake | schematic, comparator extracted |
-| model_lsb | 3% | 0.47% (0.17% at tt) | ff_hot | model | model against schematic, comparator extracted |
+| model_lsb | 3% | 0.38% (0.14% at tt) | ff_hot | model | model against schematic, comparator extracted |
 | logic_bench | 0 failed checks | 0 of 29489 | | logic | model with the RTL |
 | logic_reset | 0 unknown outputs | 0 | | logic | model with the RTL |
-| flow_setup_slack | 0 ns | 0 ns (latch borrowing) | slow and fast Liberty | flow | routed and simulated netlists |
+| flow_setup_slack | 0 ns | 0 ns (a latch borrowing time) | slow and fast Liberty | flow | routed and simulated netlists |
 | flow_hold_slack | 0 ns | 0.065 ns | fast Liberty | flow | routed and simulated netlists |
 | flow_violations | 0 | 0 | | flow | routed |
 | logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl | RTL |
 
-The column bench also prints the smallest line overdrive just before a decision (24.7 mV at tt, 21.6 mV at ss_cold, 21.1 mV at sf_cold and 21.9 mV at ss_cold and 100 MHz) and its CPU time (7.0 minutes at ss_cold, and 9.1 at sf_cold, the slowest, while the other runs shared the machine). That run of `.ci/run` took 15.4 minutes on 8 cores. A second clean-clone run on commit 9da85c3, which changed only how the measurement scripts read the CODE bus, gave the same figures and verdicts in 15.4 minutes. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted, and it misses the 6 pJ limit, as signoff/pending records. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 3.57 pJ a conversion, of which 1.25 pJ runs on the free clock, on the RTL bench's shuffled random activity.
+The column bench also prints the smallest line overdrive just before a decision (24.8 mV at tt, 21.6 mV at ss_cold, 21.2 mV at sf_cold, 21.4 mV at fs_hot and 22.0 mV at ss_cold and 100 MHz) and its CPU time (5.6 minutes at ss_cold, and 7.5 at sf_cold, the slowest, while the other runs shared the machine). That run of `.ci/run` took 21.1 minutes on 8 cores. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It misses the 6 pJ limit by 0.0015 pJ after four recorded attempts on the comparator and on the logic (doc/design_notes.md), as signoff/pending records. The setup slack of 0 ns is a decision latch borrowing time from CMP. The worst path that borrows nothing, to the activation plates, has 0.13 ns at ss_n40C_1v60. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 3.58 pJ a conversion on the simulated netlist, of which 1.25 pJ runs on the free clock, and 4.34 pJ on the routed netlist with its parasitics and the cells that the flow added (`make flow-power`), both on the RTL bench's shuffled random activity.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges, which doc/crossings.md records, and the design review's longer runs (wake phases, PD pulses, a clock stop, plate settling) are in doc/review_runs.md. A PD pulse of a few nanoseconds is followed by a restart that takes up to 340.9 ns at ss_cold, which signoff/pending lists. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
 

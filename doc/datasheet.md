@@ -90,43 +90,62 @@ The real-number SystemVerilog model, model/alkrest_column.sv, has the macro's po
 | Parameter | Meaning | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | CU | Unit capacitance (fF) | 14.05 | 16.80 | 11.62 | 14.04 | 14.04 |
-| CT | Line capacitance (fF) | 478.5 | 561.7 | 404.8 | 476.1 | 477.4 |
-| OFFSET | Added to CL minus RL (mV), the negative of the comparator's nominal trip point | -0.50 | -0.50 | 0.50 | -0.50 | -0.50 |
-| DELAY_NS | Comparator delay at 10 mV (ns) | 1.03 | 1.51 | 0.83 | 1.27 | 1.28 |
+| CT | Line capacitance (fF) | 478.3 | 561.5 | 404.5 | 475.9 | 477.2 |
+| OFFSET | Added to CL minus RL (mV), the negative of the comparator's nominal trip point | 0.50 | 0.50 | 0.50 | 0.50 | 0.50 |
+| DELAY_NS | Comparator delay at 10 mV (ns) | 1.07 | 1.57 | 0.87 | 1.28 | 1.35 |
 | PG_DELAY_NS | PD release to power-good (ns) | 40 | 40 | 40 | 40 | 40 |
 
-PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.47% at every corner (model_lsb row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
+CU, CT, OFFSET and DELAY_NS come from the model bench of the CI run on commit f7683f2. The trip point is read to the 0.5 mV step of the bench's short ramp. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.39% at every corner (model_lsb row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone CI run named above it. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner.
+The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit f7683f2. Its `signoff run signoff/alkrest.toml` ended SIGNOFF OPEN with the energy row as the only failing item, which signoff/pending lists, and its `signoff run signoff/comparator.toml` ended SIGNOFF PASS. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt. The energy row misses its 6 pJ limit by 0.0015 pJ.
 
 <!-- results table: written by tools/datasheet_table.py -->
+| Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Configuration |
+|---|---|---|---|---|---|---|---|---|---|
+| codes_typical | at most 0 | codes | 0 |  |  |  |  | schematic, comparator extracted | alkrest |
+| codes_every_corner | at most 0 | codes | 0 | 0 | 0 | 0 | 0 | schematic, comparator extracted | alkrest |
+| codes_100mhz | at most 0 (stretch) | codes | 0 | 0 |  |  |  | schematic, comparator extracted | alkrest |
+| offset_sigma | at most 5 | mV | 2.7415 |  |  |  |  | extracted | alkrest |
+| offset_sigma_stretch | at most 3 (stretch) | mV | 2.7415 |  |  |  |  | extracted | alkrest |
+| comparator_delay | at most 2 | ns | 1.0734 | 1.5735 | 0.86434 | 1.2833 | 1.3538 | extracted | alkrest |
+| energy | at most 6 | pJ | 6.0015 |  |  |  |  | schematic, comparator extracted | alkrest |
+| powerdown_current | at most 2 | uA |  |  | 0.0376 |  |  | schematic, comparator extracted | alkrest |
+| wake_up | at most 300 | ns | 243.73 | 245.8 | 243.72 | 245.09 | 245.22 | schematic, comparator extracted | alkrest |
+| model_lsb | at most 3 | % | 0.1446 | 0.033 | 0.3811 | 0.1576 | 0.191 | model against schematic, comparator extracted | alkrest |
+| logic_bench | at most 0 | checks | 0 |  |  |  |  | model with the RTL | alkrest |
+| logic_reset | at most 0 | outputs | 0 |  |  |  |  | model with the RTL | alkrest |
+| flow_setup_slack | at least 0 | ns | 0 |  |  |  |  | routed and simulated netlists | alkrest |
+| flow_hold_slack | at least 0 | ns | 0.0648 |  |  |  |  | routed and simulated netlists | alkrest |
+| flow_violations | at most 0 | violations | 0 |  |  |  |  | routed netlist | alkrest |
+| logic_rtl_bench | at most 0 | checks | 0 |  |  |  |  | RTL | alkrest |
+| comparator_delay | at most 2 | ns | 1.0839 | 1.5908 | 0.87306 | 1.3015 | 1.3636 | extracted | comparator |
 <!-- end of results table -->
 
 ## Curves
 
-Each curve is drawn by tools/datasheet_plots.py (`make datasheet-plots`) from the runs named under it.
+Each curve is drawn by tools/datasheet_plots.py (`make datasheet-plots` with SIGNOFF_RUN set to the CI run's build/signoff/alkrest) from the runs named under it.
 
 ![Code against count](plot_transfer.png)
 
-Code against count at each corner, from the model with each corner's parameters (`make model-codes`). The curves are shifted slightly apart so that all five show.
+Code against count at each corner, from the model with each corner's parameters (`make model-records` on commit f7683f2). The curves are shifted slightly apart so that all five show.
 
 ![Comparator delay against overdrive](plot_delay.png)
 
-Comparator clock-to-output delay against overdrive on the extraction at tt, ss_cold and ff_hot (`make datasheet-runs`).
+Comparator clock-to-output delay against overdrive on the extraction at tt, ss_cold and ff_hot (`make datasheet-runs` on commit f7683f2). Below 2 mV at ss_cold the delay passes 2 ns, against the row's 10 mV point.
 
 ![Offset histogram](plot_offset.png)
 
-Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the CI run.
+Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the CI run on commit f7683f2.
 
 ![Energy against count](plot_energy.png)
 
-Energy of each conversion of the column bench's count sweep at tt, from the column bench of the CI run. Each count comes from a random row set, so the energy follows the activations that change and the decisions taken more than the count.
+Energy of each conversion of the column bench's count sweep at tt, from the column bench of the CI run on commit f7683f2. Each count comes from a random row set, so the energy follows the activations that change and the decisions taken more than the count.
 
 ![Wake-up](plot_wake.png)
 
-Wake-up at tt from the wake bench of the CI run. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
+Wake-up at tt from the wake bench of the CI run on commit f7683f2. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
 
 ![Comparator layout](comparator_layout.png)
 
@@ -134,4 +153,4 @@ The comparator's layout, 17.3 um by 36.0 um, drawn by layout/comparator.py.
 
 ## Known limitations
 
-The energy a conversion at tt misses the 6 pJ limit. After a PD pulse of a few nanoseconds, VALID returns up to 340.9 ns after the pulse at ss_cold, because the power-good stretch comes before the usual wake-up. Both stand in signoff/pending with their figures, and doc/design_notes.md records the attempts.
+The energy a conversion at tt, 6.0015 pJ, misses the 6 pJ limit by 0.0015 pJ. After a PD pulse of a few nanoseconds, VALID returns up to 340.9 ns after the pulse at ss_cold, because the power-good stretch comes before the usual wake-up. Both stand in signoff/pending with their figures, and doc/design_notes.md records the attempts.
