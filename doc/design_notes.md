@@ -20,7 +20,7 @@ ABC merged the clock into the word-line decode gates despite keep attributes, wh
 
 ## Input hold with zero input delay
 
-The activation latches and the write flops close a clock-gate delay after the sampling edge, while a CPU's flops change the inputs right after that edge. A timing run with propagated clocks and zero input delay missed hold by 0.10 ns (fast), 0.15 ns (typical) and 0.28 ns (slow). Each of the 21 data inputs now passes through a kit delay cell before it reaches a latch or a flop. The activations pass through dlygate4sd1 cells behind a capture gate split in three, and the write port keeps dlygate4sd3 cells. A single capture gate behind dlygate4sd1 cells left only 0.015 ns of hold slack, because its net carried fifteen latches, and the split gate brings the worst input hold slack to 0.099 ns in an OpenSTA run at five Liberty corners with a 5% derate. That run is a script of its own and not the flow's hold row, which is not built yet.
+The activation latches and the write flops close a clock-gate delay after the sampling edge, while a CPU's flops change the inputs right after that edge. A timing run with propagated clocks and zero input delay missed hold by 0.10 ns (fast), 0.15 ns (typical) and 0.28 ns (slow). Each of the 21 data inputs now passes through a kit delay cell before it reaches a latch or a flop. The activations pass through dlygate4sd1 cells behind a capture gate split in three, and the write port keeps dlygate4sd3 cells. A single capture gate behind dlygate4sd1 cells left only 0.015 ns of hold slack, because its net carried fifteen latches, and the split gate brings the worst input hold slack to 0.099 ns in an OpenSTA run at five Liberty corners with a 5% derate. That run was a script of its own. The flow bench's hold row now times the same paths, and read 0.065 ns in the clean-clone CI run of f7683f2.
 
 ## Rail shares larger than the supply's energy
 
