@@ -11,10 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from . import model_sim
+from .schedule import ROWS
 from .waves import MeasurementError, analysis_seconds, crossings, integral, read_waves, signal, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
-ROWS = 15
 INCLUDES = {".include header.spice": "SIGNOFF_HEADER", ".include cells.spice": "SIGNOFF_NETLIST"}
 ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|not found|singular|timestep too small", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")

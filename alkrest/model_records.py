@@ -11,10 +11,10 @@ import numpy as np
 
 from . import model_sim
 from .model import read_parameters
+from .schedule import ROWS
 from .waves import MeasurementError
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
-ROWS = 15
 UNIT_AREA = (2.5 + 0.15) * (2.5 + 0.15)
 HALF_AREA = (2.5 + 0.15) * (1.175 + 0.15)
 MIM_MISMATCH = 0.0047

@@ -4,13 +4,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .schedule import ROWS
 from .waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = "alkrest_model_conversion_tb"
 SOURCES = ["tb/alkrest_model_conversion_tb.sv", "model/alkrest_column.sv", "rtl/alkrest_ctrl.sv"]
-ROWS = 15
-UNITS = 30.5
 
 
 def plan_lines(conversions, offset=None, caps=None):

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from alkrest.column import analyse  # noqa: E402
+from alkrest.model_records import offset_samples  # noqa: E402
 from alkrest.waves import MeasurementError, read_waves, signal  # noqa: E402
 
 WIDTH = 640
@@ -161,21 +162,11 @@ def plot_delay(values_csv, out):
     plot.write(out, [1, 2, 5, 10, 20, 50, 100], [0, 0.5, 1, 1.5, 2, 2.5, 3])
 
 
-def read_offsets(folder):
-    """offset_mv of each mismatch sample's run log."""
-    samples = []
-    for log in sorted(Path(folder).glob("tt_sample_*/run.log")):
-        found = [line.split("=")[1] for line in log.read_text().splitlines() if line.startswith("offset_mv =")]
-        if len(found) != 1:
-            raise SystemExit(f"datasheet: {log} holds {len(found)} offset_mv lines, not one")
-        samples.append(float(found[0]))
-    if len(samples) != 30:
-        raise SystemExit(f"datasheet: {len(samples)} offset samples in {folder}, not 30")
-    return np.array(samples)
-
-
-def plot_offset(folder, out):
-    samples = read_offsets(folder)
+def plot_offset(run, out):
+    try:
+        samples = offset_samples(run, "tt")
+    except MeasurementError as error:
+        raise SystemExit(f"datasheet: {error}")
     edges = np.arange(-8, 8.5, 1.0)
     counts, _ = np.histogram(samples, edges)
     plot = Plot(f"Comparator offset, {len(samples)} samples at tt (extracted)", "Offset (mV)", "Samples",
@@ -247,7 +238,7 @@ def main(argv=None):
     print("datasheet: delay against overdrive")
     plot_delay(Path(arguments.delay_run) / "spec/values.csv", out / "plot_delay.png")
     print("datasheet: offset histogram")
-    plot_offset(runs / "comparator_offset", out / "plot_offset.png")
+    plot_offset(arguments.signoff_run, out / "plot_offset.png")
     print("datasheet: energy against count")
     plot_energy(runs / "column/tt", out / "plot_energy.png")
     print("datasheet: wake-up waveform")
