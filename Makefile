@@ -40,11 +40,32 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-# Run both configurations, and fail if either fails
+# Run every configuration side by side, then print each one's verdict and wall time
+# Each line of a run's output is printed as it comes, after the configuration's name, and its
+# whole log is kept under build/signoff/logs.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_LOGS := build/signoff/logs
+
 signoff: logic stimulus layout
+	@mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f $(SIGNOFF_LOGS)/$$name.status $(SIGNOFF_LOGS)/$$name.seconds; \
+		echo "signoff: starting $$config"; \
+		( start=$$(date +%s); \
+		  signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+		  echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+		  echo $$(( $$(date +%s) - start )) > $(SIGNOFF_LOGS)/$$name.seconds ) & \
+		tail -n +1 --pid=$$! -F $(SIGNOFF_LOGS)/$$name.log 2>/dev/null | sed -u "s|^|$$name: |" & \
+	done; \
+	wait; \
 	status=0; \
-	signoff run $(SIGNOFF_CONFIG) || status=1; \
-	signoff run signoff/comparator.toml || status=1; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		verdict=$$(tail -n 1 $(SIGNOFF_LOGS)/$$name.log); \
+		echo "signoff: $$config took $$(cat $(SIGNOFF_LOGS)/$$name.seconds) s, exit $$(cat $(SIGNOFF_LOGS)/$$name.status), $$verdict"; \
+		test "$$(cat $(SIGNOFF_LOGS)/$$name.status)" = 0 || status=1; \
+	done; \
 	exit $$status
 
 # Design review runs
