@@ -5,7 +5,7 @@ SIM_FOLDER := build/signoff/alkrest.sim
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all tables stimulus column test pytest signoff review review-precharge review-leakage review-write review-power review-noise datasheet-runs datasheet-plots
+.PHONY: all tables stimulus column test pytest signoff margin review review-precharge review-leakage review-write review-power review-noise datasheet-runs datasheet-plots
 .DEFAULT_GOAL := all
 
 include flow/logic.mk
@@ -89,6 +89,20 @@ review-power:
 
 review-noise:
 	signoff sim $(SIGNOFF_CONFIG) comparator_noise --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+
+# Half-LSB margin at the slow corners, from measured terms
+MARGIN_FOLDER := build/margin
+MARGIN_CORNERS := ss_cold,sf_cold
+MARGIN_JOBS ?= 4
+
+margin: logic stimulus layout
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(MARGIN_CORNERS) -j 2 --out $(MARGIN_FOLDER)/model
+	signoff sim $(SIGNOFF_CONFIG) comparator_offset --corner $(MARGIN_CORNERS) --samples 30 -j $(MARGIN_JOBS) \
+		--out $(MARGIN_FOLDER)/offset
+	signoff sim $(SIGNOFF_CONFIG) comparator_memory --corner $(MARGIN_CORNERS) -j 2 --out $(MARGIN_FOLDER)/memory
+	signoff sim bench/crossings.toml plate_settle --corner $(MARGIN_CORNERS) -j 2 --out $(MARGIN_FOLDER)/plate
+	$(PYTHON) -m alkrest.margin --model $(MARGIN_FOLDER)/model --offset $(MARGIN_FOLDER)/offset \
+		--memory $(MARGIN_FOLDER)/memory --plate $(MARGIN_FOLDER)/plate --corners $(MARGIN_CORNERS)
 
 # Datasheet runs and curves
 # The offset, energy and wake-up curves come from a whole signoff run (SIGNOFF_RUN).
