@@ -179,7 +179,7 @@ def simulate(name, folder, setting):
         if ERROR_LINE.search(line):
             raise MeasurementError(f"the {name} deck reports '{line.strip()}', see {run_folder / 'run.log'}")
     seconds = analysis_seconds(run_folder / "run.log")
-    print(f"model: {name} took {seconds:.1f} s of analysis", file=sys.stderr)
+    print(f"model: {name} took {seconds:.1f} s in its last analysis", file=sys.stderr)
     return text
 
 

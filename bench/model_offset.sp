@@ -5,11 +5,15 @@
 
 .param period={1000n/fclk_mhz}
 .param rvref=50
-.param span=20m
-.param fine=0.5m
 .param edge=100p
 .param first_evaluation={1n+period/2}
-.param ramp_end={first_evaluation+span/fine*period}
+
+* Ramp of the first search
+* The control block below sets start, step and steps again for the fine search.
+.param start=-20m
+.param step=1m
+.param steps=40
+.param ramp_end={first_evaluation+steps*period}
 
 * Supply
 Vsupply vddc 0 {vdd}
@@ -21,10 +25,10 @@ Venable enable_source 0 {vdd}
 Renable enable_source en 1k
 
 * Differential ramp about VREF
-* Ramp the difference through 20 mV by 0.5 mV a period. The run has no mismatch, so the trip point
-* stays near the extracted layout's own asymmetry, well inside the span.
-Vplus plus_source 0 pwl(0 {vref-span/2} {first_evaluation} {vref-span/2} {ramp_end} {vref+span/2})
-Vminus minus_source 0 pwl(0 {vref+span/2} {first_evaluation} {vref+span/2} {ramp_end} {vref-span/2})
+* Move the difference from start by step a period. The run has no mismatch, so the trip point
+* stays near the extracted layout's own asymmetry, well inside the first search's 40 mV.
+Vplus plus_source 0 pwl(0 {vref+start/2} {first_evaluation} {vref+start/2} {ramp_end} {vref+(start+steps*step)/2})
+Vminus minus_source 0 pwl(0 {vref-start/2} {first_evaluation} {vref-start/2} {ramp_end} {vref-(start+steps*step)/2})
 Rplus plus_source cl {rvref}
 Rminus minus_source rl {rvref}
 
@@ -54,38 +58,67 @@ Cwire_outn outn 0 6f
 
 .control
 save v(vddc) v(clk) v(outp) v(plus_source) v(minus_source)
+
+* Search the trip point by 1 mV from -20 mV to 20 mV
 run
 rusage time
 let half = v(vddc)[0] / 2
-
-* Find the first evaluation and the clock period
 let first_fall = -1
 let clock_period = -1
 meas tran first_fall when v(clk)=$&half fall=1
 meas tran clock_period trig v(clk) val=$&half fall=1 targ v(clk) val=$&half fall=2
-
-* Check that the first decision was low
 let first_check = first_fall + clock_period / 4
 let first_outp = 2 * half
 meas tran first_outp find v(outp) at=$&first_check
-
-* Find the first rise of OUTP after the first decision
 let flip_time = -1
 meas tran flip_time when v(outp)=$&half rise=1 td=$&first_check
-
-* Find the clock fall that started the flipping evaluation
 let flip_window = flip_time - clock_period / 2
 let flip_fall = -1
 meas tran flip_fall when v(clk)=$&half fall=1 td=$&flip_window
-
-* Take the input midway between the last low and the first high decision
+set coarse_found = 0
 if first_outp < half and flip_time > 0 and flip_fall > first_fall
   let last_low_fall = flip_fall - clock_period
   let input_difference = v(plus_source) - v(minus_source)
-  meas tran input_high find input_difference at=$&flip_fall
-  meas tran input_low find input_difference at=$&last_low_fall
-  let offset_mv = 1e3 * (input_high + input_low) / 2
-  echo offset_mv = $&offset_mv
+  meas tran coarse_high find input_difference at=$&flip_fall
+  meas tran coarse_low find input_difference at=$&last_low_fall
+  let coarse_offset_mv = 1e3 * (coarse_high + coarse_low) / 2
+  echo coarse_offset_mv = $&coarse_offset_mv
+  let fine_start = coarse_low - 0.5m
+  set fine_start = $&fine_start
+  set coarse_found = 1
+end
+
+* Search again by 0.1 mV across the flipping step, with half a step to spare each side
+if $coarse_found = 1
+  alterparam start = $fine_start
+  alterparam step = 0.1m
+  alterparam steps = 20
+  reset
+  run
+  rusage time
+  let half = v(vddc)[0] / 2
+  let first_fall = -1
+  let clock_period = -1
+  meas tran first_fall when v(clk)=$&half fall=1
+  meas tran clock_period trig v(clk) val=$&half fall=1 targ v(clk) val=$&half fall=2
+  let first_check = first_fall + clock_period / 4
+  let first_outp = 2 * half
+  meas tran first_outp find v(outp) at=$&first_check
+  let flip_time = -1
+  meas tran flip_time when v(outp)=$&half rise=1 td=$&first_check
+  let flip_window = flip_time - clock_period / 2
+  let flip_fall = -1
+  meas tran flip_fall when v(clk)=$&half fall=1 td=$&flip_window
+
+  * Take the input midway between the last low and the first high decision
+  if first_outp < half and flip_time > 0 and flip_fall > first_fall
+    let last_low_fall = flip_fall - clock_period
+    let input_difference = v(plus_source) - v(minus_source)
+    meas tran input_high find input_difference at=$&flip_fall
+    meas tran input_low find input_difference at=$&last_low_fall
+    let offset_mv = 1e3 * (input_high + input_low) / 2
+    echo offset_mv = $&offset_mv
+  end
 end
 .endc
 
