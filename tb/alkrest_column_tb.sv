@@ -2,7 +2,17 @@
 
 `timescale 1ns / 1ps
 
-module alkrest_column_tb;
+module alkrest_column_bracket #(
+    parameter real CU       = 14.0e-15,
+    parameter real CT       = 500.0e-15,
+    parameter real OFFSET   = 0.0,
+    parameter real DELAY_NS = 1.0,
+    parameter bit  NARRATE  = 0
+) (
+    output bit done,
+    output int passed,
+    output int failed
+);
 
     localparam real PERIOD      = 20.0;
     localparam real INPUT_DELAY = 0.5;
@@ -21,7 +31,13 @@ module alkrest_column_tb;
     logic [3:0]  code;
     logic        valid;
 
-    alkrest_column #(.PG_DELAY_NS(PG_DELAY)) column (
+    alkrest_column #(
+        .CU         (CU),
+        .CT         (CT),
+        .OFFSET     (OFFSET),
+        .DELAY_NS   (DELAY_NS),
+        .PG_DELAY_NS(PG_DELAY)
+    ) column (
         .vdd  (vdd),
         .vref (vref),
         .clk  (clk),
@@ -37,25 +53,40 @@ module alkrest_column_tb;
     // Clock, rising at 10 ns and every period after
     always #(PERIOD / 2) clk = ~clk;
 
+    // Bracket name
+    string bracket;
+
+    initial bracket = $sformatf("delay %.1f ns, offset %+.0f mV, Ct %.0f fF", DELAY_NS, OFFSET * 1e3, CT * 1e15);
+
     // Stop a run that hangs
     // The figures come only at the end, so a run stopped here prints none.
     initial begin
         #(CYCLE_LIMIT * PERIOD);
-        $display("FAIL %t: cycle limit of %0d reached", $realtime, CYCLE_LIMIT);
+        $display("FAIL %t (%s): cycle limit of %0d reached", $realtime, bracket, CYCLE_LIMIT);
         $fatal(1, "logic bench stopped before its end");
     end
 
     // Counters
-    int passed = 0;
-    int failed = 0;
+    initial begin
+        passed = 0;
+        failed = 0;
+        done   = 0;
+    end
 
     task automatic check(input bit condition, input string what);
         if (condition) passed++;
         else begin
             failed++;
-            if (failed <= PRINT_LIMIT) $display("FAIL %t: %s", $realtime, what);
-            if (failed == PRINT_LIMIT) $display("Further failures are counted, not printed");
+            if (failed <= PRINT_LIMIT) $display("FAIL %t (%s): %s", $realtime, bracket, what);
+            if (failed == PRINT_LIMIT) $display("Further failures of %s are counted, not printed", bracket);
         end
+    endtask
+
+    // Progress, told once for every bracket
+    // Every bracket runs the same stimulus at the same time, because the
+    // stimulus follows the bench's own reference and never the model.
+    task automatic say(input string what);
+        if (NARRATE) $display("%s", what);
     endtask
 
     // Fixed-seed generator
@@ -113,6 +144,9 @@ module alkrest_column_tb;
     int wakes             = 0;
     int wake_valid_rises  = 0;
 
+    // Release edges
+    event release_edge;
+
     // Drop a landing write and restart the sequence on PD
     always @(posedge pd) begin
         if (landing_row >= 0 && $realtime < landing_edge + PERIOD) begin
@@ -162,6 +196,7 @@ module alkrest_column_tb;
                 conversion       = 1;
                 write_seen_model = 0;
                 releases++;
+                -> release_edge;
             end
         end
 
@@ -208,6 +243,34 @@ module alkrest_column_tb;
         #(PERIOD / 2 - 1.0) check_outputs("high half");
         #(PERIOD / 2) check_outputs("low half");
     end
+
+    // Check PRE through the first cycle 0 after each release
+    // PRE must join CL and RL to VREF from the releasing edge to the falling
+    // edge that ends the high half, and let them go at that edge. A PD that
+    // rises meanwhile cuts the check short, and the cut is counted.
+    bit first_precharge    = 0;
+    int precharges_checked = 0;
+    int precharges_cut     = 0;
+
+    always @(release_edge) begin
+        first_precharge = 1;
+        #(0.1);
+        if (released_model)
+            check(column.pre === 1'b1, $sformatf("pre %b just after release", column.pre));
+        #(PERIOD / 2 - 0.2);
+        if (released_model)
+            check(column.pre === 1'b1, $sformatf("pre %b just before the first falling edge after release", column.pre));
+        first_precharge = 0;
+        #(1.0);
+        if (released_model) begin
+            check(column.pre === 1'b0, $sformatf("pre %b in the low half of the first cycle 0", column.pre));
+            precharges_checked++;
+        end else precharges_cut++;
+    end
+
+    always @(column.pre)
+        if (first_precharge && released_model && column.pre !== 1'b1)
+            check(0, $sformatf("pre %b in the high half of the first cycle 0", column.pre));
 
     // Catch code and valid moving outside the code gate
     always @(code or valid)
@@ -341,29 +404,47 @@ module alkrest_column_tb;
         wake(release_offset);
     endtask
 
+    // Short PD pulse after a given time from the rising edge of a given state
+    task automatic short_pulse(input int state, input real phase, input real width);
+        int checked;
+        int released;
+
+        checked  = precharges_checked;
+        released = releases;
+        to_cycle((state + 4) % 5);
+        @(posedge clk);
+        #(phase) pd = 1'b1;
+        wake(width);
+        convert(random_row_set() & weight_known);
+        check(releases == released + 1 && precharges_checked == checked + 1,
+              $sformatf("%.1f ns pulse %.1f ns into cycle %0d left %0d releases and %0d first cycles checked",
+                        width, phase, state, releases - released, precharges_checked - checked));
+    endtask
+
     int          order[16];
     int          lengths[6] = '{1, 2, 3, 5, 8, 16};
     real         offsets[5] = '{0.0, 4.3, 9.1, 12.7, 17.5};
+    real         phases[6]  = '{0.3, 4.3, 9.7, 10.3, 14.1, 19.6};
+    real         widths[3]  = '{0.2, 1.0, 3.0};
     int          swap;
     int          other;
 
     initial begin
-        $timeformat(-9, 1, " ns", 10);
-
-        $display("Power-up with PD high and writes presented");
+        say("Logic bench, the same stimulus at every bracket of delay, offset and Ct");
+        say("Power-up with PD high and writes presented");
         advance();
         repeat (4) write(random_below(16), random_below(2));
         stop_writing();
 
-        $display("First release, writes ignored until valid first rises");
+        say("First release, writes ignored until valid first rises");
         wake(0.0);
 
-        $display("Write every row and read it back");
+        say("Write every row and read it back");
         for (int row = 0; row < 15; row++) write(row, random_below(2));
         stop_writing();
         read_back();
 
-        $display("Every count 0 to 15 from random weights and activations");
+        say("Every count 0 to 15 from random weights and activations");
         for (int round = 0; round < 4; round++) begin
             for (int index = 0; index < 16; index++) order[index] = index;
             for (int index = 15; index > 0; index--) begin
@@ -375,7 +456,7 @@ module alkrest_column_tb;
             for (int index = 0; index < 16; index++) convert_count(order[index]);
         end
 
-        $display("Back-to-back writes starting in every sequencer state");
+        say("Back-to-back writes starting in every sequencer state");
         for (int state = 0; state < 5; state++) begin
             for (int index = 0; index < 6; index++) begin
                 to_cycle((state + 4) % 5);
@@ -387,7 +468,7 @@ module alkrest_column_tb;
             read_back();
         end
 
-        $display("Single writes to address 15 in every sequencer state");
+        say("Single writes to address 15 in every sequencer state");
         for (int state = 0; state < 5; state++) begin
             to_cycle((state + 4) % 5);
             act = random_row_set();
@@ -398,7 +479,7 @@ module alkrest_column_tb;
             check(valid_expected, $sformatf("address 15 written in cycle %0d held valid low", state));
         end
 
-        $display("Power-down entered in every sequencer state");
+        say("Power-down entered in every sequencer state");
         for (int state = 0; state < 5; state++)
             for (int variant = 0; variant < 3; variant++) begin
                 power_down(state, variant, offsets[(state + variant) % 5]);
@@ -406,7 +487,12 @@ module alkrest_column_tb;
                 read_back();
             end
 
-        $display("Random traffic with power-downs");
+        say("Short PD pulses in each clock phase");
+        for (int phase = 0; phase < 6; phase++)
+            for (int width = 0; width < 3; width++)
+                short_pulse((3 * phase + width) % 5, phases[phase], widths[width]);
+
+        say("Random traffic with power-downs");
         for (int index = 0; index < 6000; index++) begin
             act = random_row_set() & weight_known;
             if (random_below(4) == 0) begin
@@ -429,7 +515,7 @@ module alkrest_column_tb;
         rewrite_undefined();
         read_back();
 
-        $display("Coverage");
+        say("Coverage");
         for (int count = 0; count < 16; count++)
             check(valid_codes[count] > 0, $sformatf("count %0d never returned with valid high", count));
         for (int state = 0; state < 5; state++) begin
@@ -441,15 +527,85 @@ module alkrest_column_tb;
         check(rows_cut > 0, "no write was cut short by PD");
         check(wakes > 0 && wake_valid_rises == wakes,
               $sformatf("valid rose after %0d of %0d wake-ups", wake_valid_rises, wakes));
+        check(precharges_checked > 0 && precharges_checked + precharges_cut == releases,
+              $sformatf("pre checked after %0d and cut after %0d of %0d releases",
+                        precharges_checked, precharges_cut, releases));
 
-        $display("Writes landed by cycle: %0d %0d %0d %0d %0d",
-                 writes_landed[0], writes_landed[1], writes_landed[2], writes_landed[3], writes_landed[4]);
-        $display("Power-downs by cycle: %0d %0d %0d %0d %0d",
-                 power_downs[0], power_downs[1], power_downs[2], power_downs[3], power_downs[4]);
-        $display("%0d releases, %0d conversions held invalid by a write, %0d writes ignored, %0d rows cut by PD",
-                 releases, invalidated, ignored_writes, rows_cut);
-        $display("%0d checks passed, %0d failed", passed, failed);
-        $display("failures = %0d", failed);
+        say($sformatf("Writes landed by cycle: %0d %0d %0d %0d %0d",
+                      writes_landed[0], writes_landed[1], writes_landed[2], writes_landed[3], writes_landed[4]));
+        say($sformatf("Power-downs by cycle: %0d %0d %0d %0d %0d",
+                      power_downs[0], power_downs[1], power_downs[2], power_downs[3], power_downs[4]));
+        say($sformatf("%0d releases, %0d with pre checked through the first cycle 0 and %0d cut by PD",
+                      releases, precharges_checked, precharges_cut));
+        say($sformatf("%0d conversions held invalid by a write, %0d writes ignored, %0d rows cut by PD",
+                      invalidated, ignored_writes, rows_cut));
+        $display("Bracket %s: %0d checks passed, %0d failed", bracket, passed, failed);
+        done = 1;
+    end
+
+endmodule
+
+
+module alkrest_column_tb;
+
+    // Brackets
+    // Each bracket is a stated limit that covers every corner, not a
+    // measurement, and the bench runs every combination of them.
+    //
+    // Delay: 2 ns is the comparator delay row's limit. 0.4 ns is under half of
+    // the fastest corner's delay (0.87 ns at ff_hot in the model runs).
+    //
+    // Offset: plus and minus 14 mV are the offset's mean and five sigmas at
+    // the plan's 2.5 mV. Five sigmas at the 5 mV limit, 25 mV, exceed half an
+    // LSB at the largest Ct bracket (20.4 mV), where a correct model returns
+    // wrong codes.
+    //
+    // Ct: the model bench measures Ct from 404.5 fF (ff_hot) to 561.5 fF
+    // (ss_cold) over the corners, and the brackets take 10% beyond each end,
+    // 364 fF and 618 fF. With CU at 14 fF and VDD at 1.8 V the step of the
+    // line then runs from 40.8 mV to 69.2 mV, around every corner's measured
+    // step of 47.0 mV to 56.2 mV.
+    localparam real CU           = 14.0e-15;
+    localparam real DELAY_SHORT  = 0.4;
+    localparam real DELAY_LIMIT  = 2.0;
+    localparam real OFFSET_LIMIT = 14.0e-3;
+    localparam real CT_LOW       = 364.0e-15;
+    localparam real CT_HIGH      = 618.0e-15;
+    localparam int  BRACKETS     = 8;
+
+    bit [BRACKETS-1:0] done;
+    int                passed [BRACKETS];
+    int                failed [BRACKETS];
+
+    for (genvar index = 0; index < BRACKETS; index++) begin : bracket
+        alkrest_column_bracket #(
+            .CU      (CU),
+            .CT      (index % 2 ? CT_HIGH : CT_LOW),
+            .OFFSET  ((index / 2) % 2 ? OFFSET_LIMIT : -OFFSET_LIMIT),
+            .DELAY_NS(index / 4 ? DELAY_LIMIT : DELAY_SHORT),
+            .NARRATE (index == 0)
+        ) bench (
+            .done  (done[index]),
+            .passed(passed[index]),
+            .failed(failed[index])
+        );
+    end
+
+    // Add up every bracket's checks
+    initial begin
+        int passed_total;
+        int failed_total;
+
+        $timeformat(-9, 1, " ns", 10);
+        wait (&done);
+        passed_total = 0;
+        failed_total = 0;
+        for (int index = 0; index < BRACKETS; index++) begin
+            passed_total += passed[index];
+            failed_total += failed[index];
+        end
+        $display("%0d checks passed, %0d failed", passed_total, failed_total);
+        $display("failures = %0d", failed_total);
         $finish;
     end
 

@@ -2,7 +2,16 @@
 
 `timescale 1ns / 1ps
 
-module alkrest_reset_tb;
+module alkrest_reset_bracket #(
+    parameter real CU       = 14.0e-15,
+    parameter real CT       = 500.0e-15,
+    parameter real OFFSET   = 0.0,
+    parameter real DELAY_NS = 1.0,
+    parameter bit  NARRATE  = 0
+) (
+    output bit done,
+    output int unknown_outputs
+);
 
     localparam real PERIOD      = 20.0;
     localparam real INPUT_DELAY = 0.5;
@@ -21,7 +30,13 @@ module alkrest_reset_tb;
     logic [3:0]  code;
     logic        valid;
 
-    alkrest_column #(.PG_DELAY_NS(PG_DELAY)) column (
+    alkrest_column #(
+        .CU         (CU),
+        .CT         (CT),
+        .OFFSET     (OFFSET),
+        .DELAY_NS   (DELAY_NS),
+        .PG_DELAY_NS(PG_DELAY)
+    ) column (
         .vdd  (vdd),
         .vref (vref),
         .clk  (clk),
@@ -42,12 +57,23 @@ module alkrest_reset_tb;
         forever #(PERIOD / 2) clk = ~clk;
     end
 
+    // Bracket name
+    string bracket;
+
+    initial bracket = $sformatf("delay %.1f ns, offset %+.0f mV, Ct %.0f fF", DELAY_NS, OFFSET * 1e3, CT * 1e15);
+
     // Stop a run that hangs
     initial begin
         #(CYCLE_LIMIT * PERIOD);
-        $display("FAIL %t: cycle limit of %0d reached", $realtime, CYCLE_LIMIT);
+        $display("FAIL %t (%s): cycle limit of %0d reached", $realtime, bracket, CYCLE_LIMIT);
         $fatal(1, "reset test stopped before its end");
     end
+
+    // Progress, told once for every bracket
+    // Every bracket runs the same stimulus at the same time.
+    task automatic say(input string what);
+        if (NARRATE) $display("%s", what);
+    endtask
 
     // Outputs under test
     // The control outputs are read through the model's instance of the logic.
@@ -56,7 +82,11 @@ module alkrest_reset_tb;
     bit    unknown_seen[OUTPUTS];
     int    samples  = 0;
     bit    checking = 0;
-    int    unknown_outputs = 0;
+
+    initial begin
+        unknown_outputs = 0;
+        done            = 0;
+    end
 
     function automatic bit [OUTPUTS-1:0] unknown_now();
         unknown_now[0]  = $isunknown(code);
@@ -80,7 +110,7 @@ module alkrest_reset_tb;
         for (int index = 0; index < OUTPUTS; index++)
             if (unknown[index] && !unknown_seen[index]) begin
                 unknown_seen[index] = 1;
-                $display("FAIL %t: %s unknown after reset", $realtime, names[index]);
+                $display("FAIL %t (%s): %s unknown after reset", $realtime, bracket, names[index]);
             end
     endtask
 
@@ -113,7 +143,7 @@ module alkrest_reset_tb;
             if (edges_after_pg == 2) begin
                 checking = 1;
                 releases++;
-                $display("Logic out of reset at %t, checking outputs", $realtime);
+                say($sformatf("Logic out of reset at %t, checking outputs", $realtime));
             end
         end
 
@@ -137,7 +167,7 @@ module alkrest_reset_tb;
             act = seed[22:8] & written;
             advance();
         end
-        $display("Valid rose at %t, writing every row", $realtime);
+        say($sformatf("Valid rose at %t, writing every row", $realtime));
         for (int row = 0; row < 15; row++) begin
             seed = seed * 32'd1664525 + 32'd1013904223;
             we    = 1'b1;
@@ -155,31 +185,74 @@ module alkrest_reset_tb;
     endtask
 
     initial begin
-        $timeformat(-9, 1, " ns", 10);
-
         // Start the clock with the release, so that no edge in power-down
         // hides a register that release does not reset
-        $display("PD held high with the inputs defined and the clock stopped");
+        say("PD held high with the inputs defined and the clock stopped");
         #(50.0);
 
-        $display("First release, the clock starting with it");
+        say("First release, the clock starting with it");
         pd = 1'b0;
         clock_on = 1;
         run_after_release(32'd7);
 
-        $display("PD pulse mid-conversion, released between edges");
+        say("PD pulse mid-conversion, released between edges");
         #(7.3) pd = 1'b1;
         repeat (4) advance();
         #(11.2) pd = 1'b0;
         run_after_release(32'd11);
 
         if (releases != 2 || samples == 0) begin
-            $display("FAIL: %0d releases and %0d samples checked", releases, samples);
+            $display("FAIL (%s): %0d releases and %0d samples checked", bracket, releases, samples);
             $fatal(1, "reset test did not run its checks");
         end
-        $display("%0d samples checked after %0d releases, valid rose %0d times", samples, releases, valid_rises);
         for (int index = 0; index < OUTPUTS; index++) unknown_outputs += unknown_seen[index];
-        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("Bracket %s: %0d samples checked after %0d releases, valid rose %0d times, %0d outputs unknown",
+                 bracket, samples, releases, valid_rises, unknown_outputs);
+        done = 1;
+    end
+
+endmodule
+
+
+module alkrest_reset_tb;
+
+    // Brackets
+    // The reset test runs at the logic bench's brackets, whose reasons that
+    // bench gives. Each is a stated limit that covers every corner, not a
+    // measurement.
+    localparam real CU           = 14.0e-15;
+    localparam real DELAY_SHORT  = 0.4;
+    localparam real DELAY_LIMIT  = 2.0;
+    localparam real OFFSET_LIMIT = 14.0e-3;
+    localparam real CT_LOW       = 364.0e-15;
+    localparam real CT_HIGH      = 618.0e-15;
+    localparam int  BRACKETS     = 8;
+
+    bit [BRACKETS-1:0] done;
+    int                unknown [BRACKETS];
+
+    for (genvar index = 0; index < BRACKETS; index++) begin : bracket
+        alkrest_reset_bracket #(
+            .CU      (CU),
+            .CT      (index % 2 ? CT_HIGH : CT_LOW),
+            .OFFSET  ((index / 2) % 2 ? OFFSET_LIMIT : -OFFSET_LIMIT),
+            .DELAY_NS(index / 4 ? DELAY_LIMIT : DELAY_SHORT),
+            .NARRATE (index == 0)
+        ) bench (
+            .done           (done[index]),
+            .unknown_outputs(unknown[index])
+        );
+    end
+
+    // Add up every bracket's unknown outputs
+    initial begin
+        int unknown_total;
+
+        $timeformat(-9, 1, " ns", 10);
+        wait (&done);
+        unknown_total = 0;
+        for (int index = 0; index < BRACKETS; index++) unknown_total += unknown[index];
+        $display("unknown_outputs = %0d", unknown_total);
         $finish;
     end
 
