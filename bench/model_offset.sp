@@ -111,13 +111,18 @@ if $coarse_found = 1
   meas tran flip_fall when v(clk)=$&half fall=1 td=$&flip_window
 
   * Take the input midway between the last low and the first high decision
+  * Print nothing unless the two decisions lie 0.1 mV apart, so that a fine search that kept the
+  * first ramp cannot pass for one.
   if first_outp < half and flip_time > 0 and flip_fall > first_fall
     let last_low_fall = flip_fall - clock_period
     let input_difference = v(plus_source) - v(minus_source)
     meas tran input_high find input_difference at=$&flip_fall
     meas tran input_low find input_difference at=$&last_low_fall
-    let offset_mv = 1e3 * (input_high + input_low) / 2
-    echo offset_mv = $&offset_mv
+    let fine_step = input_high - input_low
+    if fine_step > 0.09m and fine_step < 0.11m
+      let offset_mv = 1e3 * (input_high + input_low) / 2
+      echo offset_mv = $&offset_mv
+    end
   end
 end
 .endc

@@ -192,6 +192,14 @@ def test_printed_figures_must_all_be_there():
         printed_figures("offset_mv = nan\n", ["offset_mv"])
 
 
+def test_offset_is_the_fine_search_of_the_deck():
+    print("model: offset deck log of tt with both searches, then cut after the 1 mV search")
+    found = printed_figures((CASES / "model_offset_fine.txt").read_text(), ["offset_mv"])
+    assert found["offset_mv"] == pytest.approx(-0.346975)
+    with pytest.raises(MeasurementError):
+        printed_figures((CASES / "model_offset_coarse_only.txt").read_text(), ["offset_mv"])
+
+
 def test_model_output_is_parsed():
     print("model: two conversions of a model run")
     conversions = model_sim.parse_output((CASES / "model_run_good.txt").read_text())
