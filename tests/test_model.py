@@ -250,6 +250,25 @@ def test_model_that_divides_by_the_drawn_units_fails_the_row(tmp_path):
     assert error > 3
 
 
+def test_code_errors_count_wrong_codes_and_valid_low():
+    print("model: one right conversion, one a code high, one with valid low")
+    conversions = [{"count": 3, "code": 3, "valid": True}, {"count": 4, "code": 5, "valid": True},
+                   {"count": 5, "code": 5, "valid": False}]
+    assert model_sim.code_errors(conversions) == 2
+    assert model_sim.code_errors(conversions[:1]) == 0
+
+
+def test_model_with_a_delay_past_half_a_period_fails_the_code_row(tmp_path):
+    print("model: Icarus run with a 15 ns comparator delay")
+    parameters = model_parameters(TT_CU, TT_CT, 0.5, 15.0, 1.8, 1.0, 50)
+    found = model_step(parameters, tmp_path)
+    print(f"model: {found['code_errors']} wrong codes, codes {found['codes']}")
+
+    # Each decision lands after the rising edge that closed its latch, so only count 0 comes out right
+    assert found["code_errors"] == 15
+    assert error_pct(found["lsb"], TT_TRANSISTOR_LSB) < 3
+
+
 def test_decision_margins_carry_the_right_sign():
     print("model: count 5 against trials 8, 4, 6 and 5")
     lsb = 0.05
