@@ -178,3 +178,19 @@ With every hand-placed clock cell dont_touch, the tree builder stopped with ODB-
 ## False hold misses through transparent latches
 
 With the plate outputs held 1.53 ns after the falling edge, the timer reported hold misses of about 1 ns from the decision latches to sar, from the capture latches to act_on, from released_late and the code gate's enable to PRE, and removal misses at write_active and write_bit. Each path is ruled out by the logic (the trial term, the half_low mask, a flag that falls only by reset, a clock gate held shut by CLK, gates that are never open together), and each has a hold-only false path with its reason in flow/alkrest_ctrl.sdc.
+
+## Model offset read to the middle of a 1 mV step
+
+The model bench's offset deck moved each input by 0.5 mV a period, so the difference between them moved by 1 mV a period, and the model's offset was the middle of the 1 mV step in which the comparator flipped. Every corner read -0.50 mV, and the documents called the step 0.5 mV. The deck now searches again by 0.1 mV across that step, with half a step to spare each side, and prints the trip point only if its last low and first high decisions lie 0.1 mV apart. `signoff sim signoff/alkrest.toml model --corner tt --out build/work/model_tt` reads -0.347 mV at tt, and `signoff sim signoff/alkrest.toml model --corner ss_cold,ff_hot,sf_cold,fs_hot -j 2 --out build/work/model_corners` reads -0.147 mV at ss_cold, -0.747 mV at ff_hot, -0.647 mV at sf_cold and -0.047 mV at fs_hot. The fine search adds about 4 to 7 s of analysis to the 8 to 12 s of the first one.
+
+## Model delay beyond half a period
+
+With the model's delay set to 15 ns, each decision reaches cmp 5 ns after the rising edge that closed its decision latch, so every latch holds the decision before it. The model bench at tt then returned the codes 0 0 8 1 8 3 8 3 12 7 12 7 14 7 15 7 for the counts 0 to 15, and printed model_code_errors = 15. The row model_codes failed with 15 codes against its limit of 0, while model_lsb passed at 0.1446%, because the line's level at the first decision does not depend on the delay. The run was `signoff sim signoff/alkrest.toml model --corner tt --out build/work/model_delay15`, on a copy of alkrest/model.py whose model parameters set DELAY_NS to 15 in place of the measured delay. That change was not kept. tests/test_model.py runs the same model in Icarus and expects 15 wrong codes.
+
+## Missing reset of released_late passed the logic benches
+
+With the PD reset of released_late removed, both logic benches passed, because neither looked at PRE after a release. Icarus starts released_late unknown and takes late_clock's step from 1 to x as a falling edge, so the first release after power-up works. After any later PD, released_late stays high, PRE stays low from the PD through the high half of the first cycle 0 after release, and the line is not joined to VREF before the first conversion, whose code VALID does not mark anyway. The logic bench now checks PRE after every release, just after the releasing edge, through the high half and just after the falling edge, and it gives 18 short PD pulses of 0.2, 1 and 3 ns that start at six phases of the clock, three in each half. A copy of rtl/alkrest_ctrl.sv without that reset, run with `make -s logic-bench LOGIC_RTL=build/work/faults/no_late_reset.sv LOGIC_BENCH=build/work/faults/bench_no_late_reset`, returned failures = 624, two at each of the 39 releases after the first in each of the eight brackets. The reset test still returned unknown_outputs = 0. The product keeps the reset.
+
+## Offset bracket of 25 mV breaks a correct logic bench
+
+The logic bench runs the model at offset brackets of plus and minus 14 mV. A copy of the bench with the brackets at 25 mV, five sigmas at the 5 mV limit, returned failures = 36906, all of them at the 618 fF Ct brackets, where half an LSB is 20.4 mV with CU at 14 fF and VDD at 1.8 V. A copy with the long delay bracket at 15 ns returned failures = 30820. Each copy was compiled with `iverilog -g2012 -o build/work/brk/tb.vvp build/work/brk/tb.sv model/alkrest_column.sv rtl/alkrest_ctrl.sv` and run with `vvp -n build/work/brk/tb.vvp`. The brackets stay at 14 mV, 2 ns and 0.4 ns.
