@@ -185,7 +185,7 @@ The model bench's offset deck moved each input by 0.5 mV a period, so the differ
 
 ## Model delay beyond half a period
 
-With the model's delay set to 15 ns, each decision reaches cmp 5 ns after the rising edge that closed its decision latch, so every latch holds the decision before it. The model bench at tt then returned the codes 0 0 8 1 8 3 8 3 12 7 12 7 14 7 15 7 for the counts 0 to 15, and printed model_code_errors = 15. The row model_codes failed with 15 codes against its limit of 0, while model_lsb passed at 0.1446%, because the line's level at the first decision does not depend on the delay. The run was `signoff sim signoff/alkrest.toml model --corner tt --out build/work/model_delay15`, on a copy of alkrest/model.py whose model parameters set DELAY_NS to 15 in place of the measured delay. That change was not kept. tests/test_model.py runs the same model in Icarus and expects 15 wrong codes.
+With the model's delay set to 15 ns, each decision reaches cmp 5 ns after the rising edge that closed its decision latch, so every latch holds the decision before it. The model bench at tt then returned the codes 0 0 8 1 8 3 8 3 12 7 12 7 14 7 15 7 for the counts 0 to 15, and printed model_code_errors = 15. The row model_codes failed with 15 codes against its limit of 0, while model_lsb passed at 0.1446%, because the line's level at the first decision does not depend on the delay. The run was `signoff sim signoff/alkrest.toml model --corner tt --out build/work/model_delay15`, with alkrest/model.py changed for that run to set DELAY_NS to 15 ns in place of the measured delay. The change was not kept. tests/test_model.py runs the same model in Icarus and expects 15 wrong codes.
 
 ## Missing reset of released_late passed the logic benches
 
