@@ -54,9 +54,19 @@ The comparator is 17.3 um by 36.0 um. Its input pair has four 2 um fingers a dev
 
 ## Model
 
-The real-number SystemVerilog model (model/alkrest_column.sv) has the macro's ports and runs the control logic of rtl/alkrest_ctrl.sv unchanged. After each trial its line is VREF plus VDD times the sum over every plate of its capacitance and its step, divided by Ct, and its comparator decides the sign of CL minus RL plus its offset after its delay. The model bench (alkrest/model.py) measures Cu, Ct, the offset and the delay in transistor runs of its own at each corner, runs the model in Icarus with them, and compares the model's line step with the step of the transistor line, which holds the comparator's extraction in reset. Ct comes from the line's response to a kit capacitor stepped onto it, so the comparison is no identity. doc/model_runs.md gives the bench's figures at every corner and the records that CI does not run (codes against count, random weights and activations, and a right-code yield over 1000 samples of offset and unit mismatch).
+The real-number SystemVerilog model (model/alkrest_column.sv) has the macro's ports and runs the control logic of rtl/alkrest_ctrl.sv unchanged. After each trial its line is VREF plus VDD times the sum over every plate of its capacitance and its step, divided by Ct, and its comparator decides the sign of CL minus RL plus its offset after its delay. The model bench (alkrest/model.py) measures Cu, Ct, the offset and the delay in transistor runs of its own at each corner, runs the model in Icarus with them, and compares the model's line step with the step of the transistor line, which holds the comparator's extraction in reset. Ct comes from the line's response to a kit capacitor stepped onto it, so the comparison is no identity. The offset deck finds the comparator's trip point by 1 mV steps from -20 mV to 20 mV, then by 0.1 mV steps across the step in which the comparator flipped, and the model's offset is the middle of that 0.1 mV step. The bench also counts the codes that the model gets wrong over the counts 0 to 15 with these parameters, and row model_codes allows none at any corner, so a broken offset or delay in the model fails a row. doc/model_runs.md gives the bench's figures at every corner and the records that CI does not run (codes against count, random weights and activations, and a right-code yield over 1000 samples of offset and unit mismatch).
 
-The logic bench (tb/alkrest_column_tb.sv) checks the RTL around the model in Icarus: every count from random weights and activations, back-to-back writes from every sequencer state, writes during reset and the held-invalid conversion, power-down in every state and wake-up. Its reset test (tb/alkrest_reset_tb.sv) counts every unknown output after release.
+The logic bench (tb/alkrest_column_tb.sv) checks the RTL around the model in Icarus: every count from random weights and activations, back-to-back writes from every sequencer state, writes during reset and the held-invalid conversion, power-down in every state, short PD pulses in each clock phase and wake-up. After every release it checks that PRE holds the line at VREF from the releasing edge through the high half of the first cycle 0 and lets it go at the falling edge. Its reset test (tb/alkrest_reset_tb.sv) counts every unknown output after release.
+
+Both benches run the model at brackets that cover every corner, every combination of the values below at once, and print their failures and unknown outputs summed over the eight brackets. A bracket is a stated limit, not a measurement. CU stays at 14 fF and VDD at 1.8 V.
+
+| Parameter | Brackets | Reason |
+|---|---|---|
+| DELAY_NS | 0.4 ns and 2 ns | 2 ns is the comparator_delay row's limit. 0.4 ns is under half the fastest corner's 0.87 ns (ff_hot) |
+| OFFSET | -14 mV and +14 mV | The offset's mean and five sigmas at the plan's 2.5 mV. Five sigmas at the 5 mV limit, 25 mV, exceed half an LSB (20.4 mV) at the largest Ct bracket, where a correct model returns wrong codes |
+| CT | 364 fF and 618 fF | The model bench's Ct runs from 404.5 fF (ff_hot) to 561.5 fF (ss_cold), and the brackets add 10% at each end. The line then steps 40.8 mV to 69.2 mV a count, around the corners' measured 47.0 mV to 56.2 mV |
+
+`make -s logic-bench` ran both benches in 15.5 s of wall time on a shared machine, and the planted fault of row logic_bench reruns it.
 
 ## Logic flow
 

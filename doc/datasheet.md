@@ -95,7 +95,7 @@ The real-number SystemVerilog model, model/alkrest_column.sv, has the macro's po
 | DELAY_NS | Comparator delay at 10 mV (ns) | 1.07 | 1.57 | 0.87 | 1.28 | 1.35 |
 | PG_DELAY_NS | PD release to power-good (ns) | 40 | 40 | 40 | 40 | 40 |
 
-CU, CT, OFFSET and DELAY_NS come from the model bench of the CI run on commit f7683f2. The trip point is read to the 0.5 mV step of the bench's short ramp. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.39% at every corner (model_lsb row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
+CU, CT, OFFSET and DELAY_NS come from the model bench of the CI run on commit f7683f2. The bench read those trip points to a 1 mV step of its ramp, so each OFFSET above is the middle of that step. The bench now resolves the trip point to 0.1 mV, and doc/model_runs.md gives the trip points it reads at each corner. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.39% at every corner (model_lsb row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
 
 ## Results
 
