@@ -69,8 +69,9 @@ module alkrest_reset_bracket #(
         $fatal(1, "reset test stopped before its end");
     end
 
-    // Progress, told once for every bracket
-    // Every bracket runs the same stimulus at the same time.
+    // Progress, told by the first bracket alone
+    // Every bracket runs the same steps at the same time, and each reports its
+    // own outputs.
     task automatic say(input string what);
         if (NARRATE) $display("%s", what);
     endtask
