@@ -192,6 +192,14 @@ def test_printed_figures_must_all_be_there():
         printed_figures("offset_mv = nan\n", ["offset_mv"])
 
 
+def test_offset_is_the_fine_search_of_the_deck():
+    print("model: offset deck log of tt with both searches, then cut after the 1 mV search")
+    found = printed_figures((CASES / "model_offset_fine.txt").read_text(), ["offset_mv"])
+    assert found["offset_mv"] == pytest.approx(-0.346975)
+    with pytest.raises(MeasurementError):
+        printed_figures((CASES / "model_offset_coarse_only.txt").read_text(), ["offset_mv"])
+
+
 def test_model_output_is_parsed():
     print("model: two conversions of a model run")
     conversions = model_sim.parse_output((CASES / "model_run_good.txt").read_text())
@@ -240,6 +248,25 @@ def test_model_that_divides_by_the_drawn_units_fails_the_row(tmp_path):
     assert found["lsb"] == pytest.approx(1.8 / 30.5, rel=1e-6)
     assert error == pytest.approx(100 * (1.8 / 30.5 / TT_TRANSISTOR_LSB - 1), rel=1e-3)
     assert error > 3
+
+
+def test_code_errors_count_wrong_codes_and_valid_low():
+    print("model: one right conversion, one a code high, one with valid low")
+    conversions = [{"count": 3, "code": 3, "valid": True}, {"count": 4, "code": 5, "valid": True},
+                   {"count": 5, "code": 5, "valid": False}]
+    assert model_sim.code_errors(conversions) == 2
+    assert model_sim.code_errors(conversions[:1]) == 0
+
+
+def test_model_with_a_delay_past_half_a_period_fails_the_code_row(tmp_path):
+    print("model: Icarus run with a 15 ns comparator delay")
+    parameters = model_parameters(TT_CU, TT_CT, 0.5, 15.0, 1.8, 1.0, 50)
+    found = model_step(parameters, tmp_path)
+    print(f"model: {found['code_errors']} wrong codes, codes {found['codes']}")
+
+    # Each decision lands after the rising edge that closed its latch, so only count 0 comes out right
+    assert found["code_errors"] == 15
+    assert error_pct(found["lsb"], TT_TRANSISTOR_LSB) < 3
 
 
 def test_decision_margins_carry_the_right_sign():
