@@ -36,7 +36,8 @@ def corner_margin(lsb_mv, offsets_mv, memory, settle_ns):
         "half_lsb": lsb_mv / 2,
         "five_sigma": SIGMAS * float(np.std(offsets_mv, ddof=1)),
         "mean": abs(float(np.mean(offsets_mv))),
-        "kickback": abs(memory["kickback_mv"]),
+        # The lines' kickback moves the trip point away from the one that stiff inputs give
+        "kickback": abs((memory["trip_after_high_mv"] + memory["trip_after_low_mv"]) / 2 - float(np.mean(offsets_mv))),
         "injection": abs(memory["injection_mv"]),
         # Plates inside their band at the decision are off by at most the band itself
         "settling": SETTLING_LSB * lsb_mv,
@@ -64,7 +65,7 @@ def main(argv=None):
             print(f"margin: reading {corner}", file=sys.stderr)
             lsb = printed_figures(run_log(arguments.model, "model", corner), ["transistor_lsb_mv"])
             memory = printed_figures(run_log(arguments.memory, "comparator_memory", corner),
-                                     ["kickback_mv", "injection_mv", "memory_mv"])
+                                     ["trip_after_high_mv", "trip_after_low_mv", "injection_mv", "memory_mv"])
             settle = printed_figures(run_log(arguments.plate, "plate_settle", corner), ["plate_settle_ns"])
             terms = corner_margin(lsb["transistor_lsb_mv"], offset_samples(arguments.offset, corner),
                                   memory, settle["plate_settle_ns"])

@@ -23,6 +23,9 @@ Ccode2 CODE_2 0 20f
 Ccode3 CODE_3 0 20f
 Cvalid VALID 0 20f
 
+* Decision time steps
+.include decision_steps.inc
+
 * Let the step follow the edges; a small print step would cap every step at that size.
 * Bypass skips the model evaluation of a device whose voltages have not moved beyond the Newton tolerances,
 * which most of the logic's devices are at most time points.

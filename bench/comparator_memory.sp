@@ -117,7 +117,9 @@ Xload_n4 outn 0 vddc 0 0 vddc vddc load_n4_q sky130_fd_sc_hd__dlrtp_1
 Cwire_outp outp 0 6f
 Cwire_outn outn 0 6f
 
-.tran 20p {3*period} 0 50p
+* Step at most 25 ps, within 0.1 mV of a 10 ps run on the trip point at sf_cold. 50 ps read
+* 0.5 mV low and 150 ps 5 mV low.
+.tran 10p {3*period} 0 25p
 
 .control
 save v(clk) v(cl) v(rl) v(outp) v(outn) v(pre)
@@ -220,16 +222,16 @@ if $failures eq 0
   let injection_mv = 1000 * ((line_released - line_held) - (replica_released - replica_held))
   let kick_up = 1000 * ((line_kick - line_before) - (replica_kick - replica_before))
   let kick_down = 1000 * ((line_dip - line_before) - (replica_dip - replica_before))
-  let kickback_mv = abs(kick_up)
-  if abs(kick_down) gt kickback_mv
-    let kickback_mv = abs(kick_down)
+  let kick_mv = abs(kick_up)
+  if abs(kick_down) gt kick_mv
+    let kick_mv = abs(kick_down)
   end
   let memory_mv = abs($trip_after_high - $trip_after_low)
   echo trip_after_high_mv = $trip_after_high
   echo trip_after_low_mv = $trip_after_low
   echo memory_mv = $&memory_mv
   echo injection_mv = $&injection_mv
-  echo kickback_mv = $&kickback_mv
+  echo kick_mv = $&kick_mv
 end
 .endc
 

@@ -25,6 +25,9 @@ Rhalf half 0 1meg
 Vshift shift 0 {release_shift}
 Rshift shift 0 1meg
 
+* Decision time steps
+.include decision_steps.inc
+
 * Power-down release
 Vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
 Rpd pd_source PD 1k

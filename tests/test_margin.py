@@ -11,7 +11,7 @@ from alkrest.waves import MeasurementError
 
 CASES = Path(__file__).parent / "cases" / "margin"
 CORNER = "ss_cold"
-MEMORY = {"kickback_mv": 2.0, "injection_mv": -0.5, "memory_mv": 1.0}
+MEMORY = {"trip_after_high_mv": 1.5, "trip_after_low_mv": 0.5, "injection_mv": -0.5, "memory_mv": 1.0}
 
 
 def offsets(sigma, mean, count=30):
@@ -43,15 +43,17 @@ def test_known_terms_add_up():
     assert terms["half_lsb"] == pytest.approx(22.0)
     assert terms["five_sigma"] == pytest.approx(12.5)
     assert terms["mean"] == pytest.approx(1.0)
+    assert terms["kickback"] == pytest.approx(2.0)
     assert terms["settling"] == pytest.approx(2.2)
     assert terms["spare"] == pytest.approx(22.0 - 12.5 - 1.0 - 2.0 - 0.5 - 2.2 - 1.0)
 
 
-def test_mean_counts_either_sign():
-    print("margin: mean of +1 mV and -1 mV")
+def test_mean_and_kickback_count_either_sign():
+    print("margin: stiff mean of -1 mV and +3 mV against a 1 mV trip on the lines")
     low = margin.corner_margin(44.0, offsets(2.5, -1.0), MEMORY, 0.6)
-    high = margin.corner_margin(44.0, offsets(2.5, 1.0), MEMORY, 0.6)
-    assert low["spare"] == pytest.approx(high["spare"])
+    high = margin.corner_margin(44.0, offsets(2.5, 3.0), MEMORY, 0.6)
+    assert (low["mean"], low["kickback"]) == pytest.approx((1.0, 2.0))
+    assert (high["mean"], high["kickback"]) == pytest.approx((3.0, 2.0))
 
 
 def test_doubled_sigma_eats_the_spare():

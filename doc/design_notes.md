@@ -194,3 +194,19 @@ With the PD reset of released_late removed, both logic benches passed, because n
 ## Offset bracket of 25 mV breaks a correct logic bench
 
 The logic bench runs the model at offset brackets of plus and minus 14 mV. A copy of the bench with the brackets at 25 mV, five sigmas at the 5 mV limit, returned failures = 36906, all of them at the 618 fF Ct brackets, where half an LSB is 20.4 mV with CU at 14 fF and VDD at 1.8 V. A copy with the long delay bracket at 15 ns returned failures = 30820. Each copy was compiled with `iverilog -g2012 -o build/work/brk/tb.vvp build/work/brk/tb.sv model/alkrest_column.sv rtl/alkrest_ctrl.sv` and run with `vvp -n build/work/brk/tb.vvp`. The brackets stay at 14 mV, 2 ns and 0.4 ns.
+
+## Decisions at sf_cold and the solver's time step
+
+A final clock buffer PMOS 25% narrower (1.5 um) returned eleven codes one below their count at sf_cold, and so did the comparator without its p and q reset switches. Every wrong code came from a decision in cycle 3 or 4 that should have kept its bit with 21 to 23 mV of line overdrive. The comparator_memory bench (bench/comparator_memory.sp) puts the line's cells, DAC, precharge and replica on the comparator's inputs, gives it the column's clock edge and load, and bisects the trip point after a high and after a low decision. With the narrow buffer it read a trip point of +4.5 mV at sf_cold after either decision, and with the kept buffer +4.6 mV, so neither the memory nor the clock edge explains a 21 mV error. `signoff sim signoff/alkrest.toml comparator_memory --corner sf_cold --at edge=300p` read the same trip points with a clock source three times slower.
+
+A copy of the column deck that saved the comparator's nodes showed the cause. Across each evaluation the solver took steps of 0.1 to 0.2 ns, about as long as the whole regeneration, and with the narrow buffer x fell after y at +23 mV. The same deck with a largest step of 50 ps decided that conversion right, and device bypass made no difference. The memory bench showed the same error directly. Its trip point at sf_cold moved with its largest step as follows.
+
+| Largest step | Kept buffer | Narrow buffer |
+|---|---|---|
+| 10 ps | +5.16 mV | not run |
+| 25 ps | +5.09 mV | not run |
+| 50 ps | +4.64 mV | +4.48 mV |
+| 150 ps | +0.01 mV | +3.89 mV |
+| 250 ps | -0.30 mV | -7.03 mV |
+
+The codes at sf_cold therefore depended on where the solver happened to place its steps, and the earlier findings that a clock-path change turned decisions there were findings about the bench. The column and wake decks now include bench/decision_steps.inc, which puts a breakpoint every 100 ps from 0.2 ns to 1.5 ns after each falling edge, so the step stays under about 50 ps while the comparator regenerates. On the first 72 cycles of the column at sf_cold with the narrow buffer this added 60% more time points, and the conversion that had failed came out right. The memory bench itself steps at most 25 ps, which lies within 0.1 mV of a 10 ps run.
