@@ -13,11 +13,20 @@ Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd_pin 1
 Vss vss 0 0
 
+.param width1 = 0.1n
+.param width2 = 0.3n
+.param width3 = 1n
+.param width4 = 3n
+
 * Power-down input
-* PD is high from the start with the rails collapsed, falls at 400 ns, and gives a 0.1 ns
-* pulse (half-amplitude width, 100 ps edges) at 1000 ns.
+* PD is high from the start with the rails collapsed, falls at 400 ns, and gives pulses of 0.1,
+* 0.3, 1 and 3 ns at 1000, 1150, 1300 and 1450 ns. Each width is taken at half amplitude with
+* 100 ps edges, and each top is held at least 1 ps, so the 0.1 ns pulse is 0.101 ns wide.
 Vpd_src pd_src 0 PWL(0 {vdd} 400n {vdd} {400n + tedge} 0
-+ 1000n 0 {1000n + tedge} {vdd} {1000n + 2*tedge} 0)
++ 1000n 0 {1000n + tedge} {vdd} {1000n + max(width1, tedge + 1p)} {vdd} {1000n + max(width1, tedge + 1p) + tedge} 0
++ 1150n 0 {1150n + tedge} {vdd} {1150n + max(width2, tedge + 1p)} {vdd} {1150n + max(width2, tedge + 1p) + tedge} 0
++ 1300n 0 {1300n + tedge} {vdd} {1300n + max(width3, tedge + 1p)} {vdd} {1300n + max(width3, tedge + 1p) + tedge} 0
++ 1450n 0 {1450n + tedge} {vdd} {1450n + max(width4, tedge + 1p)} {vdd} {1450n + max(width4, tedge + 1p) + tedge} 0)
 Rpd_src pd_src pd 1k
 
 * Device under test
@@ -109,8 +118,8 @@ Cpad4 y4 vss 50f
 
 .control
 save vdd_src vdd_pin i(vsupply) pd pg vddc vddl xpc.ready step_in
-echo "power_control: wake from collapsed rails, plate step, load peak, 0.1 ns PD pulse"
-tran 20p 1500n
+echo "power_control: wake from collapsed rails, plate step, load peak, PD pulses of 0.1, 0.3, 1 and 3 ns"
+tran 20p 1600n
 
 let vhalf = 0.5 * vdd_src[0]
 
@@ -152,10 +161,28 @@ meas tran vddc_before find v(vddc) at=849n
 meas tran vddc_min min v(vddc) from=849n to=860n
 let vddc_dip_mv = 1e3 * (vddc_before - vddc_min)
 
-* Time the power-good low width after the 0.1 ns pulse
-meas tran t_pg_fall when v(pg)=$&vhalf fall=1
-meas tran t_pg_back when v(pg)=$&vhalf rise=2
-let pg_low_ns = 1e9 * (t_pg_back - t_pg_fall)
+* Time power-good low after each pulse
+* Each pulse has a 150 ns window of its own. The last pulse's measures are dropped first, because
+* a failed measure keeps its old value. A missing one then stops the run with an error.
+let pg_low_min_ns = 1e9
+let pg_low_max_ns = 0
+foreach start 1000e-9 1150e-9 1300e-9 1450e-9
+  unlet pulse_rise pulse_fall pg_fall pg_back
+  let window_end = $start + 150e-9
+  meas tran pulse_rise when v(pd)=$&vhalf rise=1 from=$start to=$&window_end
+  meas tran pulse_fall when v(pd)=$&vhalf fall=1 from=$start to=$&window_end
+  meas tran pg_fall when v(pg)=$&vhalf fall=1 from=$start to=$&window_end
+  meas tran pg_back when v(pg)=$&vhalf rise=1 from=$&pg_fall to=$&window_end
+  let pulse_ns = 1e9 * (pulse_fall - pulse_rise)
+  let pg_low_ns = 1e9 * (pg_back - pg_fall)
+  if pg_low_ns < pg_low_min_ns
+    let pg_low_min_ns = pg_low_ns
+  end
+  if pg_low_ns > pg_low_max_ns
+    let pg_low_max_ns = pg_low_ns
+  end
+  echo "power_control: power-good low $&pg_low_ns ns after a $&pulse_ns ns pulse"
+end
 
 echo "idd_pd_ua = $&idd_pd_ua"
 echo "pg_delay_ns = $&pg_delay_ns"
@@ -165,7 +192,8 @@ echo "vddl_settle_mv = $&vddl_settle_mv"
 echo "vddl_dip_mv = $&vddl_dip_mv"
 echo "vddl_step_mv = $&vddl_step_mv"
 echo "vddc_dip_mv = $&vddc_dip_mv"
-echo "pg_low_ns = $&pg_low_ns"
+echo "pg_low_min_ns = $&pg_low_min_ns"
+echo "pg_low_max_ns = $&pg_low_max_ns"
 .endc
 
 .end

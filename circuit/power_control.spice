@@ -30,12 +30,13 @@ Xn_pds pds pdsb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 * Minimum-width timer
 * The timer charges only while the latch is set and is cleared with it, so a long PD leaves
 * it charged and releases at once, and a short pulse holds the latch for the whole timer.
-* An RC from poly and MIM sets it, because a starved MOS current spreads 3.6 to 1 over the
-* corners and the supply range.
+* A short pulse is a release too, so power-good must be back within 55 ns, while 2 ns is the
+* least that resets every flop. An RC from poly and MIM sets it, because a starved MOS current
+* spreads 3.6 to 1 over the corners and the supply range.
 Xp_t_sw t_top pdsb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch only, 15 kohm against 240 kohm
-Xr_timer t_top timer VSS sky130_fd_pr__res_high_po w=0.35 l=240 $ 240 kohm, RC near 110 ns, trip near 0.6 RC
-Xn_t_clr timer pdsb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears 0.46 pF in about 3 ns
-Xc_timer timer VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, PG low at least 55 ns at the fastest corner
+Xr_timer t_top timer VSS sky130_fd_pr__res_high_po w=0.35 l=240 $ 240 kohm, RC near 13 ns, trip near 0.6 RC
+Xn_t_clr timer pdsb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears 53 fF well within a pulse's stretch
+Xc_timer timer VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, PG low 8 to 18.5 ns over the corners, the middle of 2 to 55 ns
 
 * Timer threshold
 Xp_tdb tdb timer VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
