@@ -1,6 +1,9 @@
 """Power-down pulse and clock stop measurement."""
 
+import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -8,6 +11,7 @@ from .waves import MeasurementError, bench_parser, bus, crossings, logic_at, rea
 
 WEIGHTS = (1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 1, 0, 1, 1)
 LEAD = 1e-9
+HEADER_STEP = 50e-12
 
 
 def outputs(time, waves, when, supply):
@@ -55,6 +59,55 @@ def converting_before(edges, code, valid, count, moment):
     return bool(valid[before[-1]] and code[before[-1]] == count)
 
 
+def run_seconds(log_path):
+    """The analysis time of every run in a log, summed, since each reset starts ngspice's count again."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist")
+    found = re.findall(r"^Total analysis time \(seconds\) = (.*)$", path.read_text(errors="replace"), re.MULTILINE)
+    if not found:
+        raise MeasurementError(f"{path} reports no analysis time")
+    total = 0.0
+    for text in found:
+        try:
+            seconds = float(text.strip())
+        except ValueError:
+            raise MeasurementError(f"{path}: analysis time {text} is not a time") from None
+        if not math.isfinite(seconds) or seconds < 0:
+            raise MeasurementError(f"{path}: analysis time {text} is not a time")
+        total += seconds
+    return total
+
+
+def release_phase(time, waves, supply, power_good):
+    """Power-good's delay after the last clock edge before it, and whether the logic left reset one edge late.
+
+    The first precharge release comes half a period after the edge that releases the logic. It comes
+    after the second edge that follows power-good when power-good missed the synchroniser's sampling
+    edge, the worst phase, and after the first one otherwise.
+    """
+    half = supply / 2
+    edges = crossings(time, signal(waves, "v(clk)"), half, +1)
+    before = edges[edges <= power_good]
+    after = edges[edges > power_good]
+    if not len(before) or len(after) < 2:
+        raise MeasurementError("too few clock edges around the return of power-good")
+    releases = crossings(time, signal(waves, "v(xdut.pre)"), half, -1)
+    releases = releases[releases > power_good]
+    if not len(releases):
+        raise MeasurementError("the precharge was never released after power-good returned")
+    return (power_good - before[-1]) * 1e9, bool(releases[0] > after[1])
+
+
+def largest_step(time, start, end):
+    """The longest simulator step that reaches into the window from start to end."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {end:g} lies outside the waveform")
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = int(np.searchsorted(time, end, side="left"))
+    return float(np.max(np.diff(time[first:last + 1])))
+
+
 def measure_pulse(time, waves, supply, count, weights=WEIGHTS):
     """Power-good low time, VALID drop and recovery, wrong valid codes and kept weights after one PD pulse."""
     half = supply / 2
@@ -73,12 +126,27 @@ def measure_pulse(time, waves, supply, count, weights=WEIGHTS):
     falls = crossings(time, power_good, half, -1)
     falls = falls[falls > start]
     rises = crossings(time, power_good, half, +1)
-    pg_low_ns = 0.0
+    pg_low_ns, pg_phase_ns, late_phase = 0.0, None, None
     if len(falls):
         rises = rises[rises > falls[0]]
         if not len(rises):
             raise MeasurementError("power-good never rose again after the pulse")
         pg_low_ns = (rises[0] - falls[0]) * 1e9
+        pg_phase_ns, late_phase = release_phase(time, waves, supply, rises[0])
+
+    # Check the step where the headers turn on, after the release and after the pulse
+    # A coarse step across the turn-on can flip cells in the solution, which no real cell does.
+    first_up = crossings(time, power_good, half, +1)
+    first_up = first_up[first_up > releases[0]]
+    if not len(first_up):
+        raise MeasurementError("power-good never rose after the release")
+    windows = [(releases[0], first_up[0])]
+    if len(falls):
+        windows.append((start, rises[0]))
+    header_step_ps = max(largest_step(time, *window) for window in windows) * 1e12
+    if header_step_ps > HEADER_STEP * 1e12 * (1 + 1e-6):
+        raise MeasurementError(f"a step of {header_step_ps:.1f} ps where the headers turn on, more than "
+                               f"{HEADER_STEP * 1e12:.0f} ps")
 
     valid_wave = signal(waves, "v(valid)")
     drops = crossings(time, valid_wave, half, -1)
@@ -95,7 +163,8 @@ def measure_pulse(time, waves, supply, count, weights=WEIGHTS):
     cells = np.array([value_at(time, signal(waves, f"v(xdut.xcell{row}.q)"), time[-1]) for row in range(len(weights))])
     kept = bool(np.all((cells > 0.8 * supply) == np.array(weights, dtype=bool))
                 and np.all((cells > 0.8 * supply) | (cells < 0.2 * supply)))
-    return {"pulse_ns": (end - start) * 1e9, "pg_low_ns": pg_low_ns, "valid_dropped": bool(len(drops)),
+    return {"pulse_ns": (end - start) * 1e9, "pg_low_ns": pg_low_ns, "pg_phase_ns": pg_phase_ns,
+            "late_phase": late_phase, "header_step_ps": header_step_ps, "valid_dropped": bool(len(drops)),
             "recovery_ns": recovery_ns, "valid_errors": wrong_valid_codes(time, waves, supply, count, start),
             "recovered": recovered, "weights_kept": kept}
 
@@ -143,16 +212,29 @@ def main(argv=None):
     try:
         if arguments.event == "pulse":
             found = measure_pulse(time, waves, supply, arguments.count)
+            found["cpu_minutes"] = run_seconds(Path(arguments.folder) / "run.log") / 60
         else:
             found = measure_stop(time, waves, supply, arguments.count)
     except MeasurementError as error:
         raise SystemExit(f"{script}: {error}")
 
+    # Give a recovery time only for a pulse that released the logic in the worst phase
+    if arguments.event == "pulse":
+        if found["late_phase"] is None:
+            print(f"{script}: power-good did not fall after the pulse", file=sys.stderr)
+        elif not found["late_phase"]:
+            print(f"{script}: power-good returned before the synchroniser's sampling edge, not in the worst phase, "
+                  "so no recovery time is given", file=sys.stderr)
+            found["recovery_ns"] = None
+        if found["recovery_ns"] is None:
+            print(f"{script}: no recovery time, VALID did not rise again after the pulse or the phase was wrong",
+                  file=sys.stderr)
+
     # Print the figures, and a pass flag only when every code with VALID high was right
     for name, value in found.items():
         if value is None:
-            print(f"{script}: VALID did not rise again after the event", file=sys.stderr)
-        elif isinstance(value, bool):
+            continue
+        if isinstance(value, bool):
             print(f"{name} = {int(value)}")
         elif isinstance(value, int):
             print(f"{name} = {value}")
@@ -163,7 +245,6 @@ def main(argv=None):
         print("right = 1")
     else:
         print(f"{script}: a code with VALID high was wrong, the column did not recover, or a weight was lost", file=sys.stderr)
-
 
 if __name__ == "__main__":
     main()

@@ -6,9 +6,9 @@
 .param tclk={1e-6/fclk_mhz}
 .param tedge=100p
 .param trelease=20n
-.param tpulse=425n
-.param pulse_width=1n
-.param tstop={tpulse+520n}
+.param tpulse={trelease+3*tclk}
+.param pulse_width=0.1n
+.param phase_shift=0
 
 * Supply and reference
 Vvdd vdd_source 0 {vdd}
@@ -17,9 +17,24 @@ Vref vref_source 0 {vref}
 Rref vref_source VREF 50
 Cref VREF 0 2p
 
-* Clock
+* Clock and probes
 Vclk clk_source 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rclk clk_source CLK 1k
+Vperiod period 0 {tclk}
+Rperiod period 0 1meg
+Vhalf half 0 {vdd/2}
+Rhalf half 0 1meg
+Vrelease release 0 {trelease}
+Rrelease release 0 1meg
+Vshift shift 0 {phase_shift}
+Rshift shift 0 1meg
+Vprobe probe 0 {tpulse}
+Rprobe probe 0 1meg
+
+* Step guard
+* Its corners, set by the control script, bound the step where the headers turn on.
+Vguard guard 0 pwl(0 0 1 0)
+Rguard guard 0 1meg
 
 * Power-down release, then one pulse
 * The pulse's width is taken at half amplitude with 100 ps edges. Its top is held at least 1 ps,
@@ -67,6 +82,8 @@ Ccode2 CODE_2 0 20f
 Ccode3 CODE_3 0 20f
 Cvalid VALID 0 20f
 
+.tran 0.5n {tpulse+55n}
+
 * Weights 1 1 0 1 0 1 1 1 0 0 1 1 0 1 1 from row 0, so the active rows count 9
 .ic v(xdut.vddc)=0 v(xdut.vddl)=0 v(xdut.cl)=0.3
 + v(xdut.xcell0.q)={vdd} v(xdut.xcell0.qb)=0 v(xdut.xcell1.q)={vdd} v(xdut.xcell1.qb)=0
@@ -78,21 +95,104 @@ Cvalid VALID 0 20f
 + v(xdut.xcell12.q)=0 v(xdut.xcell12.qb)={vdd} v(xdut.xcell13.q)={vdd} v(xdut.xcell13.qb)=0
 + v(xdut.xcell14.q)={vdd} v(xdut.xcell14.qb)=0
 
-* Limit the step to 50 ps. With 0.5 ns steps the stage 1 headers' turn-on after a pulse lifted VDDC
-* by 0.7 V in one step at ff_hot, and the solution flipped three cells that a finer step keeps.
-.tran 0.5n {tstop} 0 50p
-
 .control
-save v(clk) v(pd) v(xdut.pg) v(valid) v(code_0) v(code_1) v(code_2) v(code_3)
+save v(clk) v(pd) v(xdut.pg) v(xdut.pre) v(period) v(half) v(release) v(shift) v(probe)
+
+* Time power-good's return after a pulse in a short first run
+* The probe pulse comes three periods after release, once power-good is up, and the run stops
+* 55 ns after it, the longest that power-good may stay low. Values that must outlive a run are
+* kept in variables, because each run drops the vectors of the last one.
+run
+rusage time
+meas tran period_found find v(period) at=1n
+meas tran release_found find v(release) at=1n
+meas tran shift_found find v(shift) at=1n
+meas tran probe find v(probe) at=1n
+meas tran power_good_up when v(xdut.pg)=v(half) rise=1
+meas tran power_good_down when v(xdut.pg)=v(half) fall=1 from=$&probe
+meas tran power_good_back when v(xdut.pg)=v(half) rise=1 from=$&power_good_down
+if power_good_up > probe
+  echo "pd_pulse: power-good was not up before the probe pulse"
+  quit 1
+end
+let delay = power_good_back - probe
+let cycles = ceil((probe + delay) / period_found)
+let late = period_found / 2
+set delay_value = "$&delay"
+set cycles_value = "$&cycles"
+set period_value = "$&period_found"
+set early_value = 0
+set late_value = "$&late"
+set shift_value = "$&shift_found"
+set release_value = "$&release_found"
+set power_good_up_value = "$&power_good_up"
+echo "pd_pulse: power-good returns $&delay s after the pulse starts"
+
+* Find the phase at which power-good just misses a sampling edge
+* The synchroniser samples a clock-tree delay after the edge at the pin. A first precharge release
+* two edges after power-good is the late case, and the search narrows the phase where it begins.
+repeat 6
+  let phase = ($early_value + $late_value) / 2
+  let pulse_time = $cycles_value * $period_value + phase - $delay_value
+  let stop = pulse_time + $delay_value + 3 * $period_value
+  let back_from = pulse_time + 1n
+  set phase_value = "$&phase"
+  set back_value = "$&back_from"
+  alterparam tpulse = $&pulse_time
+  reset
+  tran 0.5n $&stop
+  rusage time
+  meas tran trial_back when v(xdut.pg)=v(half) rise=1 from=$back_value
+  meas tran first_fall when v(xdut.pre)=v(half) fall=1 from=$&trial_back
+  if first_fall > ($cycles_value + 2) * $period_value
+    set late_value = $phase_value
+  else
+    set early_value = $phase_value
+  end
+end
+echo "pd_pulse: late phase begins between $early_value and $late_value s after the edge"
+
+* Pulse once the column gives valid codes, in the worst phase
+* The column wakes within the 300 ns of the wake-up row, so the first edge after that and one more
+* period carries a valid code. The run ends 300 ns after the pulse, the most that the restart may
+* take. A nonzero phase_shift moves the pulse from the worst phase, to compare two phases.
+let edge = ceil(($release_value + 300n + $delay_value) / $period_value) + 1
+let pulse_time = edge * $period_value + $late_value + $shift_value - $delay_value
+let stop = pulse_time + 305n
+
+* Place a corner every 50 ps where the headers turn on
+* ngspice has no step limit for part of a run, and a 50 ps limit on the whole run costs nearly
+* three times as long. A PWL corner is a breakpoint, which no step may pass. The windows run from
+* the release to 5 ns after power-good first rose, and from the pulse to 5 ns after power-good
+* returns. The measurement script checks the largest step in each.
+let first_end = $power_good_up_value + 5n
+let second_end = pulse_time + $delay_value + 5n
+let first_count = ceil((first_end - $release_value) / 50p)
+let second_count = ceil((second_end - pulse_time) / 50p)
+let corners = vector(2 * (first_count + second_count))
+let index = 0
+while index < first_count + second_count
+  if index < first_count
+    let corners[2 * index] = $release_value + index * 50p
+  else
+    let corners[2 * index] = pulse_time + (index - first_count) * 50p
+  end
+  let corners[2 * index + 1] = 1m * (index - 2 * floor(index / 2))
+  let index = index + 1
+end
+alterparam tpulse = $&pulse_time
+reset
+alter @vguard[pwl] = corners
+save v(clk) v(pd) v(xdut.pg) v(xdut.pre) v(valid) v(code_0) v(code_1) v(code_2) v(code_3)
 + v(xdut.xcell0.q) v(xdut.xcell1.q) v(xdut.xcell2.q) v(xdut.xcell3.q) v(xdut.xcell4.q)
 + v(xdut.xcell5.q) v(xdut.xcell6.q) v(xdut.xcell7.q) v(xdut.xcell8.q) v(xdut.xcell9.q)
 + v(xdut.xcell10.q) v(xdut.xcell11.q) v(xdut.xcell12.q) v(xdut.xcell13.q) v(xdut.xcell14.q)
-echo "pd_pulse: wake, two valid conversions, one PD pulse, recovery"
-run
+tran 0.5n $&stop
+rusage time
 
 set wr_singlescale
 set wr_vecnames
-wrdata pd_pulse_waves.txt v(clk) v(pd) v(xdut.pg) v(valid) v(code_0) v(code_1) v(code_2) v(code_3)
+wrdata pd_pulse_waves.txt v(clk) v(pd) v(xdut.pg) v(xdut.pre) v(valid) v(code_0) v(code_1) v(code_2) v(code_3)
 + v(xdut.xcell0.q) v(xdut.xcell1.q) v(xdut.xcell2.q) v(xdut.xcell3.q) v(xdut.xcell4.q)
 + v(xdut.xcell5.q) v(xdut.xcell6.q) v(xdut.xcell7.q) v(xdut.xcell8.q) v(xdut.xcell9.q)
 + v(xdut.xcell10.q) v(xdut.xcell11.q) v(xdut.xcell12.q) v(xdut.xcell13.q) v(xdut.xcell14.q)

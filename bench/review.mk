@@ -8,7 +8,7 @@ CROSSINGS_JOBS ?= 3
 
 # Crossings of the specification's ranges
 CROSSINGS := slow_cold fast_hot_low_supply fast_cold_high_supply ss_passives_low ff_passives_high
-CROSSINGS_BENCHES := precharge_settle cell_write cell_leakage power_control comparator_offset comparator_delay wake
+CROSSINGS_BENCHES := precharge_settle cell_write cell_leakage power_control comparator_offset comparator_delay wake pd_pulse
 
 crossing_slow_cold := --corner ss_cold --at vdd=1.6 --at temp=-40
 crossing_fast_hot_low_supply := --corner ff_hot --at vdd=1.6 --at temp=125
@@ -41,7 +41,7 @@ logged_sim = mkdir -p $(dir $(1)); \
 
 # Run one bench at one crossing
 define crossing_run
-$(CROSSINGS_FOLDER)/$(1)/$(2).log: $(CROSSINGS_CONFIG) bench/$(2).sp $(wildcard circuit/*.spice) $(if $(filter wake,$(2)),$(LOGIC_BUILD)/alkrest_ctrl.spice)
+$(CROSSINGS_FOLDER)/$(1)/$(2).log: $(CROSSINGS_CONFIG) bench/$(2).sp $(wildcard circuit/*.spice) $(if $(filter wake pd_pulse,$(2)),$(LOGIC_BUILD)/alkrest_ctrl.spice)
 	@echo "crossings: $(2) at $(1)"
 	@$$(call logged_sim,$(CROSSINGS_FOLDER)/$(1)/$(2),$(2) $(crossing_$(1)) $(samples_$(2)))
 endef
@@ -67,16 +67,9 @@ $(eval $(call review_run,wake_half_period_later,wake,--corner ss_cold --at relea
 $(eval $(call review_run,wake_before_edge,wake,--corner ss_cold --at release_shift=-1n,$(LOGIC_BUILD)/alkrest_ctrl.spice))
 REVIEW_WAKE := $(addprefix $(REVIEW_FOLDER)/,wake_worst_phase.log wake_half_period_later.log wake_before_edge.log)
 
-# PD pulses through the whole column
+# PD pulses through the whole column, each in the worst phase that the bench finds
 $(foreach corner,ff_hot ss_cold,$(foreach width,$(PULSE_WIDTHS),$(eval $(call review_run,pd_pulse_$(corner)_$(width),pd_pulse,--corner $(corner) --at pulse_width=$(width),$(LOGIC_BUILD)/alkrest_ctrl.spice))))
 REVIEW_PULSES := $(foreach corner,ff_hot ss_cold,$(foreach width,$(PULSE_WIDTHS),$(REVIEW_FOLDER)/pd_pulse_$(corner)_$(width).log))
-
-# 1 ns pulses moved so that power-good returns just after the synchroniser's sampling edge
-# The shifts come from the runs above, where power-good returned 5.8 ns (ss_cold) and 2.7 ns
-# (ff_hot) after the pin's edge, against sampling 0.8 ns and 0.4 ns after it.
-$(eval $(call review_run,pd_pulse_ss_cold_late_phase,pd_pulse,--corner ss_cold --at pulse_width=1n --at tpulse=420.2n,$(LOGIC_BUILD)/alkrest_ctrl.spice))
-$(eval $(call review_run,pd_pulse_ff_hot_late_phase,pd_pulse,--corner ff_hot --at pulse_width=1n --at tpulse=422.9n,$(LOGIC_BUILD)/alkrest_ctrl.spice))
-REVIEW_PULSES += $(REVIEW_FOLDER)/pd_pulse_ss_cold_late_phase.log $(REVIEW_FOLDER)/pd_pulse_ff_hot_late_phase.log
 
 # Clock stopped for 10 us with PD low
 $(eval $(call review_run,clock_stop_ff_hot,clock_stop,--corner ff_hot,$(LOGIC_BUILD)/alkrest_ctrl.spice))

@@ -1,11 +1,16 @@
 """Power-down pulse and clock stop measurement against synthetic runs."""
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from alkrest.interruption import WEIGHTS, main, measure_pulse, measure_stop
+from alkrest.interruption import WEIGHTS, main, measure_pulse, measure_stop, run_seconds
 from alkrest.waves import MeasurementError
 from synthetic import PERIOD, STEP, SUPPLY, ramp_wave, write_waves
+
+CASES = Path(__file__).parent / "cases"
 
 
 def code_waves(time, waves, changes):
@@ -15,15 +20,18 @@ def code_waves(time, waves, changes):
 
 
 def pulse_run(pg_fall=426e-9, pg_rise=500e-9, drop=427e-9, back=760e-9, code_back=9, code_drop=0, code_drop_time=None,
-              weights=WEIGHTS, extra_pulse=False):
-    time = np.arange(0, 900e-9, STEP)
+              weights=WEIGHTS, extra_pulse=False, pre_fall=550.5e-9, fine_step=25e-12):
+    # Step finely where the headers turn on, as the bench does
+    time = np.unique(np.round(np.concatenate([np.arange(0, 900e-9, STEP), np.arange(19e-9, 45e-9, fine_step),
+                                              np.arange(424e-9, min(pg_rise, 880e-9) + 2e-9, fine_step)]), 15))
     pd_changes = [(20e-9, 0.0), (425e-9, SUPPLY), (426e-9, 0.0)]
     if extra_pulse:
         pd_changes += [(600e-9, SUPPLY), (601e-9, 0.0)]
     waves = {"v(clk)": ((time % PERIOD) < PERIOD / 2).astype(float) * SUPPLY,
              "v(pd)": ramp_wave(time, pd_changes, start=SUPPLY),
              "v(xdut.pg)": ramp_wave(time, [(40e-9, SUPPLY), (pg_fall, 0.0), (pg_rise, SUPPLY)]),
-             "v(valid)": ramp_wave(time, [(270e-9, SUPPLY), (drop, 0.0), (back, SUPPLY)])}
+             "v(valid)": ramp_wave(time, [(270e-9, SUPPLY), (drop, 0.0), (back, SUPPLY)]),
+             "v(xdut.pre)": ramp_wave(time, [(pre_fall, 0.0), (pre_fall + 90e-9, SUPPLY)], start=SUPPLY)}
     code_waves(time, waves, [(270e-9, 9), (code_drop_time or drop, code_drop), (back, code_back)])
     for row, weight in enumerate(weights):
         waves[f"v(xdut.xcell{row}.q)"] = np.full_like(time, SUPPLY * weight)
@@ -56,12 +64,79 @@ def test_known_pulse_recovery():
     assert found["recovered"] and found["weights_kept"]
 
 
+def test_coarse_step_where_the_headers_turn_on_fails():
+    print("pd_pulse: 60 ps steps from the pulse to the return of power-good, against 50 ps")
+    with pytest.raises(MeasurementError, match="where the headers turn on"):
+        measure_pulse(*pulse_run(fine_step=60e-12), SUPPLY, 9)
+    found = measure_pulse(*pulse_run(fine_step=40e-12), SUPPLY, 9)
+    assert 39 < found["header_step_ps"] <= 50
+
+
+def test_worst_phase_is_recognised():
+    print("pd_pulse: power-good back 5.2 ns after an edge, precharge released after the second edge that follows")
+    found = measure_pulse(*pulse_run(pg_rise=505e-9, pre_fall=550.5e-9), SUPPLY, 9)
+    assert found["pg_phase_ns"] == pytest.approx(5.2, abs=0.3)
+    assert found["late_phase"] is True
+
+
+def test_early_phase_is_recognised_and_gives_no_recovery(capsys, tmp_path):
+    print("pd_pulse: precharge released after the first edge that follows power-good")
+    time, waves = pulse_run(pg_rise=505e-9, pre_fall=530.5e-9)
+    found = measure_pulse(time, waves, SUPPLY, 9)
+    assert found["pg_phase_ns"] == pytest.approx(5.2, abs=0.3)
+    assert found["late_phase"] is False
+    write_waves(tmp_path / "pd_pulse_waves.txt", time, waves)
+    shutil.copy(CASES / "pd_pulse_run.log", tmp_path / "run.log")
+    main([str(tmp_path), "--event", "pulse", "--count", "9", "--vdd", str(SUPPLY)])
+    printed = capsys.readouterr().out
+    assert "recovery_ns" not in printed
+    assert "late_phase = 0" in printed
+
+
+def test_pulse_figures_and_cpu_time_are_printed(capsys, tmp_path):
+    print("pd_pulse: every figure printed, CPU time summed over the eight runs of the log")
+    time, waves = pulse_run()
+    write_waves(tmp_path / "pd_pulse_waves.txt", time, waves)
+    shutil.copy(CASES / "pd_pulse_run.log", tmp_path / "run.log")
+    main([str(tmp_path), "--event", "pulse", "--count", "9", "--vdd", str(SUPPLY)])
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["recovery_ns"]) == pytest.approx(335.0, abs=0.3)
+    assert "late_phase = 1" in printed
+    assert "cpu_minutes = 4.000" in printed
+    assert "right = 1" in printed
+
+
+def test_run_seconds_sum_every_run():
+    print("interruption: eight runs of 30 s each in one log")
+    assert run_seconds(CASES / "pd_pulse_run.log") == pytest.approx(240.0)
+
+
+def test_missing_or_garbled_run_times_fail(tmp_path):
+    print("interruption: no log, a log without a time, and a time that is not a number")
+    with pytest.raises(MeasurementError):
+        run_seconds(tmp_path / "run.log")
+    with pytest.raises(MeasurementError):
+        run_seconds(CASES / "pd_pulse_run_no_time.log")
+    with pytest.raises(MeasurementError):
+        run_seconds(CASES / "pd_pulse_run_garbled_time.log")
+
+
+def test_missing_run_log_fails(tmp_path):
+    print("pd_pulse: waveforms without the run's log")
+    time, waves = pulse_run()
+    write_waves(tmp_path / "pd_pulse_waves.txt", time, waves)
+    with pytest.raises(SystemExit):
+        main([str(tmp_path), "--event", "pulse", "--count", "9", "--vdd", str(SUPPLY)])
+
+
 def test_wrong_code_after_recovery_fails(capsys, tmp_path):
     print("pd_pulse: VALID rises again with CODE 8 where 9 is right")
     time, waves = pulse_run(code_back=8)
     found = measure_pulse(time, waves, SUPPLY, 9)
     assert found["valid_errors"] > 0 and not found["recovered"]
     write_waves(tmp_path / "pd_pulse_waves.txt", time, waves)
+    shutil.copy(CASES / "pd_pulse_run.log", tmp_path / "run.log")
     main([str(tmp_path), "--event", "pulse", "--count", "9", "--vdd", str(SUPPLY)])
     assert "right = 1" not in capsys.readouterr().out
 

@@ -36,7 +36,8 @@ LIMITS = {
         ("idd_pd_ua", "max", 2, "the specification's power-down current"),
         ("vdd_droop_mv", "max", 50, "VDD droop budget"),
         ("vddl_settle_mv", "max", 2, "VDDL settled before the second conversion"),
-        ("pg_low_ns", "min", 40, "two clock periods after a PD pulse"),
+        ("pg_low_min_ns", "min", 2, "power-good low after a PD pulse, a clean reset of every flop"),
+        ("pg_low_max_ns", "max", 55, "power-good low after a PD pulse, a restart within 300 ns"),
         ("vddc_trip_pct", "record", None, ""),
         ("vddl_dip_mv", "record", None, ""),
         ("vddl_step_mv", "record", None, ""),
@@ -54,6 +55,15 @@ LIMITS = {
         ("wake_ns", "max", 300, "the specification's wake-up time, printed only with a right code"),
         ("pg_delay_ns", "max", 60, "power-good delay that makes 300 ns"),
         ("pg_phase_ns", "record", None, ""),
+    ],
+    "pd_pulse": [
+        ("recovery_ns", "max", 300, "the specification's wake-up time, for a 0.1 ns PD pulse in the worst phase"),
+        ("valid_errors", "max", 0, "no wrong code with VALID high"),
+        ("weights_kept", "equal", 1, "every cell keeps its weight"),
+        ("late_phase", "equal", 1, "power-good returned just after the synchroniser's sampling edge"),
+        ("pg_low_ns", "record", None, ""),
+        ("pg_phase_ns", "record", None, ""),
+        ("cpu_minutes", "record", None, ""),
     ],
 }
 
@@ -179,7 +189,7 @@ def write_table(results, commands, problems, path):
              "Every figure here comes from the schematics with their estimated wire loads, because each run passes "
              "`--schematic`. The comparator's schematic holds no wire loads, since its layout carries them. Its clock "
              "buffers and tail were made smaller after these runs, to save energy, so its rows here are of the "
-             "earlier comparator, and the crossings were not run on its extraction. The wake bench runs the whole column with the synthesised logic.", "",
+             "earlier comparator, and the crossings were not run on its extraction. The wake and pd_pulse benches run the whole column with the synthesised logic.", "",
              "You repeat every run with `make crossings`, which runs three benches at a time on one core each and "
              "writes this file with tools/crossings_table.py from the logs in build/crossings/. Each log begins with "
              "its exact command and ends with its exit status.", "",
@@ -190,10 +200,13 @@ def write_table(results, commands, problems, path):
              "| Bitcell with word-line and write drivers | cell_write | A 1 and then a 0 written within the word-line "
              "pulse |",
              "| Bitcell | cell_leakage | Hold current of a cell storing each value, periphery collapsed |",
-             "| Power control | power_control | Wake from collapsed rails, plate step, load peak and a 0.1 ns PD pulse |",
+             "| Power control | power_control | Wake from collapsed rails, plate step, load peak and PD pulses of 0.1, "
+             "0.3, 1 and 3 ns |",
              "| Comparator | comparator_offset, comparator_delay | Offset over 30 fixed-seed samples, and delay at "
              "10 mV |",
-             "| Whole column | wake | PD release to VALID with a right code, in the worst release phase |", "",
+             "| Whole column | wake | PD release to VALID with a right code, in the worst release phase |",
+             "| Whole column | pd_pulse | A 0.1 ns PD pulse after valid codes, and the restart to VALID with a right "
+             "code, with power-good back just after the synchroniser's sampling edge |", "",
              "The limits of the block benches are the budgets of the architecture, and the comparator, power-down "
              "current and wake-up figures are held to the specification's rows. The Basis column names each.", "",
              "## Crossings", "",
