@@ -94,7 +94,7 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 | ACT[14:0] | input | VDDC | Activations, captured at the rising edge that starts cycle 1 |
 | WE, WADDR[3:0], WDATA | input | VDDC | Weight write port, synchronous to CLK. Every cycle with WE high at a rising edge writes one row (0 to 14) in the low half of the next cycle. Address 15 writes nothing. Writes are ignored from PD assertion until VALID first rises after release, including a write sampled on that edge |
 | CLK | input | VDDC | 50 MHz clock (100 MHz stretch) |
-| PD | input | VDD | Power-down, active high, asynchronous. Any PD pulse holds power-good low for at least two clock periods |
+| PD | input | VDD | Power-down, active high, asynchronous. Any PD pulse holds power-good low for at least 2 ns and at most 55 ns, which resets the whole logic, and the column then restarts as after a release |
 | VREF | analog input | none | 1.0 V common-mode reference |
 | CODE[3:0] | output | VDD clamp | Count of rows whose activation and weight are both one, updated at the edge that starts cycle 0 |
 | VALID | output | VDD clamp | High while CODE is right for its conversion. Low for the first conversion after release and for a conversion during whose cycles 1 to 4 a row was written |

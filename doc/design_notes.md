@@ -36,7 +36,7 @@ A ramp of 30 mV each way left some samples of a badly matched comparator outside
 
 ## Power-down pulse timer spread
 
-The first PD pulse timer charged a MIM through a long-channel hvt PMOS. Its current spread 3.6 to 1 over the corners and supply, and it held power-good low for only 38.5 ns at the fast process, 1.95 V and -40 C, short of two clock periods. A low-threshold device was no better. The timer is now a poly resistor and MIM time constant, which spreads about 1.6 to 1, sized for at least 54 ns at that crossing.
+The first PD pulse timer charged a MIM through a long-channel hvt PMOS. Its current spread 3.6 to 1 over the corners and supply, and it held power-good low for only 38.5 ns at the fast process, 1.95 V and -40 C, short of two clock periods. A low-threshold device was no better. The timer is now a poly resistor and MIM time constant, which spreads about 1.6 to 1, first sized for at least 54 ns at that crossing and later cut to a few nanoseconds (see Restart after a short PD pulse is slow).
 
 ## Rail detector trip point
 
@@ -149,7 +149,45 @@ The first PD pulse runs used the wake bench's 0.5 ns largest step. At ff_hot wit
 
 ## Restart after a short PD pulse is slow
 
-After a PD pulse of 0.1 to 3 ns, power-good stays low for the whole stretch of its RC timer (57 ns at ff_hot, 100 ns at ss_cold), and the usual 240 ns of wake-up follows. VALID then returns 340.9 ns after the pulse at ss_cold in the worst phase, over the 300 ns wake-up limit if a short pulse counts as a release. The stretch spreads from 54 to 113 ns over the crossings, so no setting of the present timer gives at least 40 ns everywhere and at most 60 ns at ss_cold. This is not mended and stands in signoff/pending.
+After a PD pulse of 0.1 to 3 ns, power-good stayed low for the whole stretch of its RC timer (57 ns at ff_hot, 100 ns at ss_cold), and the usual 240 ns of wake-up followed. VALID then returned 340.9 ns after the pulse at ss_cold in the worst phase, over the 300 ns wake-up limit, because a short pulse is a release too. The stretch spread from 54 to 113 ns over the crossings, so no setting of that timer gave at least 40 ns everywhere and at most 60 ns at ss_cold.
+
+The plan now asks for power-good low at least 2 ns, about five times the 0.42 ns minimum reset pulse of the kit's flops at ss_cold, and at most 55 ns. Every register resets asynchronously, so a few nanoseconds reset the logic as a whole. The timer keeps its 240 kohm poly resistor, and its MIM went from 15 um by 15 um (0.46 pF) to 5 um by 5 um (53 fF). The power control bench now gives pulses of 0.1, 0.3, 1 and 3 ns in one run and prints the shortest and longest power-good low time. The table gives each timer capacitor's range over ss_cold, ff_hot and fast_cold_high_supply, from `signoff sim bench/crossings.toml power_control --corner CORNER` (with `--at vdd=1.95 --at temp=-40` on ff_hot for the crossing).
+
+| MIM | ss_cold | ff_hot | fast_cold_high_supply |
+|---|---|---|---|
+| 15 um by 15 um, before | 113.0 ns | 61.2 ns | not run |
+| 6 um by 6 um | 23.8 ns | 12.1 ns | 10.4 ns |
+| 5 um by 5 um, kept | 18.5 ns | 9.4 ns | 8.1 ns |
+
+With 5 um by 5 um, power-good stays low for 8.1 ns (fast_cold_high_supply) to 18.5 ns (ss_cold) at every locked corner and crossing, whatever the pulse's width. That is four times the 2 ns floor and three times under the 55 ns ceiling. The other figures of the bench did not move, with the power-good delay after a long power-down at 20.0 ns at ss_cold. `signoff sim signoff/alkrest.toml powerdown --corner ff_hot` reads 0.0376 uA.
+
+The next table gives each corner and crossing with the kept timer, from `signoff sim bench/crossings.toml power_control --corner CORNER`, where a crossing that moves a locked corner's supply or temperature adds the `--at` settings of bench/review.mk.
+
+| Corner or crossing | Power-good low |
+|---|---|
+| tt | 11.7 ns |
+| ss_cold, which is also slow_cold | 18.5 ns |
+| ff_hot | 9.4 ns |
+| sf_cold | 11.7 ns |
+| fs_hot | 16.8 ns |
+| ss_passives_low | 12.4 ns |
+| ff_passives_high | 14.8 ns |
+| fast_hot_low_supply | 10.4 ns |
+| fast_cold_high_supply | 8.1 ns |
+
+The PD pulse bench is now a bench of the sign-off configuration, with rows for the restart, the weights and the codes at ss_cold and ff_hot. After a 0.1 ns pulse in the worst phase, `signoff sim signoff/alkrest.toml pd_pulse --corner ss_cold` reads a restart of 260.3 ns (power-good low 18.5 ns) and `--corner ff_hot` reads 249.8 ns (9.4 ns), with every weight kept and no wrong code with VALID high. signoff/pending no longer needs its entry.
+
+## PD pulse bench run time
+
+The PD pulse bench first ran the column from a release at 20 ns to 520 ns after a pulse at 425 ns, with a largest step of 50 ps throughout. As a row at two corners in CI it had to find its worst phase itself and stay near 6 CPU minutes a corner. It now times power-good's return in one short run, narrows the phase at which power-good just misses the synchroniser's sampling edge in six short runs as the wake bench does, and then makes one run that pulses after the first valid code and ends 300 ns after the pulse. The attempts below were run at ff_hot on a shared machine with `signoff sim signoff/alkrest.toml pd_pulse --corner ff_hot`, and the times are ngspice's analysis times.
+
+| Step where the headers turn on | Search | Final run | Whole bench | Result |
+|---|---|---|---|---|
+| 50 ps limit on the whole final run | 166 s | 303 s | 7.8 minutes | Over the time budget |
+| PWL corners 100 ps apart in two windows | 153 s | 113 s | 4.4 minutes | Steps up to 53.2 ps, rejected by the script |
+| PWL corners 50 ps apart in two windows, kept | 141 s | 107 s | 4.1 minutes | Steps up to 26.4 ps |
+
+ngspice has no step limit for part of a run. A PWL corner is a breakpoint, which no step may pass, so a guard source with a corner every 50 ps holds the step there. The windows run from the release to 5 ns after power-good first rises and from the pulse to 5 ns after power-good returns, and alkrest/interruption.py fails the run if any step between the release and power-good, or between the pulse and power-good's return, exceeds 50 ps. At ss_cold the kept bench took 5.1 minutes. A first version of the search lost its computed pulse time at each new run, because every run starts a new plot, so every value that a later run needs is now held in a variable.
 
 ## Drawn-unit model reads 11.5% high, not 18%
 
