@@ -82,6 +82,7 @@ Ccode2 CODE_2 0 20f
 Ccode3 CODE_3 0 20f
 Cvalid VALID 0 20f
 
+* First run, up to 55 ns after the probe pulse
 .tran 0.5n {tpulse+55n}
 
 * Weights 1 1 0 1 0 1 1 1 0 0 1 1 0 1 1 from row 0, so the active rows count 9
