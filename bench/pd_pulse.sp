@@ -157,8 +157,11 @@ echo "pd_pulse: late phase begins between $early_value and $late_value s after t
 * The column wakes within the 300 ns of the wake-up row, so the first edge after that and one more
 * period carries a valid code. The run ends 300 ns after the pulse, the most that the restart may
 * take. A nonzero phase_shift moves the pulse from the worst phase, to compare two phases.
+* Aim power-good 0.5 ns past the phase found, because this run's finer step moves its return by
+* up to 0.2 ns against the search runs, which could land it before the sampling edge. The
+* measurement script checks that the logic left reset one edge late.
 let edge = ceil(($release_value + 300n + $delay_value) / $period_value) + 1
-let pulse_time = edge * $period_value + $late_value + $shift_value - $delay_value
+let pulse_time = edge * $period_value + $late_value + 0.5n + $shift_value - $delay_value
 let stop = pulse_time + 305n
 
 * Place a corner every 50 ps where the headers turn on
