@@ -57,7 +57,7 @@ Every cycle with WE high at a rising edge writes WDATA into row WADDR in the low
 
 ## Power-down and wake-up
 
-PD high turns both header stages off at once and drops power-good. CODE and VALID are clamped low, every word line is clamped low and the logic is held in reset, while the cells keep their weights on VDD. The clock may keep running in power-down. A write cut short by PD leaves its row undefined, so you must write that row again. Any PD pulse, however short, holds power-good low for at least 2 ns and at most 55 ns, so the logic is reset as a whole. The power control bench measures 8.1 to 18.5 ns after pulses of 0.1 to 3 ns over the corners and the crossings of the supply and temperature ranges (`signoff sim bench/crossings.toml power_control --corner CORNER`). A pulse counts as a release, so VALID returns with a right code within the 300 ns wake-up time after it. After a 0.1 ns pulse in the worst phase it returns 260.3 ns after the pulse at ss_cold and 249.8 ns at ff_hot (`signoff sim signoff/alkrest.toml pd_pulse --corner CORNER`), with every weight kept.
+PD high turns both header stages off at once and drops power-good. CODE and VALID are clamped low, every word line is clamped low and the logic is held in reset, while the cells keep their weights on VDD. The clock may keep running in power-down. A write cut short by PD leaves its row undefined, so you must write that row again. Any PD pulse, however short, holds power-good low for at least 2 ns and at most 55 ns, so the logic is reset as a whole. The power control bench measures 8.1 to 18.5 ns after pulses of 0.1 to 3 ns over the corners and the crossings of the supply and temperature ranges (`signoff sim bench/crossings.toml power_control --corner CORNER`). A pulse counts as a release, so VALID returns with a right code within the 300 ns wake-up time after it. After a 0.1 ns pulse in the worst phase it returns 259.8 ns after the pulse at ss_cold and 249.3 ns at ff_hot (`signoff sim signoff/alkrest.toml pd_pulse --corner CORNER`), with every weight kept.
 
 After release the stage 1 headers charge the switched rails with a limited inrush. Power-good rises once VDDC passes about 80% of VDD, and the logic leaves reset at the second rising edge after power-good. The first conversion is held invalid while the rails settle, and VALID rises with the code of the second.
 

@@ -175,7 +175,7 @@ The next table gives each corner and crossing with the kept timer, from `signoff
 | fast_hot_low_supply | 10.4 ns |
 | fast_cold_high_supply | 8.1 ns |
 
-The PD pulse bench is now a bench of the sign-off configuration, with rows for the restart, the weights and the codes at ss_cold and ff_hot. After a 0.1 ns pulse in the worst phase, `signoff sim signoff/alkrest.toml pd_pulse --corner ss_cold` reads a restart of 260.3 ns (power-good low 18.5 ns) and `--corner ff_hot` reads 249.8 ns (9.4 ns), with every weight kept and no wrong code with VALID high. signoff/pending no longer needs its entry.
+The PD pulse bench is now a bench of the sign-off configuration, with rows for the restart, the weights and the codes at ss_cold and ff_hot. After a 0.1 ns pulse in the worst phase, `signoff sim signoff/alkrest.toml pd_pulse --corner ss_cold` reads a restart of 259.8 ns (power-good low 18.5 ns) and `--corner ff_hot` reads 249.3 ns (9.4 ns), with every weight kept and no wrong code with VALID high. At the ss_passives_low crossing, `make build/crossings/ss_passives_low/pd_pulse.log` reads 253.9 ns (12.5 ns). signoff/pending no longer needs its entry.
 
 ## PD pulse bench run time
 
@@ -187,7 +187,11 @@ The PD pulse bench first ran the column from a release at 20 ns to 520 ns after 
 | PWL corners 100 ps apart in two windows | 153 s | 113 s | 4.4 minutes | Steps up to 53.2 ps, rejected by the script |
 | PWL corners 50 ps apart in two windows, kept | 141 s | 107 s | 4.1 minutes | Steps up to 26.4 ps |
 
-ngspice has no step limit for part of a run. A PWL corner is a breakpoint, which no step may pass, so a guard source with a corner every 50 ps holds the step there. The windows run from the release to 5 ns after power-good first rises and from the pulse to 5 ns after power-good returns, and alkrest/interruption.py fails the run if any step between the release and power-good, or between the pulse and power-good's return, exceeds 50 ps. At ss_cold the kept bench took 5.1 minutes. A first version of the search lost its computed pulse time at each new run, because every run starts a new plot, so every value that a later run needs is now held in a variable.
+ngspice has no step limit for part of a run. A PWL corner is a breakpoint, which no step may pass, so a guard source with a corner every 50 ps holds the step there. The windows run from the release to 5 ns after power-good first rises and from the pulse to 5 ns after power-good returns, and alkrest/interruption.py fails the run if any step between the release and power-good, or between the pulse and power-good's return, exceeds 50 ps. A first version of the search lost its computed pulse time at each new run, because every run starts a new plot, so every value that a later run needs is now held in a variable.
+
+## PD pulse landed before the sampling edge
+
+The first PD pulse bench aimed power-good at the earliest phase that its search had found late, as the wake bench does. At the ss_passives_low crossing (`make build/crossings/ss_passives_low/pd_pulse.log`) the search put the boundary between 0.47 and 0.63 ns after the clock edge, but in the final run power-good returned 0.46 ns after it, the logic left reset one edge early, and the measurement script gave no restart time. The search runs step up to 0.5 ns, while the final run steps at most 50 ps from the pulse to power-good's return, and that moved the return by 0.15 to 0.2 ns at three corners, in either direction. The final run now aims power-good 0.5 ns past the boundary, and the script still checks the phase. Power-good then returned 1.0 to 1.15 ns after the edge, and the restart reads at most 0.5 ns shorter than at the boundary itself. The kept bench took 4.6 CPU minutes at ff_hot, 5.5 at ss_cold and 4.9 at ss_passives_low on the shared machine.
 
 ## Drawn-unit model reads 11.5% high, not 18%
 
