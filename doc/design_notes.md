@@ -151,7 +151,7 @@ The first PD pulse runs used the wake bench's 0.5 ns largest step. At ff_hot wit
 
 After a PD pulse of 0.1 to 3 ns, power-good stayed low for the whole stretch of its RC timer (57 ns at ff_hot, 100 ns at ss_cold), and the usual 240 ns of wake-up followed. VALID then returned 340.9 ns after the pulse at ss_cold in the worst phase, over the 300 ns wake-up limit, because a short pulse is a release too. The stretch spread from 54 to 113 ns over the crossings, so no setting of that timer gave at least 40 ns everywhere and at most 60 ns at ss_cold.
 
-The plan now asks for power-good low at least 2 ns, about five times the 0.42 ns minimum reset pulse of the kit's flops at ss_cold, and at most 55 ns. Every register resets asynchronously, so a few nanoseconds reset the logic as a whole. The timer keeps its 240 kohm poly resistor, and its MIM went from 15 um by 15 um (0.46 pF) to 5 um by 5 um (53 fF). The power control bench now gives pulses of 0.1, 0.3, 1 and 3 ns in one run and prints the shortest and longest power-good low time. The table gives each timer capacitor's range over ss_cold, ff_hot and fast_cold_high_supply, from `signoff sim bench/crossings.toml power_control --corner CORNER` (with `--at vdd=1.95 --at temp=-40` on ff_hot for the crossing).
+The architecture's section on power-down and wake-up now asks for power-good low at least 2 ns, about five times the 0.42 ns minimum reset pulse of the kit's flops at ss_cold, and at most 55 ns. Every register resets asynchronously, so a few nanoseconds reset the logic as a whole. The timer keeps its 240 kohm poly resistor, and its MIM went from 15 um by 15 um (0.46 pF) to 5 um by 5 um (53 fF). The power control bench now gives pulses of 0.1, 0.3, 1 and 3 ns in one run and prints the shortest and longest power-good low time. The table gives each timer capacitor's range over ss_cold, ff_hot and fast_cold_high_supply, from `signoff sim bench/crossings.toml power_control --corner CORNER` (with `--at vdd=1.95 --at temp=-40` on ff_hot for the crossing).
 
 | MIM | ss_cold | ff_hot | fast_cold_high_supply |
 |---|---|---|---|
@@ -179,9 +179,9 @@ The PD pulse bench is now a bench of the sign-off configuration, with rows for t
 
 ## PD pulse bench run time
 
-The PD pulse bench first ran the column from a release at 20 ns to 520 ns after a pulse at 425 ns, with a largest step of 50 ps throughout. As a row at two corners in CI it had to find its worst phase itself and stay near 6 CPU minutes a corner. It now times power-good's return in one short run, narrows the phase at which power-good just misses the synchroniser's sampling edge in six short runs as the wake bench does, and then makes one run that pulses after the first valid code and ends 300 ns after the pulse. The attempts below were run at ff_hot on a shared machine with `signoff sim signoff/alkrest.toml pd_pulse --corner ff_hot`, and the times are ngspice's analysis times.
+The PD pulse bench first ran the column from a release at 20 ns to 520 ns after a pulse at 425 ns, with a largest step of 50 ps throughout. As a row at two corners in CI it had to find its worst phase itself and stay near 6 CPU minutes a corner. It now times power-good's return in one short run, narrows the phase at which power-good just misses the synchroniser's sampling edge in six short runs as the wake bench does, and then makes one run that pulses after the first valid code and ends 300 ns after the pulse. The attempts below differ only in how the final run limits its step where the headers turn on. They were run at ff_hot on a shared machine with `signoff sim signoff/alkrest.toml pd_pulse --corner ff_hot`, and the times are ngspice's analysis times.
 
-| Step where the headers turn on | Search | Final run | Whole bench | Result |
+| Step limit of the final run | Search | Final run | Whole bench | Result |
 |---|---|---|---|---|
 | 50 ps limit on the whole final run | 166 s | 303 s | 7.8 minutes | Over the time budget |
 | PWL corners 100 ps apart in two windows | 153 s | 113 s | 4.4 minutes | Steps up to 53.2 ps, rejected by the script |
@@ -191,7 +191,7 @@ ngspice has no step limit for part of a run. A PWL corner is a breakpoint, which
 
 ## PD pulse landed before the sampling edge
 
-The first PD pulse bench aimed power-good at the earliest phase that its search had found late, as the wake bench does. At the ss_passives_low crossing (`make build/crossings/ss_passives_low/pd_pulse.log`) the search put the boundary between 0.47 and 0.63 ns after the clock edge, but in the final run power-good returned 0.46 ns after it, the logic left reset one edge early, and the measurement script gave no restart time. The search runs step up to 0.5 ns, while the final run steps at most 50 ps from the pulse to power-good's return, and that moved the return by 0.15 to 0.2 ns at three corners, in either direction. The final run now aims power-good 0.5 ns past the boundary, and the script still checks the phase. Power-good then returned 1.0 to 1.15 ns after the edge, and the restart reads at most 0.5 ns shorter than at the boundary itself. The kept bench took 4.6 CPU minutes at ff_hot, 5.5 at ss_cold and 4.9 at ss_passives_low on the shared machine.
+The first PD pulse bench aimed power-good at the earliest phase that its search had found late, as the wake bench does. At the ss_passives_low crossing (`make build/crossings/ss_passives_low/pd_pulse.log`) the search put the boundary between 0.47 and 0.63 ns after the clock edge, but in the final run power-good returned 0.46 ns after it, the logic left reset one edge early, and the measurement script gave no restart time. The search runs step up to 0.5 ns, while the final run steps at most 50 ps from the pulse to power-good's return, and that moved the return by 0.15 to 0.2 ns at three corners, in either direction. The final run now aims power-good 0.5 ns past the boundary, and the script still checks the phase. Power-good then returned 1.0 to 1.15 ns after the edge, and the restart reads up to 0.7 ns shorter than at the boundary itself, the 0.5 ns aim and the search's resolution of 0.16 ns. The kept bench took 4.6 CPU minutes at ff_hot, 5.5 at ss_cold and 4.9 at ss_passives_low on the shared machine.
 
 ## Drawn-unit model reads 11.5% high, not 18%
 
