@@ -175,7 +175,7 @@ The next table gives each corner and crossing with the kept timer, from `signoff
 | fast_hot_low_supply | 10.4 ns |
 | fast_cold_high_supply | 8.1 ns |
 
-The PD pulse bench is now a bench of the sign-off configuration, with rows for the restart, the weights and the codes at ss_cold and ff_hot. After a 0.1 ns pulse in the worst phase, `signoff sim signoff/alkrest.toml pd_pulse --corner ss_cold` reads a restart of 259.8 ns (power-good low 18.5 ns) and `--corner ff_hot` reads 249.3 ns (9.4 ns), with every weight kept and no wrong code with VALID high. At the ss_passives_low crossing, `make build/crossings/ss_passives_low/pd_pulse.log` reads 253.9 ns (12.5 ns). signoff/pending no longer needs its entry.
+The PD pulse bench is now a bench of the sign-off configuration, with rows for the restart, the weights and the codes at ss_cold and ff_hot. After a 0.1 ns pulse in the worst phase, `signoff sim signoff/alkrest.toml pd_pulse --corner ss_cold` reads a restart of 259.8 ns (power-good low 18.5 ns) and `--corner ff_hot` reads 249.3 ns (9.4 ns), with every weight kept and no wrong code with VALID high. At the ss_passives_low crossing, `make build/crossings/ss_passives_low/pd_pulse.log` reads 253.9 ns (12.5 ns). With a 3 ns pulse, `make build/crossings/review/pd_pulse_ss_cold_3n.log` reads 259.9 ns and `make build/crossings/review/pd_pulse_ff_hot_3n.log` reads 249.5 ns, both with the comparator's schematic. signoff/pending no longer needs its entry.
 
 ## PD pulse bench run time
 
