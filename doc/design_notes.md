@@ -175,7 +175,7 @@ The next table gives each corner and crossing with the kept timer, from `signoff
 | fast_hot_low_supply | 10.4 ns |
 | fast_cold_high_supply | 8.1 ns |
 
-The PD pulse bench is now a bench of the sign-off configuration, with rows for the restart, the weights and the codes at ss_cold and ff_hot. After a 0.1 ns pulse in the worst phase, `signoff sim signoff/alkrest.toml pd_pulse --corner ss_cold` reads a restart of 259.8 ns (power-good low 18.5 ns) and `--corner ff_hot` reads 249.3 ns (9.4 ns), with every weight kept and no wrong code with VALID high. At the ss_passives_low crossing, `make build/crossings/ss_passives_low/pd_pulse.log` reads 253.9 ns (12.5 ns). With a 3 ns pulse, `make build/crossings/review/pd_pulse_ss_cold_3n.log` reads 259.9 ns and `make build/crossings/review/pd_pulse_ff_hot_3n.log` reads 249.5 ns, both with the comparator's schematic. signoff/pending no longer needs its entry.
+The PD pulse bench is now a bench of the sign-off configuration, with rows for the restart, the weights and the codes at ss_cold and ff_hot. After a 0.1 ns pulse in the worst phase, `signoff sim signoff/alkrest.toml pd_pulse --corner ss_cold` reads a restart of 259.8 ns (power-good low 18.5 ns) and `--corner ff_hot` reads 249.3 ns (9.4 ns), with every weight kept and no wrong code with VALID high. At the ss_passives_low crossing, `make build/crossings/ss_passives_low/pd_pulse.log` reads 253.9 ns (12.5 ns), and at fast_cold_high_supply, where power-good is low shortest, `make build/crossings/fast_cold_high_supply/pd_pulse.log` reads 248.0 ns (8.1 ns). With a 3 ns pulse, `make build/crossings/review/pd_pulse_ss_cold_3n.log` reads 259.9 ns and `make build/crossings/review/pd_pulse_ff_hot_3n.log` reads 249.5 ns, both with the comparator's schematic. signoff/pending no longer needs its entry.
 
 ## PD pulse bench run time
 
@@ -191,7 +191,7 @@ ngspice has no step limit for part of a run. A PWL corner is a breakpoint, which
 
 ## PD pulse landed before the sampling edge
 
-The first PD pulse bench aimed power-good at the earliest phase that its search had found late, as the wake bench does. At the ss_passives_low crossing (`make build/crossings/ss_passives_low/pd_pulse.log`) the search put the boundary between 0.47 and 0.63 ns after the clock edge, but in the final run power-good returned 0.46 ns after it, the logic left reset one edge early, and the measurement script gave no restart time. The search runs step up to 0.5 ns, while the final run steps at most 50 ps from the pulse to power-good's return, and that moved the return by 0.15 to 0.2 ns at three corners, in either direction. The final run now aims power-good 0.5 ns past the boundary, and the script still checks the phase. Power-good then returned 1.0 to 1.15 ns after the edge, and the restart reads up to 0.7 ns shorter than at the boundary itself, the 0.5 ns aim and the search's resolution of 0.16 ns. The kept bench took 4.6 CPU minutes at ff_hot, 5.5 at ss_cold and 4.9 at ss_passives_low on the shared machine.
+The first PD pulse bench aimed power-good at the earliest phase that its search had found late, as the wake bench does. At the ss_passives_low crossing (`make build/crossings/ss_passives_low/pd_pulse.log`) the search put the boundary between 0.47 and 0.63 ns after the clock edge, but in the final run power-good returned 0.46 ns after it, the logic left reset one edge early, and the measurement script gave no restart time. The search runs step up to 0.5 ns, while the final run steps at most 50 ps from the pulse to power-good's return, and that moved the return by 0.15 to 0.2 ns at three corners, in either direction. The final run now aims power-good 0.5 ns past the boundary, and the script still checks the phase. Power-good then returned 1.0 to 1.15 ns after the edge, and the restart reads up to 0.7 ns shorter than at the boundary itself, the 0.5 ns aim and the search's resolution of 0.16 ns. The kept bench took 4.6 CPU minutes at ff_hot, 5.5 at ss_cold, 4.9 at ss_passives_low and 7.5 at fast_cold_high_supply on the shared machine. The last is a crossing outside CI, whose search runs took 37 to 43 s each.
 
 ## Drawn-unit model reads 11.5% high, not 18%
 
