@@ -5,7 +5,7 @@ SIM_FOLDER := build/signoff/alkrest.sim
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all tables stimulus column test pytest signoff margin review review-precharge review-leakage review-write review-power review-noise datasheet-runs datasheet-plots
+.PHONY: all tables stimulus column test pytest signoff margin clock-variants review review-precharge review-leakage review-write review-power review-noise datasheet-runs datasheet-plots
 .DEFAULT_GOAL := all
 
 include flow/logic.mk
@@ -103,6 +103,22 @@ margin: logic stimulus layout
 	signoff sim bench/crossings.toml plate_settle --corner $(MARGIN_CORNERS) -j 2 --out $(MARGIN_FOLDER)/plate
 	$(PYTHON) -m alkrest.margin --model $(MARGIN_FOLDER)/model --offset $(MARGIN_FOLDER)/offset \
 		--memory $(MARGIN_FOLDER)/memory --plate $(MARGIN_FOLDER)/plate --corners $(MARGIN_CORNERS)
+
+# Column at sf_cold with each comparator clock-path device 25% narrower and 25% wider
+VARIANTS_FOLDER := build/variants
+VARIANTS_JOBS ?= 6
+
+clock-variants: logic stimulus layout
+	signoff extract signoff/comparator.toml comparator
+	rm -rf $(VARIANTS_FOLDER)
+	$(PYTHON) tools/clock_variants.py build/extracted/comparator.spice --out $(VARIANTS_FOLDER)
+	mkdir -p $(VARIANTS_FOLDER)/runs
+	xargs -P $(VARIANTS_JOBS) -I NAME sh -c 'echo "clock-variants: NAME"; \
+		signoff sim bench/comparator_variants.toml column --corner sf_cold -j 1 -D variant=$(VARIANTS_FOLDER)/NAME.spice \
+		--out $(VARIANTS_FOLDER)/runs/NAME > $(VARIANTS_FOLDER)/runs/NAME.log 2>&1; \
+		grep "^column sf_cold:" $(VARIANTS_FOLDER)/runs/NAME.log || echo "clock-variants: NAME gave no summary"' \
+		< $(VARIANTS_FOLDER)/variants.txt
+	$(PYTHON) tools/variants_table.py --folder $(VARIANTS_FOLDER) | tee $(VARIANTS_FOLDER)/table.md
 
 # Datasheet runs and curves
 # The offset, energy and wake-up curves come from a whole signoff run (SIGNOFF_RUN).

@@ -251,4 +251,4 @@ A copy of the column deck that saved the comparator's nodes showed the cause. Ac
 | 150 ps | +0.01 mV | +3.89 mV |
 | 250 ps | -0.30 mV | -7.03 mV |
 
-The codes at sf_cold therefore depended on where the solver happened to place its steps, and the earlier findings that a clock-path change turned decisions there were findings about the bench. The column and wake decks now include bench/decision_steps.inc, which puts a breakpoint every 100 ps from 0.2 ns to 1.5 ns after each falling edge, so the step stays under about 50 ps while the comparator regenerates. On the first 72 cycles of the column at sf_cold with the narrow buffer this added 60% more time points, and the conversion that had failed came out right. The memory bench itself steps at most 25 ps, which lies within 0.1 mV of a 10 ps run.
+The codes at sf_cold therefore depended on where the solver happened to place its steps, and the earlier findings that a clock-path change turned decisions there were findings about the bench. The column and wake decks now include bench/decision_steps.inc, which puts a breakpoint every 100 ps from 0.2 ns to 1.5 ns after each falling edge, so the step stays under about 50 ps while the comparator regenerates. On the first 72 cycles of the column at sf_cold with the narrow buffer this added 60% more time points, and the conversion that had failed came out right. The whole column at sf_cold with the narrow buffer and the new steps (`signoff sim signoff/alkrest.toml column --corner sf_cold` on a copy of the tree) then returned every code at 50 and at 100 MHz, with 21.2 and 21.5 mV of smallest overdrive, in 12.6 CPU minutes against 13.3 for the same run without the breakpoints on an equally loaded machine. The memory bench itself steps at most 25 ps, which lies within 0.1 mV of a 10 ps run.
