@@ -17,8 +17,8 @@ SPARE_MV = 2.0
 TERMS = ("five_sigma", "mean", "kickback", "injection", "settling", "memory")
 
 
-def run_log(folder, bench, corner):
-    path = Path(folder) / "spec" / bench / corner / "run.log"
+def run_log(folder, bench, corner, name="run.log"):
+    path = Path(folder) / "spec" / bench / corner / name
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     return path.read_text(errors="replace")
@@ -63,7 +63,7 @@ def main(argv=None):
     try:
         for corner in arguments.corners.split(","):
             print(f"margin: reading {corner}", file=sys.stderr)
-            lsb = printed_figures(run_log(arguments.model, "model", corner), ["transistor_lsb_mv"])
+            lsb = printed_figures(run_log(arguments.model, "model", corner, "command.log"), ["transistor_lsb_mv"])
             memory = printed_figures(run_log(arguments.memory, "comparator_memory", corner),
                                      ["trip_after_high_mv", "trip_after_low_mv", "injection_mv", "memory_mv"])
             settle = printed_figures(run_log(arguments.plate, "plate_settle", corner), ["plate_settle_ns"])

@@ -23,12 +23,12 @@ def offsets(sigma, mean, count=30):
 
 def lay_out(folder, memory="memory_run.log", plate="plate_run.log", samples=None):
     """A signoff sim folder for each bench, with the offset samples as run logs."""
-    runs = {"model": ("model", "model_run.log"), "memory": ("comparator_memory", memory),
-            "plate": ("plate_settle", plate)}
-    for name, (bench, case) in runs.items():
+    runs = {"model": ("model", "model_run.log", "command.log"), "memory": ("comparator_memory", memory, "run.log"),
+            "plate": ("plate_settle", plate, "run.log")}
+    for name, (bench, case, log) in runs.items():
         run = folder / name / "spec" / bench / CORNER
         run.mkdir(parents=True)
-        shutil.copy(CASES / case, run / "run.log")
+        shutil.copy(CASES / case, run / log)
     values = offsets(2.5, -1.0) if samples is None else samples
     for index, value in enumerate(values):
         run = folder / "offset" / "spec" / "comparator_offset" / f"{CORNER}_sample_{index}"
