@@ -19,7 +19,7 @@ samples_comparator_offset := --samples 30
 
 CROSSINGS_LOGS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_FOLDER)/$(crossing)/$(bench).log))
 
-crossings: logic stimulus
+crossings: logic stimulus layout
 	$(MAKE) -j $(CROSSINGS_JOBS) crossings-runs
 	$(MAKE) crossings-table
 
@@ -30,9 +30,9 @@ crossings-table:
 
 # Run one bench on one core with its log
 # Each run keeps its log beside its run folder, with the exit status as its last line, so a run
-# that fails is recorded and the table marks it failed. The comparator stays schematic.
+# that fails is recorded and the table marks it failed. The comparator is simulated from its extraction.
 logged_sim = mkdir -p $(dir $(1)); \
-	command="signoff sim $(CROSSINGS_CONFIG) $(2) --schematic -j 1 --out $(1)"; \
+	command="signoff sim $(CROSSINGS_CONFIG) $(2) -j 1 --out $(1)"; \
 	echo "command: $$command" > $(1).log.partial; \
 	$$command >> $(1).log.partial 2>&1; \
 	echo "exit status $$?" >> $(1).log.partial; \
@@ -78,16 +78,16 @@ $(eval $(call review_run,clock_stop_ff_hot,clock_stop,--corner ff_hot,$(LOGIC_BU
 $(foreach corner,tt ss_cold ff_hot sf_cold fs_hot,$(eval $(call review_run,plate_settle_$(corner),plate_settle,--corner $(corner))))
 REVIEW_PLATES := $(foreach corner,tt ss_cold ff_hot sf_cold fs_hot,$(REVIEW_FOLDER)/plate_settle_$(corner).log)
 
-review-wake-phases: logic
+review-wake-phases: logic layout
 	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_WAKE)
 
-review-pd-pulses: logic
+review-pd-pulses: logic layout
 	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_PULSES)
 
-review-clock-stop: logic
+review-clock-stop: logic layout
 	$(MAKE) $(REVIEW_FOLDER)/clock_stop_ff_hot.log
 
-review-plate-settle:
+review-plate-settle: layout
 	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_PLATES)
 
 review-runs: review-plate-settle review-wake-phases review-pd-pulses review-clock-stop

@@ -186,10 +186,10 @@ def write_table(results, commands, problems, path):
              "outside CI, from the configuration bench/crossings.toml. That file includes signoff/alkrest.toml and adds "
              "the two corners that set the passives against the transistors, so CI does not run them. The other three "
              "crossings are locked corners with the supply or the temperature moved by `--at`.", "",
-             "Every figure here comes from the schematics with their estimated wire loads, because each run passes "
-             "`--schematic`. The comparator's schematic holds no wire loads, since its layout carries them. Its clock "
-             "buffers and tail were made smaller after these runs, to save energy, so its rows here are of the "
-             "earlier comparator, and the crossings were not run on its extraction. The wake and pd_pulse benches run the whole column with the synthesised logic.", "",
+             "Every block but the comparator is simulated from its schematic with its estimated wire loads. The "
+             "comparator is simulated from the capacitance extraction of its layout, which `signoff sim` makes from "
+             "build/gds/comparator.gds. The wake and pd_pulse benches run the whole column with the synthesised "
+             "logic.", "",
              "You repeat every run with `make crossings`, which runs three benches at a time on one core each and "
              "writes this file with tools/crossings_table.py from the logs in build/crossings/. Each log begins with "
              "its exact command and ends with its exit status.", "",
