@@ -5,6 +5,7 @@
 .param period={1000n/fclk_mhz}
 .param overdrive=10m
 .param edge=100p
+.csparam period_s={period}
 
 * Supply
 Vsupply vddc 0 {vdd}
@@ -15,10 +16,11 @@ Rclock clock_source clk 1k
 Venable enable_source 0 {vdd}
 Renable enable_source en 1k
 
-* Inputs, alternating sign every period
-* Change the inputs 2 ns into the reset half, so every evaluation flips the outputs.
-Vplus plus_source 0 pulse({vref-overdrive/2} {vref+overdrive/2} 3n {edge} {edge} {period-edge} {2*period})
-Vminus minus_source 0 pulse({vref+overdrive/2} {vref-overdrive/2} 3n {edge} {edge} {period-edge} {2*period})
+* Inputs, sign pattern + + - -
+* Change the inputs 2 ns into the reset half. The third and fifth evaluations flip the outputs and the
+* fourth and sixth repeat them, so the energy window below holds as many flips as repeats.
+Vplus plus_source 0 pulse({vref-overdrive/2} {vref+overdrive/2} 3n {edge} {edge} {2*period-edge} {4*period})
+Vminus minus_source 0 pulse({vref+overdrive/2} {vref-overdrive/2} 3n {edge} {edge} {2*period-edge} {4*period})
 Rplus plus_source cl 50
 Rminus minus_source rl 50
 
@@ -44,36 +46,46 @@ Xload_n4 outn 0 vddc 0 0 vddc vddc load_n4_q sky130_fd_sc_hd__dlrtp_1
 Cwire_outp outp 0 6f
 Cwire_outn outn 0 6f
 
-.tran 5p {4*period+2n}
+.tran 5p {6*period+2n}
 
 .control
-save v(vddc) v(clk) v(outp) v(outn)
+save v(vddc) v(clk) v(outp) v(outn) i(vsupply)
 run
 let half = v(vddc)[0] / 2
+let period = period_s
 
-* Find the third and fourth evaluations, after the outputs have flipped twice
+* Find the flipping evaluations, the third (to OUTN) and the fifth (to OUTP)
 let fall_3 = -1
-let fall_4 = -1
+let fall_5 = -1
 meas tran fall_3 when v(clk)=$&half fall=3
-meas tran fall_4 when v(clk)=$&half fall=4
+meas tran fall_5 when v(clk)=$&half fall=5
 
 * Measure from the clock fall to the rising output
-let delay_outp = -1
 let delay_outn = -1
-meas tran delay_outp trig v(clk) val=$&half fall=3 targ v(outp) val=$&half rise=1 td=$&fall_3
-meas tran delay_outn trig v(clk) val=$&half fall=4 targ v(outn) val=$&half rise=1 td=$&fall_4
+let delay_outp = -1
+meas tran delay_outn trig v(clk) val=$&half fall=3 targ v(outn) val=$&half rise=1 td=$&fall_3
+meas tran delay_outp trig v(clk) val=$&half fall=5 targ v(outp) val=$&half rise=1 td=$&fall_5
 
-* Print the worst delay only when both edges were found
-if fall_3 > 0 and fall_4 > 0 and delay_outp > 0 and delay_outn > 0
+* Integrate the supply charge over the four periods of evaluations 3 to 6
+* Start each period where the clock source starts to rise, when the last decision has long settled.
+let window_start = 1n + 2 * period
+let window_end = 1n + 6 * period
+let charge = 1
+meas tran charge integ i(vsupply) from=$&window_start to=$&window_end
+
+* Print the figures only when every event was found
+if fall_3 > 0 and fall_5 > 0 and delay_outp > 0 and delay_outn > 0 and charge < 0
   let delay_outp_ns = 1e9 * delay_outp
   let delay_outn_ns = 1e9 * delay_outn
   let delay_ns = delay_outp_ns
   if delay_outn_ns > delay_outp_ns
     let delay_ns = delay_outn_ns
   end
+  let energy_fj = -1e15 * v(vddc)[0] * charge / 4
   echo delay_outp_ns = $&delay_outp_ns
   echo delay_outn_ns = $&delay_outn_ns
   echo delay_ns = $&delay_ns
+  echo energy_fj = $&energy_fj
 end
 .endc
 

@@ -32,6 +32,14 @@ Xtail tail eval VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 Xin_p p INP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ WL 4 um2 for 2.4 mV pair sigma, gm/ID 6 to 9 at 1.0 V common mode
 Xin_n q INN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as its partner
 
+* Input pair end dummies
+* The drawn pair has a dummy finger at each row end with its gate and outer diffusion on VSS, and LVS
+* keeps such a device, so each is listed here. They stay off and load p and q alike.
+Xdummy_p1 p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as one pair finger, at the left end of the p row
+Xdummy_p2 p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at the right end of the p row
+Xdummy_q1 q VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the p side
+Xdummy_q2 q VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the p side
+
 * NMOS latch pair
 Xlatch_nx x y p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ WL 0.6 um2, its offset divided by the pair's gain
 Xlatch_ny y x q VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its partner

@@ -21,7 +21,11 @@ Xdmrl RL gateb RL VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * Replica line capacitor
 * One block of 30.5 units of area plus 20 fF stands for the line's units and its extra wire, so RL tracks Ct over the capacitor corners.
-Xcrl RL VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+* Its bottom plate returns to VSS through an NMOS held on, because CL's units return through their plate drivers.
+* With the capacitor straight on VSS, the comparator's kickback moved CL more than RL, and the trip point on the
+* lines sat 4 to 5 mV above the one with stiff inputs.
+Xcrl RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+Xrl_plate rl_plate VDDC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ brings the lines' trip point within 1.5 mV of the stiff one at every corner
 
 * Wire estimates
 Cwgate gate VSS 6f

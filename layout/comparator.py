@@ -12,7 +12,7 @@ MET1_LABEL, MET2_LABEL = (68, 5), (69, 5)
 
 SWAP = {"x": "y", "p": "q", "INP": "INN", "xb": "yb", "xbb": "ybb", "OUTP": "OUTN",
         "keep_pu": "keep_nu", "keep_pd": "keep_nd"}
-SWAP.update({"OUTN@l": "OUTP@r"})
+SWAP.update({"OUTN@l": "OUTP@r", "VSS@l": "VSS@r"})
 SWAP.update({value: key for key, value in SWAP.items()})
 INTERNAL = {"keep_pu", "keep_nu", "keep_pd", "keep_nd", "nor_stack"}
 
@@ -217,9 +217,16 @@ cursor = row(core_bottom + RING + 0.4, False, axis_n, AXIS_SD + [{"VSS"}], AXIS_
 tail = (1, 0.15, ["VSS", "tail", "VSS"], ["eval"] * 2)
 cursor = row(cursor, False, line_up([tail], 0), [{"tail"}, {"VSS"}], [{"eval"}], inside=True)
 
-pair = (2, 0.5, ["p", "p", "tail", "q", "tail", "p", "p"], ["p", "INP", "INN", "INN", "INP", "p"], "dummy")
-cursor = row(cursor, False, line_up([pair], 0), [{"q"}, {"tail"}, {"p"}], [set(), {"INN"}, {"INP"}], inside=True)
-cursor = row(cursor, True, line_up([mirror(pair)], 0), [{"p"}, {"tail"}, {"q"}], [set(), {"INP"}, {"INN"}], inside=True)
+# Tie each end dummy's gate and outer diffusion to VSS on a short track from the ring, not to p or q,
+# which would carry the dummy gates and which Magic would give the whole node's diffusion a second time.
+pair = (2, 0.5, ["VSS@l", "p", "tail", "q", "tail", "p", "VSS@r"], ["VSS", "INP", "INN", "INN", "INP", "VSS"], "dummy")
+cursor = row(cursor, False, line_up([pair], 0), [{"q"}, {"tail"}, {"p"}, {"VSS@l", "VSS@r"}], [set(), {"INN"}, {"INP"}],
+             inside=True)
+cursor = row(cursor, True, line_up([mirror(pair)], 0), [{"p"}, {"tail"}, {"q"}, {"VSS@l", "VSS@r"}], [set(), {"INP"}, {"INN"}],
+             inside=True)
+for net, y in list(segments):
+    if net in ("VSS@l", "VSS@r"):
+        segments[(net, y)].append([-EDGE - 0.2, -EDGE] if net == "VSS@l" else [EDGE, EDGE + 0.2])
 
 
 def strip(side, inner):
