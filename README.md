@@ -50,7 +50,7 @@ Each block's shortest bench was also run at the crossings of the specification's
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The comparator is 17.3 um by 36.0 um. Its input pair has four 2 um fingers a device at L 0.5 um in two rows, ABBA over BAAB around the tail sources, with an end dummy at each row end tied to the drain it abuts. The latch pairs are two 1 um fingers a device, interdigitated, and the x-side and y-side devices of the RS latch mirror each other beside the latch rows, each side holding the output drivers that its own latch outputs switch. The enable inverter, clock NOR and buffers sit on the axis below the core. The extraction holds 98.5 fF of wiring, with x at 7.01 fF against y at 6.94 fF (1.02%) and p at 7.01 fF against q at 7.09 fF (1.16%), from `signoff extract signoff/comparator.toml comparator` and tools/extracted_caps.py.
+The comparator is 17.3 um by 36.0 um. Its input pair has four 2 um fingers a device at L 0.5 um in two rows, ABBA over BAAB around the tail sources, with an end dummy at each row end whose gate and outer diffusion sit on VSS, so that no dummy gate loads p or q. The schematic lists the four dummies as off devices, because LVS keeps them. The latch pairs are two 1 um fingers a device, interdigitated, and the x-side and y-side devices of the RS latch mirror each other beside the latch rows, each side holding the output drivers that its own latch outputs switch. The enable inverter, clock NOR and buffers sit on the axis below the core. The extraction holds 98.4 fF of wiring, with x at 7.01 fF against y at 6.94 fF (1.02%) and p at 6.31 fF against q at 6.42 fF (1.78%), from `signoff extract signoff/comparator.toml comparator` and tools/extracted_caps.py.
 
 ## Model
 
