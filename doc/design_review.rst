@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults that they could show. The table below keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. A second reading of the plan and the specification added cases 13 and 14. A review of the first cut and of the amended plan, which ran a clean-clone CI run and a column bench of its own with random weights and activations, added cases 15 to 23. Figures come from the runs named in the last column. Rows 1 to 14 give figures from the schematic with estimated wire loads, taken before the comparator was drawn, except the model and flow figures of rows 4, 9 and 13, which were taken with the comparator's extraction. Rows 15 to 23 say for each figure whether the comparator was simulated from its schematic or its extraction.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults that they could show. The table below keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. A second reading of the plan and the specification added cases 13 and 14. A review of the first cut and of the amended plan, which ran a clean-clone CI run and a column bench of its own with random weights and activations, added cases 15 to 23. Figures come from the runs named in the last column. Rows 1 to 14 give figures from the schematic with estimated wire loads, taken before the comparator was drawn, except the model and flow figures of rows 4, 9 and 13, which were taken with the comparator's extraction. Rows 15 to 23 say for each figure whether the comparator was simulated from its schematic or its extraction. A review of the drawn comparator, the model and the flow added cases 24 to 30, and a review of the amended plan and of the next two pieces of work added cases 31 to 35. Their figures come from the comparator's extraction with every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 11
      - A 0.2 to 0.4 ns PD pulse resets part of the logic.
      - Minor.
-     - The PD filter holds power-good low for at least two clock periods after any PD pulse.
-     - The power_control bench measured the power-good low time after a 0.1 ns PD pulse: 61 ns at ff_hot, 113 ns at ss_cold and at least 54 ns at every corner run (``make review-power``). ``make review-pd-pulses`` drove PD pulses of 0.1, 0.3, 1 and 3 ns through the whole column at ff_hot and ss_cold. Every pulse reset the whole logic, VALID stayed low until the codes were right again, and every weight was kept. VALID returned 336.1 ns after the pulse at ss_cold (340.9 ns in the worst phase) and 295.5 ns at ff_hot, because the stretch of 57 to 100 ns comes before the usual 240 ns of wake-up. That is over the 300 ns wake-up limit if a short pulse counts as a power-down release, and it stays open in signoff/pending. ``make review-clock-stop`` stopped the clock for 10 us with PD low at ff_hot with the line floating. CL minus RL moved 0.087 mV and every code after the restart was right (Design review runs, schematic comparator).
+     - The power control holds power-good low after any PD pulse for at least 2 ns, five times the 0.42 ns minimum reset pulse of the kit's flops at ss_cold, and at most 55 ns (case 26). The datasheet states that a write cut by PD leaves its row undefined and gives the longest clock pause allowed with PD low.
+     - The power_control bench times power-good low after PD pulses of 0.1, 0.3, 1 and 3 ns: 8.1 ns at the fast corner at 1.95 V and -40 C to 18.5 ns at ss_cold over every corner and crossing (``make crossings``). The PD pulse rows of signoff/alkrest.toml run the whole column through a 0.1 ns pulse at ss_cold and ff_hot (case 26). ``make review-pd-pulses`` and ``make review-clock-stop`` are recorded in Design review runs.
    * - 12
      - Minimum AND-pair PMOS settle 15 rows to 0.1 LSB in 5.2 ns at ss_cold, too slow for 100 MHz.
      - Minor.
@@ -127,3 +127,72 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Costs the coverage of the model row.
      - The model bench runs the model in Icarus and reads its step, with Ct measured without the count step.
      - The model bench measures Ct from the line's response to a 5 um square cap_mim_m3_1 stepped onto CL (bench/model_probe.sp) and Cu from a DAC unit's charge (bench/model_charge.sp), runs the model in Icarus and reads the step from the model's own line at the first decision of real conversions. The yield record takes its offset sigma from the offset bench's 30 samples at each corner (Model runs, "Right-code yield"). The model_lsb row at every corner, and the planted fault that types the bitcell's unit 2.25 um long, which read 10.3% at tt on a patched copy before the fourth energy attempt and which the faults check of the CI run of f7683f2 caught.
+   * - 24
+     - The drawn comparator takes 522 fJ an evaluation when its decision flips and 427 fJ when it repeats, and the column reads 6.0015 pJ against the 6 pJ limit.
+     - Blocks energy.
+     - The delay bench prints the energy an evaluation over two flipping and two repeating decisions. The pair's end dummies have their gate and outer diffusion on VSS, which takes their gates off p and q and ends the second count of p's and q's diffusion by ext2spice, and the schematic lists them. Energy an evaluation fell from 480.4 fJ to 434.0 fJ at tt. Three further steps reached 385.1, 359.9 and 345.7 fJ, but each raised the offset sigma over its 2.75 mV budget (Design notes, "Comparator energy against its offset"), so they were taken back.
+     - The energy row of ``signoff run signoff/alkrest.toml`` in the clean-clone CI run: @@CI_ENERGY@@. The 5.4 pJ target of the plan is missed after three recorded attempts, and the best attempt that kept the offset budget is the one kept. comparator_delay reads @@CI_DELAY@@ at ss_cold in ``signoff run signoff/comparator.toml``.
+   * - 25
+     - A clock buffer 25% narrower, or p and q without reset switches, returned eleven codes one below their count at sf_cold with 21 mV of overdrive.
+     - Blocks codes_every_corner for any small change.
+     - The cause was the column bench's time step, not the comparator. The solver took steps of 0.1 to 0.2 ns across each regeneration, and the trip point at sf_cold moves by 5 mV between 25 ps and 150 ps steps. The column, wake and offset decks now put a breakpoint every 100 ps from 0.2 to 1.5 ns after each falling edge. The comparator_memory bench puts the line's cells, DAC, precharge and replica on the inputs, gives the comparator the column's clock edge and load, and bisects the trip point after a high and after a low decision at 25 ps steps. It showed that CL's units return through their plate drivers while RL's capacitor sat on VSS, which put the trip on the lines 4 to 5 mV above the trip with stiff inputs. RL's capacitor now returns through an NMOS held on.
+     - With the narrow buffer and the new steps the column returned every code at sf_cold at 50 and 100 MHz (Design notes, "Decisions at sf_cold and the solver's time step"). ``make clock-variants`` ran the column at sf_cold with each of the comparator's clock-path devices 25% narrower and 25% wider: @@VARIANTS@@ (Design review runs, "Clock-path variants at sf_cold"). The memory term and the margin table are in case 32.
+   * - 26
+     - After a 0.1 to 3 ns PD pulse power-good stays low for the RC stretch of 54 to 113 ns, and VALID returns 340.9 ns after the pulse at ss_cold.
+     - Blocks wake_up for a PD glitch.
+     - The timer capacitor is 5 um by 5 um instead of 15 um by 15 um, so power-good stays low 8.1 to 18.5 ns over every corner and crossing, against the 2 ns and 55 ns bounds.
+     - The rows pd_pulse_restart, pd_pulse_weights and pd_pulse_valid_codes at ss_cold and ff_hot. The PD pulse bench finds the release phase at which power-good just misses the synchroniser's sampling edge in short runs, then pulses PD after a valid code and checks the weights and every code. The clean-clone CI run read @@CI_PULSE@@. ``make crossings`` records the restart at every crossing (Crossings).
+   * - 27
+     - model_lsb reads the line's level at the first decision, which the model's offset and delay do not touch, so a model with a 15 ns delay passed.
+     - A broken offset or delay path in the model would pass.
+     - Row model_codes counts the model's wrong codes over the counts 0 to 15 at every corner, and allows none. The offset deck searches in 1 mV steps and then in 0.1 mV steps across the flip.
+     - The model bench with the model's delay set to 15 ns in a temporary edit read model_code_errors = 15 at tt while model_lsb passed at 0.1446% (Design notes). The row model_codes met at every corner in the clean-clone CI run.
+   * - 28
+     - The logic bench and the reset test ran the model on typed defaults (Ct 500 fF, no offset, 1 ns delay) that no corner has.
+     - The logic was checked around a model that no run made.
+     - Both benches run every combination of the brackets delay 0.4 and 2 ns, offset -14 and +14 mV and Ct 364 and 618 fF, each stated as a bracket with its reason in the bench.
+     - logic_bench and logic_reset rows: 248528 checks with no failure and no unknown output over the eight brackets, in about 15 s of wall time. The planted write_seen fault fails 8456 of them.
+   * - 29
+     - With the PD reset of released_late removed, both logic benches passed, so a reset slip in the release path passes CI.
+     - A reset slip would pass.
+     - The logic bench checks PRE after every release through the high half of the first cycle 0, including after 18 short PD pulses in both clock halves.
+     - With that reset removed from a temporary copy of the RTL, the logic bench read 624 failures, two at each of the 39 releases after the first in each bracket (Design notes).
+   * - 30
+     - The crossings, the review runs and the noise deck were run on the earlier schematic comparator.
+     - The recorded margins were of another circuit.
+     - The crossing and review targets no longer pass ``--schematic``, so they simulate the comparator's extraction.
+     - doc/crossings.md and doc/review_runs.md were written again from runs on the extraction of the kept comparator: @@RECORDS@@.
+   * - 31
+     - An offset bracket of five sigmas at the 5 mV limit, 25 mV, breaks a correct logic bench at the largest Ct.
+     - A met row would go red.
+     - The offset bracket is plus and minus 14 mV, the mean and five sigmas at the plan's 2.5 mV.
+     - In a copy of the logic bench a 25 mV bracket read 36906 failures, all at 618 fF. The committed bench uses 14 mV (case 28).
+   * - 32
+     - An offset sigma of 3 mV uses up the half-LSB margin, and no row would see it.
+     - The five-sigma cover could lapse silently.
+     - ``make margin`` prints the margin at ss_cold and sf_cold from measured terms: half the model bench's transistor LSB at 1.6 V, five sigmas and the mean of 30 offset samples at that corner, the kickback as the comparator_memory bench's trip point on the lines less the offset's mean, the release injection from the same bench, 0.05 LSB of plate settling once the plate_settle bench settles within its 7 ns, and the memory as the trip point's shift between a high and a low previous decision.
+     - ``make margin`` on the kept comparator, all terms in mV:
+
+       ======== ======== ======= ==== ======== ========= ======== ====== =====
+       Corner   Half LSB 5 sigma Mean Kickback Injection Settling Memory Spare
+       ======== ======== ======= ==== ======== ========= ======== ====== =====
+       ss_cold  23.92    13.64   1.48 1.20     0.12      2.39     0.00   5.08
+       sf_cold  23.56    14.48   2.03 1.85     0.18      2.36     0.00   2.66
+       ======== ======== ======= ==== ======== ========= ======== ====== =====
+
+       Both corners keep the 2 mV that the plan asks to spare. The offset sigma is 2.73 mV at ss_cold and 2.90 mV at sf_cold over 30 samples each. The trip point on the lines is -0.28 mV at ss_cold and -0.18 mV at sf_cold after either previous decision, so the memory term is under 0.001 mV against its 2 mV budget. Before RL's capacitor returned through an NMOS, the same run on the comparator as it stood read a kickback of 6.35 mV and -1.07 mV to spare at sf_cold. The offset sigma of 30 samples at tt is 2.91 mV, over the 2.75 mV budget, while the comparator's mismatch is that of the comparator as it stood, which read 2.74 and 2.96 mV on two seed sets (case 24).
+   * - 33
+     - A drawn line of 33 units in one column could raise Ct past its 36 unit budget with no row to notice.
+     - The margin table would lose its spare.
+     - The plan asks for a row of the project's own on the model bench's Ct, 36 units or less at every corner, once the line is drawn.
+     - This waits for the drawn line, which signoff/pending lists. The model bench reads Ct of 33.4 to 34.8 units over the corners with the line from its schematics.
+   * - 34
+     - CL's 30 fF wire estimate in circuit/alkrest.spice and the model decks would be counted twice once the line's extraction carries it.
+     - Costs margin and hides the replica's mismatch.
+     - The plan removes those estimates with the blocks' own once the line is drawn, and holds CL and RL within 5% on the extraction.
+     - This waits for the drawn line, which signoff/pending lists.
+   * - 35
+     - The last clean-clone run took 21 to 29 minutes, and the PD pulse rows and the drawn line add runs.
+     - A CI run past its limit does not land.
+     - ``make test`` starts the configurations side by side and prints each one's wall time. The bitcell fault stays on model_lsb, the offset fault on offset_sigma and the logic fault on logic_bench.
+     - @@CI_TIME@@
