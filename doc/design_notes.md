@@ -274,3 +274,17 @@ Each step below was drawn and measured with `signoff sim signoff/alkrest.toml co
 Steps 2 and later miss the 2.75 mV offset budget. At seeds 31 to 60, in copies of the tree, the comparator as it stood read 2.96 mV, step 4 4.03 mV and step 6 3.64 mV, so the larger sigma of those steps is not the draw of one seed set. With mismatch off, a 20 mV gate shift on one device moved step 6's trip point by 20.25 mV for a pair device, 2.0 mV for an NMOS latch device and less than 0.5 mV for a PMOS latch device, a reset switch or a latch output inverter, which accounts for about 2.5 mV. The rest was not traced. The likeliest cause is the slower evaluation edge once the NOR drives the tail and the reset gates directly, which leaves the minimum-size reset switches, with their large threshold mismatch, more time to set which side starts ahead, but no run separated it. Step 1 keeps the clock chain and every active device of the comparator as it stood, and it is kept.
 
 The column target of 5.4 pJ at tt is therefore missed. Steps 2, 4 and 6 are the three recorded attempts below it, and the one that reached 5.4779 pJ broke the offset budget. A logic attempt was not made in this round, because the earlier four (Energy on random row sets, Comparator energy, fourth attempt) found at most 0.05 pJ there without losing setup or hold.
+
+## Kickback on the lines
+
+The first margin table from measured terms (`make margin`) left -1.07 mV to spare at sf_cold, against the 2 mV that the plan asks for. Its largest term after the offset was the kickback, 6.35 mV at sf_cold and 4.25 mV at ss_cold, taken as the comparator_memory bench's trip point on the lines (+4.7 mV at sf_cold) less the offset bench's mean with stiff inputs. With mismatch off, the offset bench put the trip point at -0.75 mV at sf_cold, so the lines themselves moved it by about 5 mV. Their wiring to INP and INN differs by less than 0.2 fF, and a replica capacitor 2.7% larger or smaller moved the trip point by less than 1 mV, so neither explains it. The cause was the return path of the line's capacitance. CL's units return through their plate drivers, whose resistance lets the plates follow part of the comparator's kick, while RL's capacitor sat straight on VSS. A resistor of 200 ohm under RL's capacitor brought the trip point on the lines to -0.01 mV at sf_cold in a copy of the precharge block. The kit's resistors do not track the drivers over the corners, so RL's capacitor now returns through an nfet_01v8 held on by VDDC. With its width swept in the same copy, the trip point on the lines was as follows, against the trip point with stiff inputs.
+
+| Corner | Stiff inputs | NMOS 3 um | NMOS 4 um (kept) | Capacitor on VSS |
+|---|---|---|---|---|
+| tt | -0.25 mV | -1.39 mV | -0.01 mV | +3.70 mV |
+| ss_cold | -0.25 mV | -0.66 mV | +0.28 mV | +3.05 mV |
+| ff_hot | -0.75 mV | -1.98 mV | -0.10 mV | not run |
+| sf_cold | -0.75 mV | -0.20 mV | +0.77 mV | +4.70 mV |
+| fs_hot | -0.25 mV | -1.93 mV | -0.18 mV | not run |
+
+These runs used the comparator as it stood. With the kept comparator `make margin` read the trip point on the lines at -0.28 mV at ss_cold and -0.18 mV at sf_cold, and 5.08 mV and 2.66 mV to spare.
