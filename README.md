@@ -82,9 +82,11 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 |---|---|
 | `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, and runs the whole column at typical, printing each conversion's count and code |
 | `make layout` | Draws the comparator with layout/comparator.py into build/gds/comparator.gds |
-| `make test` | Runs the measurement tests (pytest), then `signoff run` on signoff/alkrest.toml and on signoff/comparator.toml |
+| `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ side by side, printing each run's output as it comes and, at the end, each one's verdict and wall time |
 | `make review` | Runs the design review's block benches (precharge settling, cell leakage and writes, power control at every corner, the comparator noise estimate, the logic power report) |
 | `make review-runs` | Runs the design review's longer records (wake phases, PD pulses, clock stop, plate settling), whose results doc/review_runs.md keeps |
+| `make margin` | Runs the model, offset, comparator_memory and plate_settle benches at ss_cold and sf_cold, and prints the half-LSB margin from their measured terms |
+| `make clock-variants` | Runs the column at sf_cold with each clock-path device of the extracted comparator 25% narrower and 25% wider, and prints a table of their codes |
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges and writes doc/crossings.md |
 | `make logic-sim` | Runs the RTL bench of the control logic in Icarus |
 | `make layout-png` | Draws doc/comparator_layout.png from the GDS with KLayout |
