@@ -58,9 +58,9 @@ logic-bench:
 	@mkdir -p $(LOGIC_BENCH)
 	@rm -f $(LOGIC_BENCH)/column.log $(LOGIC_BENCH)/reset.log
 	@echo "logic-bench: compiling the column bench and the reset test"
-	@iverilog -g2012 -o $(LOGIC_BENCH)/column.vvp $(LOGIC_COLUMN_TB) $(LOGIC_MODEL) $(LOGIC_RTL) \
+	@iverilog -g2012 -I tb -o $(LOGIC_BENCH)/column.vvp $(LOGIC_COLUMN_TB) $(LOGIC_MODEL) $(LOGIC_RTL) \
 		2> $(LOGIC_BENCH)/column_compile.log || { cat $(LOGIC_BENCH)/column_compile.log; exit 1; }
-	@iverilog -g2012 -o $(LOGIC_BENCH)/reset.vvp $(LOGIC_RESET_TB) $(LOGIC_MODEL) $(LOGIC_RTL) \
+	@iverilog -g2012 -I tb -o $(LOGIC_BENCH)/reset.vvp $(LOGIC_RESET_TB) $(LOGIC_MODEL) $(LOGIC_RTL) \
 		2> $(LOGIC_BENCH)/reset_compile.log || { cat $(LOGIC_BENCH)/reset_compile.log; exit 1; }
 	@echo "logic-bench: running the column bench"
 	@vvp -n -l $(LOGIC_BENCH)/column.log $(LOGIC_BENCH)/column.vvp \

@@ -218,16 +218,8 @@ endmodule
 module alkrest_reset_tb;
 
     // Brackets
-    // The reset test runs at the logic bench's brackets, whose reasons that
-    // bench gives. Each is a stated limit that covers every corner, not a
-    // measurement.
-    localparam real CU           = 14.0e-15;
-    localparam real DELAY_SHORT  = 0.4;
-    localparam real DELAY_LIMIT  = 2.0;
-    localparam real OFFSET_LIMIT = 14.0e-3;
-    localparam real CT_LOW       = 364.0e-15;
-    localparam real CT_HIGH      = 618.0e-15;
-    localparam int  BRACKETS     = 8;
+    // The reset test runs at the logic bench's brackets.
+    `include "alkrest_brackets.svh"
 
     bit [BRACKETS-1:0] done;
     int                unknown [BRACKETS];
