@@ -101,7 +101,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The half-LSB margin was judged against five offset sigmas alone, with no noise estimate.
      - Minor.
      - bench/comparator_noise.sp holds x and y at the supply, the state at the start of integration, runs .noise with the sparse solver, and integrates the input-referred spectrum from 1 kHz up, weighted by the sinc squared response of the integration window that a transient of the same deck measures. The line's kT/C takes 36 units of 14.0 fF on each line. Both are estimates from .noise and a formula, not from a transient with noise.
-     - ``make review-noise`` on the schematic comparator: input-referred noise 0.79 mV rms at tt, 0.62 at ss_cold, 0.98 at ff_hot, 0.69 at sf_cold and 0.88 at fs_hot, with kT/C of 0.11 to 0.15 mV. With the offset sigma of 2.74 mV on the extraction at tt (CI run of f7683f2) and the largest noise at 1.6 V (0.69 mV at sf_cold), five times the root sum of squares is 14.1 mV against the half LSB of 22 mV at 1.6 V. The noise figures are of the schematic comparator before its clock buffers, tail and reset switches were made smaller, and the noise deck was not run on the present comparator.
+     - ``make review-noise`` on the extraction of the kept comparator, an estimate from .noise and not a transient: input-referred noise 0.54 mV rms at tt, 0.41 at ss_cold, 0.67 at ff_hot, 0.46 at sf_cold and 0.61 at fs_hot, with the line's kT/C of 0.11 to 0.15 mV, 0.43 to 0.68 mV in all. The earlier schematic comparator read 0.62 to 0.98 mV. Five times the largest, 3.4 mV, would add in quadrature to the 14.5 mV of five offset sigmas at sf_cold as about 0.4 mV, which the margin table's 2.66 mV of spare covers.
    * - 19
      - End dummies of the input pair with a gate on VSS are devices that the schematic lacks, so LVS fails.
      - Blocks the comparator's LVS.

@@ -1,6 +1,6 @@
 # Design review runs
 
-These runs answer three items of the design review (items 8, 11 and 12 of the design review table). They are longer or more special than CI needs, so their benches sit in bench/crossings.toml, outside signoff/, and you run them with make targets from bench/review.mk. Every figure below comes from the schematics with their estimated wire loads, because every run passes `--schematic`. The comparator's clock buffers and tail were made smaller after these runs, to save energy, so the comparator in them is the earlier one, and none of them was run on the comparator's extraction. The logic is the synthesised netlist that `make logic` writes, simulated with the kit's cell SPICE.
+These runs answer items 8, 11, 12, 25 and 30 of the design review table. They are longer or more special than CI needs, so their benches sit in bench/crossings.toml and bench/comparator_variants.toml, outside signoff/, and you run them with make targets from bench/review.mk and the Makefile. Every block but the comparator is simulated from its schematic with its estimated wire loads. The comparator is simulated from the capacitance extraction of its kept layout, the one with the input pair's end dummies on VSS. The logic is the synthesised netlist that `make logic` writes, simulated with the kit's cell SPICE. The column, wake and PD pulse decks put a breakpoint every 100 ps across each decision (bench/decision_steps.inc and the PD pulse bench's own guard).
 
 | Target | Runs | Bench |
 |---|---|---|
@@ -9,8 +9,9 @@ These runs answer three items of the design review (items 8, 11 and 12 of the de
 | `make review-clock-stop` | Clock stopped for 10 us with PD low at ff_hot | bench/clock_stop.sp |
 | `make review-plate-settle` | One cell's plate settling at the five locked corners | bench/plate_settle.sp |
 | `make review-runs` | All of the above | |
+| `make clock-variants` | The column at sf_cold with each clock-path device of the comparator 25% narrower and 25% wider | bench/column.sp |
 
-Each run writes its log to build/crossings/review/NAME.log, which begins with the exact command and ends with the exit status, and keeps its run folder beside it. The make targets run at most three benches at a time (`CROSSINGS_JOBS`), one ngspice thread each.
+Each review run writes its log to build/crossings/review/NAME.log, which begins with the exact command and ends with the exit status, and keeps its run folder beside it. The make targets run at most three benches at a time (`CROSSINGS_JOBS`), one ngspice thread each.
 
 ## Wake-up at both release phases
 
@@ -18,11 +19,11 @@ The wake bench measures the power-good delay in a short first run, then searches
 
 | Run | Command | Power-good after the pin's edge | wake_ns | Less than the worst phase | Expected |
 |---|---|---|---|---|---|
-| Worst phase | `signoff sim bench/crossings.toml wake --corner ss_cold --schematic -j 1` | 0.79 ns | 245.761 | | |
-| Half a period later | same, with `--at release_shift=10n` | 10.79 ns | 235.761 | 10.000 ns | 10 ns |
-| Just before the sampling edge | same, with `--at release_shift=-1n` | 19.81 ns | 226.762 | 18.999 ns | 19 ns |
+| Worst phase | `signoff sim bench/crossings.toml wake --corner ss_cold -j 1` | 0.84 ns | 245.79 | | |
+| Half a period later | same, with `--at release_shift=10n` | 10.83 ns | 235.79 | 10.00 ns | 10 ns |
+| Just before the sampling edge | same, with `--at release_shift=-1n` | 19.89 ns | 226.79 | 19.00 ns | 19 ns |
 
-Both differences match the expected part of a period to within 1 ps, so the search finds the worst phase. All three runs returned code 9 as VALID rose and meet the 300 ns wake-up limit.
+Both differences match the expected part of a period to within 10 ps, so the search finds the worst phase. All three runs returned code 9 as VALID rose and meet the 300 ns wake-up limit.
 
 ## Power-down pulses
 
@@ -80,7 +81,7 @@ The plate_settle deck holds one bitcell storing 1, driven by its own activation 
 
 | Corner | Command | step_mv | rise_ns | fall_ns | plate_settle_ns | Within 3.5 ns |
 |---|---|---|---|---|---|---|
-| tt | `signoff sim bench/crossings.toml plate_settle --corner tt --schematic -j 1` | 49.98 | 0.639 | 0.232 | 0.639 | yes |
+| tt | `signoff sim bench/crossings.toml plate_settle --corner tt -j 1` | 49.98 | 0.639 | 0.232 | 0.639 | yes |
 | ss_cold | same, `--corner ss_cold` | 47.02 | 1.211 | 0.366 | 1.211 | yes |
 | ff_hot | same, `--corner ff_hot` | 51.03 | 0.415 | 0.175 | 0.415 | yes |
 | sf_cold | same, `--corner sf_cold` | 44.43 | 1.076 | 0.219 | 1.076 | yes |
