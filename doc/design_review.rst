@@ -136,7 +136,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A clock buffer 25% narrower, or p and q without reset switches, returned eleven codes one below their count at sf_cold with 21 mV of overdrive.
      - Blocks codes_every_corner for any small change.
      - The cause was the column bench's time step, not the comparator. The solver took steps of 0.1 to 0.2 ns across each regeneration, and the trip point at sf_cold moves by 5 mV between 25 ps and 150 ps steps. The column, wake and offset decks now put a breakpoint every 100 ps from 0.2 to 1.5 ns after each falling edge. The comparator_memory bench puts the line's cells, DAC, precharge and replica on the inputs, gives the comparator the column's clock edge and load, and bisects the trip point after a high and after a low decision at 25 ps steps. It showed that CL's units return through their plate drivers while RL's capacitor sat on VSS, which put the trip on the lines 4 to 5 mV above the trip with stiff inputs. RL's capacitor now returns through an NMOS held on.
-     - With the narrow buffer and the new steps the column returned every code at sf_cold at 50 and 100 MHz (Design notes, "Decisions at sf_cold and the solver's time step"). ``make clock-variants`` ran the column at sf_cold with each of the comparator's clock-path devices 25% narrower and 25% wider: @@VARIANTS@@ (Design review runs, "Clock-path variants at sf_cold"). The memory term and the margin table are in case 32.
+     - With the narrow buffer and the new steps the column returned every code at sf_cold at 50 and 100 MHz (Design notes, "Decisions at sf_cold and the solver's time step"). ``make clock-variants`` ran the column at sf_cold with each of the comparator's clock-path devices 25% narrower and 25% wider: every one of the 30 variants and the unchanged extraction returned every code, with 20.7 mV of smallest overdrive (Design review runs, "Clock-path variants at sf_cold"). The memory term and the margin table are in case 32.
    * - 26
      - After a 0.1 to 3 ns PD pulse power-good stays low for the RC stretch of 54 to 113 ns, and VALID returns 340.9 ns after the pulse at ss_cold.
      - Blocks wake_up for a PD glitch.

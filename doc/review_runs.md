@@ -27,38 +27,30 @@ Both differences match the expected part of a period to within 10 ps, so the sea
 
 ## Power-down pulses
 
-The pd_pulse bench starts, as the wake bench does, from collapsed rails with weights that give a count of 9. It releases PD at 20 ns, lets the column give two valid conversions, and then drives one PD pulse at 425 ns through the pin's 1 kohm source. The pulse width is taken at half amplitude with 100 ps edges (the 0.1 ns pulse is a triangle held 1 ps at its top). The run ends 520 ns after the pulse. alkrest/interruption.py reads CODE and VALID 1 ns before every rising clock edge and again wherever VALID reaches 90% of the supply, and counts each reading with VALID high and a CODE other than 9. It also reads each cell at the end.
+The pd_pulse bench starts, as the wake bench does, from collapsed rails with weights that give a count of 9. A short first run times power-good's return after a probe pulse, and six short runs then narrow the release phase at which power-good just misses the synchroniser's sampling edge. The final run aims power-good 0.5 ns past that phase, drives one PD pulse through the pin's 1 kohm source once the column gives valid codes, and ends 300 ns after the pulse. The pulse width is taken at half amplitude with 100 ps edges (the 0.1 ns pulse is a triangle held 1 ps at its top). A guard source puts a breakpoint every 50 ps where the headers turn on, and alkrest/interruption.py checks the largest step there. It reads CODE and VALID 1 ns before every rising clock edge and wherever VALID reaches 90% of the supply, counts each reading with VALID high and a CODE other than 9, and reads each cell at the end. It gives no restart figure unless the logic left reset one edge late, which shows that the worst phase was hit. The 0.1 ns case at ss_cold and ff_hot is also a CI row (pd_pulse_restart, pd_pulse_weights and pd_pulse_valid_codes).
 
 | Figure | Meaning |
 |---|---|
 | pg_low_ns | Power-good low time after the pulse |
+| pg_phase_ns | Power-good's return after the clock edge at the pin |
 | valid_dropped | 1 when VALID fell after the pulse |
-| recovery_ns | From the pulse's rising edge to VALID high again |
+| recovery_ns | From the pulse's rising edge to VALID high again with code 9 |
 | valid_errors | Readings with VALID high and a wrong CODE after the pulse |
 | weights_kept | 1 when every cell holds its weight at the end |
-| right | Printed as 1 only with no wrong reading, VALID high with code 9 at the end, and every weight kept |
+| right | 1 only with no wrong reading, VALID high with code 9 at the end, and every weight kept |
 
-| Corner | Width | pg_low_ns | valid_dropped | recovery_ns | valid_errors | weights_kept | right |
-|---|---|---|---|---|---|---|---|
-| ff_hot | 0.1 ns | 57.155 | 1 | 295.52 | 0 | 1 | 1 |
-| ff_hot | 0.3 ns | 57.153 | 1 | 295.52 | 0 | 1 | 1 |
-| ff_hot | 1 ns | 57.154 | 1 | 295.52 | 0 | 1 | 1 |
-| ff_hot | 3 ns | 57.154 | 1 | 295.52 | 0 | 1 | 1 |
-| ss_cold | 0.1 ns | 99.559 | 1 | 336.14 | 0 | 1 | 1 |
-| ss_cold | 0.3 ns | 99.560 | 1 | 336.14 | 0 | 1 | 1 |
-| ss_cold | 1 ns | 99.559 | 1 | 336.14 | 0 | 1 | 1 |
-| ss_cold | 3 ns | 99.560 | 1 | 336.14 | 0 | 1 | 1 |
+| Corner | Width | pg_low_ns | pg_phase_ns | valid_dropped | recovery_ns | valid_errors | weights_kept | right | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 0.1 ns | 9.36 | 1.10 | 1 | 249.36 | 0 | 1 | 1 | 4.8 |
+| ff_hot | 0.3 ns | 9.36 | 1.20 | 1 | 249.27 | 0 | 1 | 1 | 4.9 |
+| ff_hot | 1 ns | 9.36 | 1.36 | 1 | 249.10 | 0 | 1 | 1 | 5.1 |
+| ff_hot | 3 ns | 9.35 | 0.95 | 1 | 249.51 | 0 | 1 | 1 | 5.3 |
+| ss_cold | 0.1 ns | 18.54 | 1.11 | 1 | 259.86 | 0 | 1 | 1 | 5.8 |
+| ss_cold | 0.3 ns | 18.54 | 1.11 | 1 | 259.86 | 0 | 1 | 1 | 5.3 |
+| ss_cold | 1 ns | 18.54 | 1.12 | 1 | 259.84 | 0 | 1 | 1 | 5.2 |
+| ss_cold | 3 ns | 18.54 | 1.13 | 1 | 259.84 | 0 | 1 | 1 | 6.4 |
 
-| ss_cold, late phase | 1 ns | 99.564 | 1 | 340.94 | 0 | 1 | 1 |
-| ff_hot, late phase | 1 ns | 57.154 | 1 | 297.62 | 0 | 1 | 1 |
-
-Each row is `signoff sim bench/crossings.toml pd_pulse --corner CORNER --at pulse_width=WIDTH --schematic -j 1` (WIDTH as 0.1n, 0.3n, 1n or 3n), run by `make review-pd-pulses`. The two late-phase rows add `--at tpulse=420.2n` (ss_cold) and `--at tpulse=422.9n` (ff_hot), which move the pulse so that power-good returns just after the synchroniser's sampling edge (1.0 ns and 0.6 ns after the pin's edge).
-
-Every pulse, down to 0.1 ns, reset the whole logic: power-good fell, VALID fell within 1 ns of the pulse and stayed low until the codes were right again, no reading showed VALID high with a wrong code, and every weight was kept. The power control holds power-good low for the same time whatever the pulse width, 57 ns at ff_hot and 100 ns at ss_cold, against the two clock periods (40 ns) that the logic needs.
-
-The bench limits the simulator's step to 50 ps. A first pass with the 0.5 ns step of the wake bench gave a wrong result at ff_hot with the 0.1 ns pulse: rows 0, 1 and 7 lost their ones, and 12 readings showed VALID high with a wrong code. The word lines stayed below 8 mV throughout. The solver had taken one 0.5 ns step across the turn-on of the stage 1 headers, in which VDDC rose from 0.12 V to 0.79 V, and landed the cells in the other state. The same case with the 50 ps step keeps every cell within 4 mV of its rail, as the 0.3, 1 and 3 ns cases did with the coarse step. The table holds the runs with the 50 ps step.
-
-Note that recovery takes longer than the wake-up row allows if a short pulse counts as a power-down release. At ss_cold VALID returns 336.1 ns after the pulse (335.1 ns after its falling edge with the 1 ns pulse), because the stretch of about 100 ns comes before the usual 240 ns of wake-up. In the first eight runs power-good came back 5.8 ns after a clock edge at ss_cold and 2.7 ns at ff_hot, not in the worst phase. The late-phase runs put it just after the sampling edge, and VALID then returns 340.9 ns after the pulse at ss_cold (339.9 ns after its falling edge) and 297.6 ns at ff_hot (296.6 ns). The stretch spreads from 54 to 113 ns over the power_control bench's crossings (see the Crossings document, power_control results), so no setting of the present RC timer gives at least 40 ns everywhere and at most about 60 ns at ss_cold. This case stays open and is recorded as a miss against the 300 ns wake-up limit for a short pulse. The wake_up row itself, which starts from collapsed rails after a long power-down, is met.
+Each row is `signoff sim bench/crossings.toml pd_pulse --corner CORNER --at pulse_width=WIDTH -j 1` (WIDTH as 0.1n, 0.3n, 1n or 3n), run by `make review-pd-pulses`. Every pulse, down to 0.1 ns, reset the whole logic. Power-good fell, VALID fell after the pulse and stayed low until the codes were right again, no reading showed VALID high with a wrong code, and every weight was kept. Power-good stays low for the same time whatever the pulse width, 9.4 ns at ff_hot and 18.5 ns at ss_cold, within the 2 ns to 55 ns of the plan, and VALID returns within the 300 ns wake-up limit in the worst phase.
 
 ## Clock stop with PD low
 
@@ -88,3 +80,43 @@ The plate_settle deck holds one bitcell storing 1, driven by its own activation 
 | fs_hot | same, `--corner fs_hot` | 44.42 | 0.640 | 0.364 | 0.640 | yes |
 
 At ss_cold one cell settles in 1.21 ns, within both budgets. The driver adds 0.07 to 0.10 ns before ACTB crosses mid-level.
+
+## Clock-path variants at sf_cold
+
+`make clock-variants` extracts the comparator (`signoff extract signoff/comparator.toml comparator`), and tools/clock_variants.py writes one netlist of that extraction for each clock-path device 25% narrower and one 25% wider, with the device's diffusion areas scaled and its perimeters moved by the change of width. A clock-path device is any device whose gate is on EN, CLK, enb, eval0, evalb or eval, and the fingers of one device change together. A minimum-width device cannot be drawn narrower, so its narrow variant keeps its 0.42 um and takes a channel longer by the inverse factor (0.2 um), which weakens it by the same ratio. bench/comparator_variants.toml then runs the column at sf_cold with each netlist as the comparator, and tools/variants_table.py writes the table below from the runs' logs. The reference row is the extraction itself.
+
+| Variant | Wrong codes | VALID errors | Smallest overdrive (mV) | CPU minutes |
+|---|---|---|---|---|
+| reference | 0 | 0 | 20.71 | 14.5 |
+| n_CLK_VSS_eval0_narrow | 0 | 0 | 20.73 | 13.6 |
+| n_CLK_VSS_eval0_wide | 0 | 0 | 20.72 | 14.6 |
+| n_EN_VSS_enb_narrow | 0 | 0 | 20.72 | 13.4 |
+| n_EN_VSS_enb_wide | 0 | 0 | 20.68 | 13.4 |
+| n_enb_VSS_eval0_narrow | 0 | 0 | 20.71 | 12.3 |
+| n_enb_VSS_eval0_wide | 0 | 0 | 20.69 | 12.4 |
+| n_eval0_VSS_evalb_narrow | 0 | 0 | 20.69 | 13.0 |
+| n_eval0_VSS_evalb_wide | 0 | 0 | 20.69 | 12.1 |
+| n_eval_VSS_tail_narrow | 0 | 0 | 20.68 | 11.9 |
+| n_eval_VSS_tail_wide | 0 | 0 | 20.69 | 11.4 |
+| n_evalb_VSS_eval_narrow | 0 | 0 | 20.68 | 11.7 |
+| n_evalb_VSS_eval_wide | 0 | 0 | 20.68 | 11.8 |
+| p_CLK_eval0_nor_stack_narrow | 0 | 0 | 20.68 | 11.6 |
+| p_CLK_eval0_nor_stack_wide | 0 | 0 | 20.70 | 11.6 |
+| p_EN_VDDC_enb_narrow | 0 | 0 | 21.83 | 12.3 |
+| p_EN_VDDC_enb_wide | 0 | 0 | 20.68 | 11.9 |
+| p_enb_VDDC_nor_stack_narrow | 0 | 0 | 20.71 | 12.5 |
+| p_enb_VDDC_nor_stack_wide | 0 | 0 | 20.67 | 12.2 |
+| p_eval0_VDDC_evalb_narrow | 0 | 0 | 20.66 | 12.0 |
+| p_eval0_VDDC_evalb_wide | 0 | 0 | 20.70 | 11.7 |
+| p_eval_VDDC_p_narrow | 0 | 0 | 20.67 | 11.5 |
+| p_eval_VDDC_p_wide | 0 | 0 | 20.65 | 11.2 |
+| p_eval_VDDC_q_narrow | 0 | 0 | 20.66 | 11.5 |
+| p_eval_VDDC_q_wide | 0 | 0 | 20.68 | 11.9 |
+| p_eval_VDDC_x_narrow | 0 | 0 | 20.72 | 10.7 |
+| p_eval_VDDC_x_wide | 0 | 0 | 20.70 | 11.1 |
+| p_eval_VDDC_y_narrow | 0 | 0 | 20.69 | 10.8 |
+| p_eval_VDDC_y_wide | 0 | 0 | 20.69 | 11.1 |
+| p_evalb_VDDC_eval_narrow | 0 | 0 | 20.68 | 12.4 |
+| p_evalb_VDDC_eval_wide | 0 | 0 | 20.68 | 17.0 |
+
+A device name gives its type, its gate net and its channel's two nets, so p_eval_VDDC_x is the reset switch of x. Every variant returned every code, and the smallest line overdrive before a decision stayed at 20.7 mV, the reference's, in all but one (21.8 mV with the enable inverter's PMOS weakened). The CPU minutes are of runs that shared the machine with other runs.
