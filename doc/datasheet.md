@@ -153,4 +153,6 @@ The comparator's layout, 17.3 um by 36.0 um, drawn by layout/comparator.py.
 
 ## Known limitations
 
+A conversion holds its line on floating capacitors, so keep CLK running while the column is awake. A clock held low for 10 us at ff_hot in the middle of a conversion moved CL minus RL by 0.418 mV, and every code after it was right (Design review runs, "Clock stop with PD low"). A straight-line extrapolation of that drift, an estimate and not a run, reaches half an LSB after about 0.6 ms, so do not stop the clock for more than 60 us with PD low.
+
 The energy a conversion at tt, 6.0015 pJ, misses the 6 pJ limit by 0.0015 pJ. It stands in signoff/pending with its figures, and doc/design_notes.md records the attempts.

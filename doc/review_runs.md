@@ -59,13 +59,13 @@ The clock_stop bench wakes the column as pd_pulse does and finds, in a short fir
 | Figure | ff_hot | Meaning |
 |---|---|---|
 | pause_us | 10.02 | Time between the last edge before the pause and the first after it |
-| cl_drift_mv | 2.408 | Change of CL over the pause |
-| difference_drift_mv | 0.087 | Change of CL minus RL over the pause, which the comparator sees |
+| cl_drift_mv | 2.834 | Change of CL over the pause |
+| difference_drift_mv | 0.418 | Change of CL minus RL over the pause, which the comparator sees |
 | valid_errors | 0 | Readings with VALID high and a wrong CODE after the restart |
 | valid_after | 20 | Readings with VALID high and code 9 after the restart (four conversions) |
 | right | 1 | |
 
-The run was `signoff sim bench/crossings.toml clock_stop --corner ff_hot --schematic -j 1`. The bench steps at most 1 ns, so that the 10 us pause stays quick to simulate. A cell that a coarse step flipped during the wake-up would show as a wrong code after the restart, and none did. The replica line takes most of the leakage as common mode. The difference of 0.087 mV is 0.0017 LSB, taking the 51 mV step that one unit gives the line in the plate_settle deck at ff_hot. A straight-line extrapolation, which is an estimate and not a run, puts half an LSB of difference after about 3 ms.
+The run was `signoff sim bench/crossings.toml clock_stop --corner ff_hot -j 1`. The bench steps at most 1 ns, so that the 10 us pause stays quick to simulate. A cell that a coarse step flipped during the wake-up would show as a wrong code after the restart, and none did. The replica line takes most of the leakage as common mode. The difference of 0.418 mV is 0.008 LSB, taking the 51 mV step that one unit gives the line in the plate_settle deck at ff_hot. It was 0.087 mV before RL's capacitor returned through an NMOS, whose junction now leaks on RL's side of the capacitor. A straight-line extrapolation, which is an estimate and not a run, puts half an LSB of difference after about 0.6 ms.
 
 ## Plate settling
 
