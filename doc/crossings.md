@@ -2,7 +2,7 @@
 
 The specification's ranges (1.6 to 1.95 V, -40 to 125 C, every process corner) meet at corners that the five locked corners do not hold. Each block's shortest bench was run once at five such crossings, outside CI, from the configuration bench/crossings.toml. That file includes signoff/alkrest.toml and adds the two corners that set the passives against the transistors, so CI does not run them. The other three crossings are locked corners with the supply or the temperature moved by `--at`.
 
-Every figure here comes from the schematics with their estimated wire loads, because each run passes `--schematic`. The comparator's schematic holds no wire loads, since its layout carries them. Its clock buffers and tail were made smaller after these runs, to save energy, so its rows here are of the earlier comparator, and the crossings were not run on its extraction. The wake bench runs the whole column with the synthesised logic.
+Every block but the comparator is simulated from its schematic with its estimated wire loads. The comparator is simulated from the capacitance extraction of its layout, which `signoff sim` makes from build/gds/comparator.gds. The wake and pd_pulse benches run the whole column with the synthesised logic.
 
 You repeat every run with `make crossings`, which runs three benches at a time on one core each and writes this file with tools/crossings_table.py from the logs in build/crossings/. Each log begins with its exact command and ends with its exit status.
 
@@ -13,9 +13,10 @@ You repeat every run with `make crossings`, which runs three benches at a time o
 | Precharge switch | precharge_settle | CL and a second line settle from 15 LSB above and below VREF to 0.05 LSB |
 | Bitcell with word-line and write drivers | cell_write | A 1 and then a 0 written within the word-line pulse |
 | Bitcell | cell_leakage | Hold current of a cell storing each value, periphery collapsed |
-| Power control | power_control | Wake from collapsed rails, plate step, load peak and a 0.1 ns PD pulse |
+| Power control | power_control | Wake from collapsed rails, plate step, load peak and PD pulses of 0.1, 0.3, 1 and 3 ns |
 | Comparator | comparator_offset, comparator_delay | Offset over 30 fixed-seed samples, and delay at 10 mV |
 | Whole column | wake | PD release to VALID with a right code, in the worst release phase |
+| Whole column | pd_pulse | A 0.1 ns PD pulse after valid codes, and the restart to VALID with a right code, with power-good back just after the synchroniser's sampling edge |
 
 The limits of the block benches are the budgets of the architecture, and the comparator, power-down current and wake-up figures are held to the specification's rows. The Basis column names each.
 
@@ -23,11 +24,11 @@ The limits of the block benches are the budgets of the architecture, and the com
 
 | Crossing | Name | Process | Supply | Temperature | Resistors and capacitors | Command, for BENCH |
 |---|---|---|---|---|---|---|
-| Slow and cold | slow_cold | ss | 1.6 V | -40 C | high | `signoff sim bench/crossings.toml BENCH --corner ss_cold --at vdd=1.6 --at temp=-40 --schematic -j 1 --out build/crossings/slow_cold/BENCH` |
-| Fast and hot at low supply | fast_hot_low_supply | ff | 1.6 V | 125 C | low | `signoff sim bench/crossings.toml BENCH --corner ff_hot --at vdd=1.6 --at temp=125 --schematic -j 1 --out build/crossings/fast_hot_low_supply/BENCH` |
-| Fast and cold at high supply | fast_cold_high_supply | ff | 1.95 V | -40 C | low | `signoff sim bench/crossings.toml BENCH --corner ff_hot --at vdd=1.95 --at temp=-40 --schematic -j 1 --out build/crossings/fast_cold_high_supply/BENCH` |
-| Slow transistors, low passives | ss_passives_low | ss | 1.6 V | -40 C | low | `signoff sim bench/crossings.toml BENCH --corner ss_passives_low --schematic -j 1 --out build/crossings/ss_passives_low/BENCH` |
-| Fast transistors, high passives | ff_passives_high | ff | 1.95 V | 125 C | high | `signoff sim bench/crossings.toml BENCH --corner ff_passives_high --schematic -j 1 --out build/crossings/ff_passives_high/BENCH` |
+| Slow and cold | slow_cold | ss | 1.6 V | -40 C | high | `signoff sim bench/crossings.toml BENCH --corner ss_cold --at vdd=1.6 --at temp=-40 -j 1 --out build/crossings/slow_cold/BENCH` |
+| Fast and hot at low supply | fast_hot_low_supply | ff | 1.6 V | 125 C | low | `signoff sim bench/crossings.toml BENCH --corner ff_hot --at vdd=1.6 --at temp=125 -j 1 --out build/crossings/fast_hot_low_supply/BENCH` |
+| Fast and cold at high supply | fast_cold_high_supply | ff | 1.95 V | -40 C | low | `signoff sim bench/crossings.toml BENCH --corner ff_hot --at vdd=1.95 --at temp=-40 -j 1 --out build/crossings/fast_cold_high_supply/BENCH` |
+| Slow transistors, low passives | ss_passives_low | ss | 1.6 V | -40 C | low | `signoff sim bench/crossings.toml BENCH --corner ss_passives_low -j 1 --out build/crossings/ss_passives_low/BENCH` |
+| Fast transistors, high passives | ff_passives_high | ff | 1.95 V | 125 C | high | `signoff sim bench/crossings.toml BENCH --corner ff_passives_high -j 1 --out build/crossings/ff_passives_high/BENCH` |
 
 The comparator_offset bench also takes `--samples 30`, and its sigma and mean are taken over the 30 fixed-seed samples (sigma with n - 1).
 
@@ -37,8 +38,8 @@ The comparator_offset bench also takes `--samples 30`, and its sigma and mean ar
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| settle_up_ns | 4.063 | 3.421 | 2.067 | 3.262 | 3.641 | at most 10 | precharge settling budget |
-| settle_dn_ns | 1.969 | 2.222 | 0.9609 | 1.59 | 2.252 | at most 10 | precharge settling budget |
+| settle_up_ns | 4.043 | 3.401 | 2.058 | 3.248 | 3.62 | at most 10 | precharge settling budget |
+| settle_dn_ns | 1.98 | 2.239 | 0.9652 | 1.598 | 2.27 | at most 10 | precharge settling budget |
 
 ### cell_write
 
@@ -59,11 +60,12 @@ The comparator_offset bench also takes `--samples 30`, and its sigma and mean ar
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| pg_delay_ns | 19.95 | 12.44 | 7.866 | 19.95 | 9.117 | at most 60 | power-good delay that makes 300 ns |
+| pg_delay_ns | 19.96 | 12.44 | 7.867 | 19.95 | 9.118 | at most 60 | power-good delay that makes 300 ns |
 | idd_pd_ua | 0.0001609 | 0.02081 | 0.0002905 | 0.0001609 | 0.02524 | at most 2 | the specification's power-down current |
 | vdd_droop_mv | 12.55 | 7.782 | 19.07 | 11.29 | 13.75 | at most 50 | VDD droop budget |
 | vddl_settle_mv | 0 | 0 | 0 | 0 | 0 | at most 2 | VDDL settled before the second conversion |
-| pg_low_ns | 113 | 69.04 | 54.12 | 73.69 | 100 | at least 40 | two clock periods after a PD pulse |
+| pg_low_min_ns | 18.47 | 10.43 | 8.064 | 12.37 | 14.79 | at least 2 | power-good low after a PD pulse, a clean reset of every flop |
+| pg_low_max_ns | 18.47 | 10.43 | 8.065 | 12.38 | 14.79 | at most 55 | power-good low after a PD pulse, a restart within 300 ns |
 | vddc_trip_pct | 60.6 | 73.45 | 64.99 | 60.6 | 72.22 | none | recorded |
 | vddl_dip_mv | 17.62 | 21.86 | 24.8 | 18.83 | 24.12 | none | recorded |
 | vddl_step_mv | 0 | 0.018 | 0 | 0 | 0.031 | none | recorded |
@@ -73,23 +75,35 @@ The comparator_offset bench also takes `--samples 30`, and its sigma and mean ar
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| offset_sigma_mv | 2.578 | 2.495 | 2.227 | 2.593 | 2.306 | at most 5 | the specification's offset sigma (stretch 3 mV) |
-| offset_mean_mv | -0.2654 | -0.2821 | -0.4987 | -0.2487 | -0.2987 | none | recorded |
+| offset_sigma_mv | 2.728 | 3.528 | 2.684 | 2.728 | 2.993 | at most 5 | the specification's offset sigma (stretch 3 mV) |
+| offset_mean_mv | -1.482 | -1.982 | -1.815 | -1.482 | -2.232 | none | recorded |
 | offset_samples | 30 | 30 | 30 | 30 | 30 | 30 | samples with a figure |
 
 ### comparator_delay
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| delay_ns | 0.7297 | 0.5233 | 0.3852 | 0.7298 | 0.419 | at most 2 | the specification's comparator delay |
+| delay_ns | 1.485 | 0.9976 | 0.767 | 1.485 | 0.8035 | at most 2 | the specification's comparator delay |
 
 ### wake
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| wake_ns | 245.8 | 244.4 | 242.7 | 245.8 | 243.6 | at most 300 | the specification's wake-up time, printed only with a right code |
-| pg_delay_ns | 5.432 | 4.185 | 2.652 | 5.421 | 3.514 | at most 60 | power-good delay that makes 300 ns |
-| pg_phase_ns | 0.79 | 0.46 | 0.36 | 0.702 | 0.347 | none | recorded |
+| wake_ns | 245.8 | 244.4 | 242.8 | 245.8 | 243.7 | at most 300 | the specification's wake-up time, printed only with a right code |
+| pg_delay_ns | 5.469 | 4.195 | 2.658 | 5.441 | 3.528 | at most 60 | power-good delay that makes 300 ns |
+| pg_phase_ns | 0.836 | 0.445 | 0.346 | 0.826 | 0.303 | none | recorded |
+
+### pd_pulse
+
+| Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
+|---|---|---|---|---|---|---|---|
+| recovery_ns | 259.9 | 250.8 | 248 | 253.9 | 254.6 | at most 300 | the specification's wake-up time, for a 0.1 ns PD pulse in the worst phase |
+| valid_errors | 0 | 0 | 0 | 0 | 0 | at most 0 | no wrong code with VALID high |
+| weights_kept | 1 | 1 | 1 | 1 | 1 | 1 | every cell keeps its weight |
+| late_phase | 1 | 1 | 1 | 1 | 1 | 1 | power-good returned just after the synchroniser's sampling edge |
+| pg_low_ns | 18.54 | 10.44 | 8.095 | 12.5 | 14.78 | none | recorded |
+| pg_phase_ns | 1.112 | 1.074 | 1.106 | 0.996 | 1.344 | none | recorded |
+| cpu_minutes | 6.289 | 4.86 | 8.745 | 5.544 | 7.43 | none | recorded |
 
 ## Failures
 
