@@ -22,29 +22,35 @@ Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro b
 
 ## Results
 
-The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit f7683f2, whose `signoff run signoff/alkrest.toml` ended SIGNOFF OPEN, with the energy row as the only failing item, which signoff/pending lists, and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. All three planted faults of signoff/alkrest.toml and the layout fault of signoff/comparator.toml were caught. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
+The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit 4f42fe5, whose `signoff run signoff/alkrest.toml` ended @@ALKREST_VERDICT@@ and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. signoff/pending lists the undrawn compute line and two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
 | codes_typical | 0 wrong codes | 0 | tt | column | schematic, comparator extracted |
 | codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column | schematic, comparator extracted |
 | codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column at 100 MHz | schematic, comparator extracted |
-| offset_sigma | 5 mV (stretch 3 mV) | 2.74 mV, mean -1.28 mV | tt, 30 samples | comparator_offset | extracted |
-| comparator_delay | 2 ns | 1.57 ns (1.59 ns in signoff/comparator.toml) | ss_cold (1.07 ns at tt) | comparator_delay | extracted |
-| energy | 6 pJ | 6.0015 pJ, missed by 0.0015 pJ (largest conversion 6.58 pJ, VDDC 4.71, VDDL 1.16, VREF 0.0004) | tt | column | schematic, comparator extracted |
-| powerdown_current | 2 uA | 0.038 uA with every weight kept | ff_hot | powerdown | schematic, comparator extracted |
+| offset_sigma | 5 mV (stretch 3 mV) | 2.79 mV | tt, 30 samples | comparator_offset | extracted |
+| comparator_delay | 2 ns | 1.49 ns (1.50 ns in signoff/comparator.toml) | ss_cold (1.00 ns at tt) | comparator_delay | extracted |
+| energy | 6 pJ | 5.8025 pJ (largest conversion 6.40 pJ, VDDC 4.51, VDDL 1.17, VREF 0.0004) | tt | column | schematic, comparator extracted |
+| powerdown_current | 2 uA | 0.0376 uA with every weight kept | ff_hot | powerdown | schematic, comparator extracted |
 | wake_up | 300 ns | 245.8 ns | ss_cold (243.7 ns at tt) | wake | schematic, comparator extracted |
 | model_lsb | 3% | 0.38% (0.14% at tt) | ff_hot | model | model against schematic, comparator extracted |
-| logic_bench | 0 failed checks | 0 of 29489 | | logic | model with the RTL |
+| logic_bench | 0 failed checks | 0 of 248528 over eight brackets | | logic | model with the RTL |
 | logic_reset | 0 unknown outputs | 0 | | logic | model with the RTL |
 | flow_setup_slack | 0 ns | 0 ns (a latch borrowing time) | slow and fast Liberty | flow | routed and simulated netlists |
 | flow_hold_slack | 0 ns | 0.065 ns | fast Liberty | flow | routed and simulated netlists |
 | flow_violations | 0 | 0 | | flow | routed |
 | logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl | RTL |
+| model_codes (own row) | 0 wrong codes | 0 at each of the five corners | all | model | model with measured parameters |
+| pd_pulse_restart (own row) | 300 ns | 259.9 ns (249.4 ns at ff_hot) | ss_cold | pd_pulse, 0.1 ns pulse in the worst phase | schematic, comparator extracted |
+| pd_pulse_weights (own row) | every weight kept | kept | ss_cold and ff_hot | pd_pulse | schematic, comparator extracted |
+| pd_pulse_valid_codes (own row) | 0 wrong codes with VALID high | 0 | ss_cold and ff_hot | pd_pulse | schematic, comparator extracted |
 
-The column bench also prints the smallest line overdrive just before a decision (24.8 mV at tt, 21.6 mV at ss_cold, 21.2 mV at sf_cold, 21.4 mV at fs_hot and 22.0 mV at ss_cold and 100 MHz) and its CPU time (5.6 minutes at ss_cold, and 7.5 at sf_cold, the slowest, while the other runs shared the machine). That run of `.ci/run` took 21.1 minutes on 8 cores. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It misses the 6 pJ limit by 0.0015 pJ after four recorded attempts on the comparator and on the logic (doc/design_notes.md), as signoff/pending records. The setup slack of 0 ns is a decision latch borrowing time from CMP. The worst path that borrows nothing, to the activation plates, has 0.13 ns at ss_n40C_1v60. The logic's power report (OpenROAD report_power at 50 MHz, typical Liberty, `make logic-power`) gives 3.58 pJ a conversion on the simulated netlist, of which 1.25 pJ runs on the free clock, and 4.34 pJ on the routed netlist with its parasitics and the cells that the flow added (`make flow-power`), both on the RTL bench's shuffled random activity.
+The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 21.8 mV at ss_cold, 20.7 mV at sf_cold, 21.9 mV at fs_hot, 26.0 mV at ff_hot and 22.2 mV at ss_cold and 100 MHz) and its CPU time (15.1 minutes at ss_cold and 15.9 at sf_cold, the slowest, while the other runs shared the machine). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with 3.3% to spare but misses the plan's 5.4 pJ target, because the comparator steps that reached it raised the offset sigma over its budget (doc/design_notes.md, "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
 
-Each block's shortest bench was also run at the crossings of the specification's ranges, which doc/crossings.md records, and the design review's longer runs (wake phases, PD pulses, a clock stop, plate settling) are in doc/review_runs.md. A PD pulse of a few nanoseconds is followed by a restart that takes up to 340.9 ns at ss_cold, which signoff/pending lists. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
+`make margin` puts the half-LSB margin at 1.6 V together from measured terms. It keeps 5.08 mV to spare at ss_cold and 2.66 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, and all 30 variants returned every code (doc/review_runs.md).
+
+Each block's shortest bench was also run on the comparator's extraction at the crossings of the specification's ranges, which doc/crossings.md records, and the design review's longer runs (wake phases, PD pulses, a clock stop, plate settling, clock-path variants) are in doc/review_runs.md. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
 
 ## Comparator layout
 
