@@ -131,7 +131,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The drawn comparator takes 522 fJ an evaluation when its decision flips and 427 fJ when it repeats, and the column reads 6.0015 pJ against the 6 pJ limit.
      - Blocks energy.
      - The delay bench prints the energy an evaluation over two flipping and two repeating decisions. The pair's end dummies have their gate and outer diffusion on VSS, which takes their gates off p and q and ends the second count of p's and q's diffusion by ext2spice, and the schematic lists them. Energy an evaluation fell from 480.4 fJ to 434.0 fJ at tt. Three further steps reached 385.1, 359.9 and 345.7 fJ, but each raised the offset sigma over its 2.75 mV budget (Design notes, "Comparator energy against its offset"), so they were taken back.
-     - The energy row of ``signoff run signoff/alkrest.toml`` in the clean-clone CI run: @@CI_ENERGY@@. The 5.4 pJ target of the plan is missed after three recorded attempts, and the best attempt that kept the offset budget is the one kept. comparator_delay reads @@CI_DELAY@@ at ss_cold in ``signoff run signoff/comparator.toml``.
+     - The energy row of ``signoff run signoff/alkrest.toml`` in the clean-clone CI run of 4f42fe5 read 5.8025 pJ at tt, with VDDC 4.51 pJ and VDDL 1.17 pJ. The 5.4 pJ target of the plan is missed after three recorded attempts, and the best attempt that kept the offset budget is the one kept. comparator_delay read 1.49 ns at ss_cold in the same run, and the offset sigma 2.79 mV at tt.
    * - 25
      - A clock buffer 25% narrower, or p and q without reset switches, returned eleven codes one below their count at sf_cold with 21 mV of overdrive.
      - Blocks codes_every_corner for any small change.
@@ -141,7 +141,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - After a 0.1 to 3 ns PD pulse power-good stays low for the RC stretch of 54 to 113 ns, and VALID returns 340.9 ns after the pulse at ss_cold.
      - Blocks wake_up for a PD glitch.
      - The timer capacitor is 5 um by 5 um instead of 15 um by 15 um, so power-good stays low 8.1 to 18.5 ns over every corner and crossing, against the 2 ns and 55 ns bounds.
-     - The rows pd_pulse_restart, pd_pulse_weights and pd_pulse_valid_codes at ss_cold and ff_hot. The PD pulse bench finds the release phase at which power-good just misses the synchroniser's sampling edge in short runs, then pulses PD after a valid code and checks the weights and every code. The clean-clone CI run read @@CI_PULSE@@. ``make crossings`` records the restart at every crossing (Crossings).
+     - The rows pd_pulse_restart, pd_pulse_weights and pd_pulse_valid_codes at ss_cold and ff_hot. The PD pulse bench finds the release phase at which power-good just misses the synchroniser's sampling edge in short runs, then pulses PD after a valid code and checks the weights and every code. The clean-clone CI run of 4f42fe5 read a restart of 259.9 ns at ss_cold and 249.4 ns at ff_hot, every weight kept and no wrong code with VALID high. ``make crossings`` records the restart at every crossing (Crossings).
    * - 27
      - model_lsb reads the line's level at the first decision, which the model's offset and delay do not touch, so a model with a 15 ns delay passed.
      - A broken offset or delay path in the model would pass.
@@ -161,7 +161,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The crossings, the review runs and the noise deck were run on the earlier schematic comparator.
      - The recorded margins were of another circuit.
      - The crossing and review targets no longer pass ``--schematic``, so they simulate the comparator's extraction.
-     - doc/crossings.md and doc/review_runs.md were written again from runs on the extraction of the kept comparator: @@RECORDS@@.
+     - doc/crossings.md and doc/review_runs.md were written again from runs on the extraction of the kept comparator: every crossing met its limits (Crossings), every review run returned its codes and kept its weights (Design review runs), and the noise deck's figures are in case 18.
    * - 31
      - An offset bracket of five sigmas at the 5 mV limit, 25 mV, breaks a correct logic bench at the largest Ct.
      - A met row would go red.
@@ -195,4 +195,4 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The last clean-clone run took 21 to 29 minutes, and the PD pulse rows and the drawn line add runs.
      - A CI run past its limit does not land.
      - ``make test`` starts the configurations side by side and prints each one's wall time. The bitcell fault stays on model_lsb, the offset fault on offset_sigma and the logic fault on logic_bench.
-     - @@CI_TIME@@
+     - The clean-clone run of ``.ci/run`` on 4f42fe5 took 1927 s (32.1 minutes) and ended SIGNOFF PASS for both configurations. signoff/alkrest.toml took 1913 s, 1471 s of it in its rows and 441 s in its three faults, and signoff/comparator.toml 70 s beside it. For its first 18 minutes that run shared the machine with up to eight simulations of the clock-variant, crossing and review runs. @@CI2@@

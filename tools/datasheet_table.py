@@ -28,6 +28,10 @@ SOURCES = {
     "flow_hold_slack": "routed and simulated netlists",
     "flow_violations": "routed netlist",
     "logic_rtl_bench": "RTL",
+    "model_codes": "model with measured parameters",
+    "pd_pulse_restart": "schematic, comparator extracted",
+    "pd_pulse_weights": "schematic, comparator extracted",
+    "pd_pulse_valid_codes": "schematic, comparator extracted",
 }
 
 

@@ -79,7 +79,7 @@ ACT and the write port are sampled at rising edges of CLK. A CPU's flops may cha
 | Input hold after the sampling edge (ACT, WE, WADDR, WDATA) | 0 | | ns | Flow constraint, met at both Liberty corners |
 | Input valid after the preceding rising edge | | 5 | ns | Flow constraint, met at both Liberty corners |
 | CLK to CODE and VALID at the logic's outputs | 0.43 | 1.46 | ns | OpenSTA on the simulated netlist, ff_100C_1v95 and ss_n40C_1v60, 5% derate |
-| Comparator delay after the falling edge | 0.66 | 1.59 | ns | Minimum at ff_hot with 400 mV overdrive, maximum at ss_cold with 10 mV, extracted |
+| Comparator delay after the falling edge | 0.80 | 1.50 | ns | Minimum at ff_hot, maximum at ss_cold, both with 10 mV overdrive, extracted |
 
 The constraints that give these figures are in flow/alkrest_ctrl.sdc. The flow bench (`make flow`) times both the routed logic and the simulated Yosys netlist against them at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5% derate, and prints the worse slack of the two.
 
@@ -90,16 +90,16 @@ The real-number SystemVerilog model, model/alkrest_column.sv, has the macro's po
 | Parameter | Meaning | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | CU | Unit capacitance (fF) | 14.05 | 16.80 | 11.62 | 14.04 | 14.04 |
-| CT | Line capacitance (fF) | 478.3 | 561.5 | 404.5 | 475.9 | 477.2 |
-| OFFSET | Added to CL minus RL (mV), the negative of the comparator's nominal trip point | 0.50 | 0.50 | 0.50 | 0.50 | 0.50 |
-| DELAY_NS | Comparator delay at 10 mV (ns) | 1.07 | 1.57 | 0.87 | 1.28 | 1.35 |
+| CT | Line capacitance (fF) | 478.4 | 561.6 | 404.6 | 476.0 | 477.3 |
+| OFFSET | Added to CL minus RL (mV), the negative of the comparator's nominal trip point | 0.75 | 0.45 | 1.25 | 1.15 | 0.45 |
+| DELAY_NS | Comparator delay at 10 mV (ns) | 1.00 | 1.49 | 0.81 | 1.25 | 1.25 |
 | PG_DELAY_NS | PD release to power-good (ns) | 40 | 40 | 40 | 40 | 40 |
 
-CU, CT, OFFSET and DELAY_NS come from the model bench of the CI run on commit f7683f2. The bench read those trip points to a 1 mV step of its ramp, so each OFFSET above is the middle of that step. The bench now resolves the trip point to 0.1 mV, and doc/model_runs.md gives the trip points it reads at each corner. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.39% at every corner (model_lsb row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
+CU, CT, OFFSET and DELAY_NS come from the model bench of the clean-clone CI run on commit 4f42fe5, whose offset deck resolves the trip point to 0.1 mV. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.38% at every corner (model_lsb row), and the model returns every code at every corner with these parameters (model_codes row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit f7683f2. Its `signoff run signoff/alkrest.toml` ended SIGNOFF OPEN with the energy row as the only failing item, which signoff/pending lists, and its `signoff run signoff/comparator.toml` ended SIGNOFF PASS. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt. The energy row misses its 6 pJ limit by 0.0015 pJ.
+The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit 4f42fe5. Both `signoff run signoff/alkrest.toml` and `signoff run signoff/comparator.toml` ended SIGNOFF PASS. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt.
 
 <!-- results table: written by tools/datasheet_table.py -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Configuration |
@@ -107,20 +107,24 @@ The table gives every row of the specification and the project's own rows, with 
 | codes_typical | at most 0 | codes | 0 |  |  |  |  | schematic, comparator extracted | alkrest |
 | codes_every_corner | at most 0 | codes | 0 | 0 | 0 | 0 | 0 | schematic, comparator extracted | alkrest |
 | codes_100mhz | at most 0 (stretch) | codes | 0 | 0 |  |  |  | schematic, comparator extracted | alkrest |
-| offset_sigma | at most 5 | mV | 2.7415 |  |  |  |  | extracted | alkrest |
-| offset_sigma_stretch | at most 3 (stretch) | mV | 2.7415 |  |  |  |  | extracted | alkrest |
-| comparator_delay | at most 2 | ns | 1.0734 | 1.5735 | 0.86434 | 1.2833 | 1.3538 | extracted | alkrest |
-| energy | at most 6 | pJ | 6.0015 |  |  |  |  | schematic, comparator extracted | alkrest |
+| offset_sigma | at most 5 | mV | 2.7883 |  |  |  |  | extracted | alkrest |
+| offset_sigma_stretch | at most 3 (stretch) | mV | 2.7883 |  |  |  |  | extracted | alkrest |
+| comparator_delay | at most 2 | ns | 1.0031 | 1.4851 | 0.80347 | 1.2475 | 1.2458 | extracted | alkrest |
+| energy | at most 6 | pJ | 5.8025 |  |  |  |  | schematic, comparator extracted | alkrest |
 | powerdown_current | at most 2 | uA |  |  | 0.0376 |  |  | schematic, comparator extracted | alkrest |
-| wake_up | at most 300 | ns | 243.73 | 245.8 | 243.72 | 245.09 | 245.22 | schematic, comparator extracted | alkrest |
-| model_lsb | at most 3 | % | 0.1446 | 0.033 | 0.3811 | 0.1576 | 0.191 | model against schematic, comparator extracted | alkrest |
+| wake_up | at most 300 | ns | 243.74 | 245.79 | 243.72 | 245.09 | 245.29 | schematic, comparator extracted | alkrest |
+| model_lsb | at most 3 | % | 0.1442 | 0.0332 | 0.3804 | 0.158 | 0.1909 | model against schematic, comparator extracted | alkrest |
 | logic_bench | at most 0 | checks | 0 |  |  |  |  | model with the RTL | alkrest |
 | logic_reset | at most 0 | outputs | 0 |  |  |  |  | model with the RTL | alkrest |
 | flow_setup_slack | at least 0 | ns | 0 |  |  |  |  | routed and simulated netlists | alkrest |
 | flow_hold_slack | at least 0 | ns | 0.0648 |  |  |  |  | routed and simulated netlists | alkrest |
 | flow_violations | at most 0 | violations | 0 |  |  |  |  | routed netlist | alkrest |
 | logic_rtl_bench | at most 0 | checks | 0 |  |  |  |  | RTL | alkrest |
-| comparator_delay | at most 2 | ns | 1.0839 | 1.5908 | 0.87306 | 1.3015 | 1.3636 | extracted | comparator |
+| model_codes | at most 0 | codes | 0 | 0 | 0 | 0 | 0 | model with measured parameters | alkrest |
+| pd_pulse_restart | at most 300 | ns |  | 259.86 | 249.36 |  |  | schematic, comparator extracted | alkrest |
+| pd_pulse_weights | at least 1 | flag |  | 1 | 1 |  |  | schematic, comparator extracted | alkrest |
+| pd_pulse_valid_codes | at most 0 | codes |  | 0 | 0 |  |  | schematic, comparator extracted | alkrest |
+| comparator_delay | at most 2 | ns | 1.0136 | 1.5024 | 0.81215 | 1.2656 | 1.2556 | extracted | comparator |
 <!-- end of results table -->
 
 ## Curves
@@ -129,23 +133,23 @@ Each curve is drawn by tools/datasheet_plots.py (`make datasheet-plots` with SIG
 
 ![Code against count](plot_transfer.png)
 
-Code against count at each corner, from the model with each corner's parameters (`make model-records` on commit f7683f2). The curves are shifted slightly apart so that all five show.
+Code against count at each corner, from the model with each corner's parameters, taken from the model bench of the clean-clone CI run on commit 4f42fe5 (`python3 -m alkrest.model_records codes` on that run's folder). The curves are shifted slightly apart so that all five show.
 
 ![Comparator delay against overdrive](plot_delay.png)
 
-Comparator clock-to-output delay against overdrive on the extraction at tt, ss_cold and ff_hot (`make datasheet-runs` on commit f7683f2). Below 2 mV at ss_cold the delay passes 2 ns, against the row's 10 mV point.
+Comparator clock-to-output delay against overdrive on the extraction at tt, ss_cold and ff_hot (`make datasheet-runs` on commit f7683f2, with the comparator before its end dummies moved to VSS). On the kept comparator the same sweep gave no delay at ff_hot with 1 mV, where one of the two input signs lies within the comparator's -0.75 mV nominal trip point, so this curve was not drawn again. Below 2 mV at ss_cold the delay passes 2 ns, against the row's 10 mV point.
 
 ![Offset histogram](plot_offset.png)
 
-Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the CI run on commit f7683f2.
+Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the clean-clone CI run on commit 4f42fe5.
 
 ![Energy against count](plot_energy.png)
 
-Energy of each conversion of the column bench's count sweep at tt, from the column bench of the CI run on commit f7683f2. Each count comes from a random row set, so the energy follows the activations that change and the decisions taken more than the count.
+Energy of each conversion of the column bench's count sweep at tt, from the column bench of the clean-clone CI run on commit 4f42fe5. Each count comes from a random row set, so the energy follows the activations that change and the decisions taken more than the count.
 
 ![Wake-up](plot_wake.png)
 
-Wake-up at tt from the wake bench of the CI run on commit f7683f2. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
+Wake-up at tt from the wake bench of the clean-clone CI run on commit 4f42fe5. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
 
 ![Comparator layout](comparator_layout.png)
 
@@ -155,4 +159,4 @@ The comparator's layout, 17.3 um by 36.0 um, drawn by layout/comparator.py.
 
 A conversion holds its line on floating capacitors, so keep CLK running while the column is awake. A clock held low for 10 us at ff_hot in the middle of a conversion moved CL minus RL by 0.418 mV, and every code after it was right (Design review runs, "Clock stop with PD low"). A straight-line extrapolation of that drift, an estimate and not a run, reaches half an LSB after about 0.6 ms, so do not stop the clock for more than 60 us with PD low.
 
-The energy a conversion at tt, 6.0015 pJ, misses the 6 pJ limit by 0.0015 pJ. It stands in signoff/pending with its figures, and doc/design_notes.md records the attempts.
+The energy a conversion at tt, 5.8025 pJ, meets the 6 pJ limit with 3.3% to spare, less than the 10% that the design targets. The comparator's offset sigma over its 30 fixed-seed samples is 2.79 mV, over the 2.75 mV that the design budgets, and the half-LSB margin at 1.6 V still keeps 2.66 mV to spare at sf_cold. signoff/pending lists both, and doc/design_notes.md records the attempts.
