@@ -137,7 +137,7 @@ Code against count at each corner, from the model with each corner's parameters,
 
 ![Comparator delay against overdrive](plot_delay.png)
 
-Comparator clock-to-output delay against overdrive on the extraction at tt, ss_cold and ff_hot (`make datasheet-runs` on commit f7683f2, with the comparator before its end dummies moved to VSS). On the kept comparator the same sweep gave no delay at ff_hot with 1 mV, where one of the two input signs lies within the comparator's -0.75 mV nominal trip point, so this curve was not drawn again. Below 2 mV at ss_cold the delay passes 2 ns, against the row's 10 mV point.
+Comparator clock-to-output delay against overdrive on the extraction at tt, ss_cold and ff_hot (`make datasheet-runs` on commit f7683f2, with the comparator before its end dummies moved to VSS). On the kept comparator the same sweep gave no delay at ff_hot with 1 mV, because the comparator's nominal trip point there is -1.25 mV, so the -1 mV input does not flip it. This curve was not drawn again. Below 2 mV at ss_cold the delay passes 2 ns, against the row's 10 mV point.
 
 ![Offset histogram](plot_offset.png)
 
