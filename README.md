@@ -22,7 +22,7 @@ Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro b
 
 ## Results
 
-The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit 4f42fe5, whose `signoff run signoff/alkrest.toml` ended @@ALKREST_VERDICT@@ and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. signoff/pending lists the undrawn compute line and two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
+The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit 4f42fe5, whose `signoff run signoff/alkrest.toml` ended SIGNOFF PASS, with its three planted faults caught, and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. signoff/pending lists the undrawn compute line and two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
