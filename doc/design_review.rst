@@ -195,4 +195,4 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The last clean-clone run took 21 to 29 minutes, and the PD pulse rows and the drawn line add runs.
      - A CI run past its limit does not land.
      - ``make test`` starts the configurations side by side and prints each one's wall time. The bitcell fault stays on model_lsb, the offset fault on offset_sigma and the logic fault on logic_bench.
-     - The clean-clone run of ``.ci/run`` on 4f42fe5 took 1927 s (32.1 minutes) and ended SIGNOFF PASS for both configurations. signoff/alkrest.toml took 1913 s, 1471 s of it in its rows and 441 s in its three faults, and signoff/comparator.toml 70 s beside it. For its first 18 minutes that run shared the machine with up to eight simulations of the clock-variant, crossing and review runs. @@CI2@@
+     - The clean-clone run of ``.ci/run`` on 4f42fe5 took 1927 s (32.1 minutes) and ended SIGNOFF PASS for both configurations. signoff/alkrest.toml took 1913 s, 1471 s of it in its rows and 441 s in its three faults, and signoff/comparator.toml 70 s beside it. For its first 18 minutes that run shared the machine with up to eight simulations of the clock-variant, crossing and review runs. A second clean-clone run, on f06663a, which changes only documents and the pending list's wording, had the machine to itself and took 1668 s (27.8 minutes), with signoff/alkrest.toml taking 1656 s and signoff/comparator.toml 60 s, both SIGNOFF PASS. The CPU minutes of the whole run were not measured.

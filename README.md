@@ -46,7 +46,7 @@ The comparator is drawn (layout/comparator.py, picture below) and every bench of
 | pd_pulse_weights (own row) | every weight kept | kept | ss_cold and ff_hot | pd_pulse | schematic, comparator extracted |
 | pd_pulse_valid_codes (own row) | 0 wrong codes with VALID high | 0 | ss_cold and ff_hot | pd_pulse | schematic, comparator extracted |
 
-The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 21.8 mV at ss_cold, 20.7 mV at sf_cold, 21.9 mV at fs_hot, 26.0 mV at ff_hot and 22.2 mV at ss_cold and 100 MHz) and its CPU time (15.1 minutes at ss_cold and 15.9 at sf_cold, the slowest, while the other runs shared the machine). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with 3.3% to spare but misses the plan's 5.4 pJ target, because the comparator steps that reached it raised the offset sigma over its budget (doc/design_notes.md, "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
+A second clean-clone run on f06663a, which changes only documents and the pending list's wording, gave the same figures and took 27.8 minutes on 8 cores with the machine to itself. The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 21.8 mV at ss_cold, 20.7 mV at sf_cold, 21.9 mV at fs_hot, 26.0 mV at ff_hot and 22.2 mV at ss_cold and 100 MHz) and its CPU time (15.1 minutes at ss_cold and 15.9 at sf_cold, the slowest, while the other runs shared the machine). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with 3.3% to spare but misses the plan's 5.4 pJ target, because the comparator steps that reached it raised the offset sigma over its budget (doc/design_notes.md, "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
 
 `make margin` puts the half-LSB margin at 1.6 V together from measured terms. It keeps 5.08 mV to spare at ss_cold and 2.66 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, and all 30 variants returned every code (doc/review_runs.md).
 
