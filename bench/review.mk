@@ -41,7 +41,7 @@ logged_sim = mkdir -p $(dir $(1)); \
 
 # Run one bench at one crossing
 define crossing_run
-$(CROSSINGS_FOLDER)/$(1)/$(2).log: $(CROSSINGS_CONFIG) bench/$(2).sp $(wildcard circuit/*.spice) $(if $(filter wake pd_pulse,$(2)),$(LOGIC_BUILD)/alkrest_ctrl.spice)
+$(CROSSINGS_FOLDER)/$(1)/$(2).log: $(CROSSINGS_CONFIG) bench/$(2).sp bench/decision_steps.inc $(wildcard circuit/*.spice) $(if $(filter wake pd_pulse,$(2)),$(LOGIC_BUILD)/alkrest_ctrl.spice)
 	@echo "crossings: $(2) at $(1)"
 	@$$(call logged_sim,$(CROSSINGS_FOLDER)/$(1)/$(2),$(2) $(crossing_$(1)) $(samples_$(2)))
 endef
@@ -56,7 +56,7 @@ PULSE_WIDTHS := 0.1n 0.3n 1n 3n
 
 # Run one review bench, with any further prerequisites
 define review_run
-$(REVIEW_FOLDER)/$(1).log: $(CROSSINGS_CONFIG) bench/$(2).sp $(wildcard circuit/*.spice) $(4)
+$(REVIEW_FOLDER)/$(1).log: $(CROSSINGS_CONFIG) bench/$(2).sp bench/decision_steps.inc $(wildcard circuit/*.spice) $(4)
 	@echo "review: $(1)"
 	@$$(call logged_sim,$(REVIEW_FOLDER)/$(1),$(2) $(3))
 endef
