@@ -1,7 +1,6 @@
 # Alkrest column build
 
 SIGNOFF_CONFIG := signoff/alkrest.toml
-SIM_FOLDER := build/signoff/alkrest.sim
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
@@ -14,7 +13,7 @@ include bench/review.mk
 include model/model.mk
 include flow/flow.mk
 
-all: tables logic stimulus column
+all: tables logic stimulus layout column
 
 # gm/ID, fT and inverter delay tables
 tables: build/gmid/done
@@ -29,10 +28,14 @@ stimulus: bench/column_stimulus.inc bench/powerdown_stimulus.inc
 bench/column_stimulus.inc bench/powerdown_stimulus.inc &: tools/column_stimulus.py alkrest/schedule.py
 	$(PYTHON) -m tools.column_stimulus --folder bench
 
-# Whole column at typical, with each conversion's code
-column: logic stimulus
-	signoff sim $(SIGNOFF_CONFIG) column --corner tt
-	$(PYTHON) -m alkrest.column $(SIM_FOLDER).column/spec/column/tt --vdd 1.8 --list
+# Whole column at typical and 50 MHz, with each conversion's code
+# The column simulates every drawn block from its extraction, so it needs every layout. The clock is
+# named, because the bench's 100 MHz row would otherwise add a second run at tt.
+COLUMN_FOLDER := build/column
+column: logic stimulus layout
+	rm -rf $(COLUMN_FOLDER)
+	signoff sim $(SIGNOFF_CONFIG) column --corner tt --at fclk_mhz=50 --out $(COLUMN_FOLDER)
+	$(PYTHON) -m alkrest.column $(COLUMN_FOLDER)/spec/column/tt_fclk_mhz_50.0 --vdd 1.8 --list
 
 # Measurement tests and the sign-off
 test: pytest signoff
@@ -133,5 +136,4 @@ datasheet-runs: logic stimulus layout
 	test "$$(grep -c '^comparator_delay,' $(DATASHEET_RUNS)/delay/spec/values.csv)" -eq 21
 
 datasheet-plots:
-	$(PYTHON) tools/datasheet_plots.py --signoff-run $(SIGNOFF_RUN) --delay-run $(DATASHEET_RUNS)/delay \
-		--model build/model --out doc
+	$(PYTHON) tools/datasheet_plots.py --signoff-run $(SIGNOFF_RUN) --delay-run $(DATASHEET_RUNS)/delay --out doc

@@ -86,11 +86,12 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, and runs the whole column at typical, printing each conversion's count and code |
+| `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, draws every drawn block's layout, and runs the whole column at typical, printing each conversion's count and code |
 | `make layout` | Draws the comparator with layout/comparator.py into build/gds/comparator.gds |
 | `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ side by side, printing each run's output as it comes and, at the end, each one's verdict and wall time |
 | `make review` | Runs the design review's block benches (precharge settling, cell leakage and writes, power control at every corner, the comparator noise estimate, the logic power report) |
-| `make review-runs` | Runs the design review's longer records (wake phases, PD pulses, clock stop, plate settling), whose results doc/review_runs.md keeps |
+| `make review-runs` | Runs the design review's longer records (wake phases, PD pulses, clock stop, plate settling, the column at 100 MHz), whose results doc/review_runs.md keeps |
+| `make review-100mhz` | Runs the whole column at 100 MHz at sf_cold, ff_hot and fs_hot, the corners where CI runs it only at 50 MHz |
 | `make margin` | Runs the model, offset, comparator_memory and plate_settle benches at ss_cold and sf_cold, and prints the half-LSB margin from their measured terms |
 | `make clock-variants` | Runs the column at sf_cold with each clock-path device of the extracted comparator 25% narrower and 25% wider, and prints a table of their codes |
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges and writes doc/crossings.md |
@@ -101,9 +102,9 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 | `make flow-power` | Reports the routed logic's power with the RTL bench's activity |
 | `make model-records` | Runs the model bench and the offset bench at every corner, then the model's records (doc/model_runs.md) |
 | `make datasheet-runs` | Runs the comparator's delay against overdrive for the datasheet |
-| `make datasheet-plots` | Draws the datasheet's curves into doc/ from a whole signoff run, the delay sweep and the model records (needs ImageMagick) |
+| `make datasheet-plots` | Draws the datasheet's curves into doc/ from a whole signoff run and the delay sweep (needs ImageMagick) |
 
-`.ci/run` installs what the build uses and calls `make test`, then prints `signoff/pending`.
+`.ci/run` installs what the build uses, builds the steps that `make` and `make test` share, then runs the two commands side by side and fails if either fails. It prints `signoff/pending` and, last, its wall time and the CPU time of every process that it started.
 
 ## Ports
 
