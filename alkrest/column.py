@@ -24,6 +24,24 @@ class Conversion:
     expect_valid: bool = True
     reason: str = ""
     all_ones: bool = False
+    activations: int = None
+    changed_activations: int = None
+
+
+@dataclass
+class Decision:
+    """One decision of a judged conversion, with the line's overdrive just before it.
+
+    start is the rising edge that starts the decision's cycle, and taken the time at which the
+    overdrive is read, both in seconds.
+    """
+
+    count: int
+    step: int
+    trial: int
+    overdrive_mv: float
+    start: float
+    taken: float
 
 
 @dataclass
@@ -36,8 +54,12 @@ class Report:
     energies: dict = field(default_factory=dict)
     energy_max_pj: float = None
     sweep_totals: dict = field(default_factory=dict)
+    sweep_changes: dict = field(default_factory=dict)
     sweep_problem: str = ""
     margin_mv: float = None
+    decisions: list = field(default_factory=list)
+    lsb_mv: float = None
+    lsb_problem: str = ""
 
     @property
     def energy_pj(self):
@@ -88,6 +110,42 @@ def sweep_energies(time, waves, supply, edges, period, sweep):
     return means, float(np.max(per_conversion["total"])), totals
 
 
+def trial_code(code, step):
+    """The code tried at a conversion's step 0 to 3, from the bits that the code kept above it."""
+    bit = 3 - step
+    return (code >> (bit + 1) << (bit + 1)) | (1 << bit)
+
+
+def line_decisions(time, line, edges, period, judged, report):
+    """Each judged decision's overdrive, and the line's LSB fitted over them.
+
+    After step k the line stands at (N - D + 1/2) LSB, so a straight line through every decision's
+    overdrive against N - D + 1/2 gives the LSB.
+    """
+    for conversion in judged:
+        for step in range(4):
+            start = edges[conversion.start_edge + 1 + step]
+            taken = start + period / 2 - 0.2e-9
+            overdrive = float(value_at(time, line, [taken])[0])
+            report.decisions.append(Decision(conversion.count, step, trial_code(conversion.code, step),
+                                             overdrive * 1e3, start, taken))
+    if not report.decisions:
+        return
+    report.margin_mv = min(abs(decision.overdrive_mv) for decision in report.decisions)
+
+    # Fit the LSB over every decision
+    levels = np.array([decision.count - decision.trial + 0.5 for decision in report.decisions])
+    overdrives = np.array([decision.overdrive_mv for decision in report.decisions])
+    if len(set(levels.tolist())) < 2:
+        report.lsb_problem = "the decisions cover fewer than two line levels"
+        return
+    slope = float(np.polyfit(levels, overdrives, 1)[0])
+    if slope <= 0:
+        report.lsb_problem = f"the line moves {slope:.3f} mV a count"
+        return
+    report.lsb_mv = slope
+
+
 def analyse(time, waves, supply):
     """Judge every conversion against a pin-level model of the column's writes and counts."""
     clock = signal(waves, "v(clk)")
@@ -132,6 +190,10 @@ def analyse(time, waves, supply):
                 weights[row] = bit
         writes_inside = [edge for edge in written if capture <= edge < capture + 4]
         active = [row for row in range(ROWS) if activations[capture] >> row & 1]
+        conversion.activations = int(activations[capture])
+        if number:
+            before = report.conversions[number - 1].activations
+            conversion.changed_activations = bin(conversion.activations ^ before).count("1")
         if number == 0:
             conversion.expect_valid, conversion.reason = False, "first conversion after release"
         elif writes_inside:
@@ -163,19 +225,18 @@ def analyse(time, waves, supply):
     else:
         report.energies, report.energy_max_pj, totals = sweep_energies(time, waves, supply, edges, period, sweep)
         report.sweep_totals = {c.count: total for c, total in zip(sweep, totals)}
+        report.sweep_changes = {c.count: c.changed_activations for c in sweep}
 
     # Take the line's overdrive 0.2 ns before each judged decision
     line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")
-    decisions = [edges[c.start_edge + 1 + bit] + period / 2 - 0.2e-9 for c in judged for bit in range(4)]
-    if decisions:
-        report.margin_mv = float(np.min(np.abs(value_at(time, line, decisions)))) * 1e3
+    line_decisions(time, line, edges, period, judged, report)
     return report
 
 
 def main(argv=None):
     parser = bench_parser(__doc__, "column_waves.txt and run.log")
     parser.add_argument("--list", action="store_true", help="print every conversion on standard output")
-    parser.add_argument("--energy-csv", help="write each sweep conversion's count and energy to this file")
+    parser.add_argument("--energy-csv", help="write each sweep conversion's count, changed activations and energy to this file")
     arguments = parser.parse_args(argv)
     supply, time, waves = read_run("column", arguments, "column_waves.txt")
     try:
@@ -202,11 +263,16 @@ def main(argv=None):
         for name in (*RAILS, "vref"):
             print(f"energy_{name}_pj = {report.energies[name]:.4f}")
         if arguments.energy_csv:
-            rows = [f"{count},{report.sweep_totals[count]:.4f}" for count in sorted(report.sweep_totals)]
-            Path(arguments.energy_csv).write_text("count,energy_pj\n" + "\n".join(rows) + "\n")
+            rows = [f"{count},{report.sweep_changes[count]},{report.sweep_totals[count]:.4f}"
+                    for count in sorted(report.sweep_totals)]
+            Path(arguments.energy_csv).write_text("count,changed_activations,energy_pj\n" + "\n".join(rows) + "\n")
             print(f"column: wrote {arguments.energy_csv}", file=sys.stderr)
     if report.margin_mv is not None:
         print(f"decision_margin_mv = {report.margin_mv:.3f}")
+    if report.lsb_problem:
+        print(f"column: no LSB figure, {report.lsb_problem}", file=sys.stderr)
+    elif report.lsb_mv is not None:
+        print(f"line_lsb_mv = {report.lsb_mv:.3f}")
     print(f"cpu_minutes = {seconds / 60:.3f}")
 
 

@@ -21,12 +21,34 @@ def ramp_wave(time, changes, start=0.0, edge=0.1e-9):
     return values
 
 
+def sar_line(time, conversions, lsb, settle_tau):
+    """CL minus RL of a SAR line that settles exponentially after each rising edge.
+
+    Each conversion is (start edge, count, code). Its line returns to zero at its cycle 0 and stands at
+    (count - trial + 1/2) LSB after each of its four steps.
+    """
+    line = np.zeros_like(time)
+    level = 0.0
+    for start, count, code in conversions:
+        targets = [(start, 0.0)]
+        for step in range(4):
+            bit = 3 - step
+            trial = (code >> (bit + 1) << (bit + 1)) | (1 << bit)
+            targets.append((start + 1 + step, (count - trial + 0.5) * lsb))
+        for edge, target in targets:
+            after = time >= edge * PERIOD
+            line[after] = target + (level - target) * np.exp(-(time[after] - edge * PERIOD) / settle_tau)
+            level = target
+    return line
+
+
 def column_run(release=4, cycles=170, first_write=20, code_fault=None, valid_fault=None, skip_counts=(), margin=0.02,
-               plan=None):
+               plan=None, lsb=None, settle_tau=0.4e-9):
     """A run of the column bench schedule with a column that behaves as specified, unless a fault is asked for.
 
     code_fault(count, code) and valid_fault(index, valid) may change what the column returns. A count in
-    skip_counts is never presented: its sweep vector repeats the one before it.
+    skip_counts is never presented: its sweep vector repeats the one before it. The line stands margin
+    above the replica, or with lsb given it follows the SAR's steps and settles with settle_tau.
     """
     plan = plan or column_plan()
     time = np.arange(0, cycles * PERIOD, STEP)
@@ -54,6 +76,7 @@ def column_run(release=4, cycles=170, first_write=20, code_fault=None, valid_fau
     code_after = np.zeros(cycles, int)
     valid_after = np.zeros(cycles, bool)
     pre_falls = []
+    conversions = []
     number = 0
     ready = None
     for start in range(release, cycles - 5, 5):
@@ -66,6 +89,7 @@ def column_run(release=4, cycles=170, first_write=20, code_fault=None, valid_fau
         vector = act[capture - 1]
         count = sum(weights[row] for row in range(ROWS) if vector >> row & 1)
         code = count if code_fault is None else code_fault(count, count)
+        conversions.append((start, count, code))
         valid = number > 0 and not writes
         if valid_fault is not None:
             valid = valid_fault(number, valid)
@@ -105,8 +129,11 @@ def column_run(release=4, cycles=170, first_write=20, code_fault=None, valid_fau
     waves["vddc_charge"] = -0.6e-3 * time
     waves["vddl_charge"] = -0.2e-3 * time
     waves["vref_energy"] = 1e-5 * time
-    waves["v(xdut.cl)"] = np.full_like(time, 1.0 + margin)
     waves["v(xdut.rl)"] = np.full_like(time, 1.0)
+    if lsb is None:
+        waves["v(xdut.cl)"] = np.full_like(time, 1.0 + margin)
+    else:
+        waves["v(xdut.cl)"] = 1.0 + sar_line(time, conversions, lsb, settle_tau)
     return time, waves
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from alkrest.column import analyse, main
 from alkrest.waves import MeasurementError
-from alkrest.schedule import column_plan
+from alkrest.schedule import VECTOR_CYCLES, column_plan
 from synthetic import PERIOD, SUPPLY, column_run, write_waves
 
 
@@ -182,3 +182,39 @@ def test_decision_margin_of_a_known_line():
     print("column: the line 20 mV above and below the replica")
     assert analyse(*column_run(margin=0.02), SUPPLY).margin_mv == pytest.approx(20.0, rel=1e-6)
     assert analyse(*column_run(margin=-0.01), SUPPLY).margin_mv == pytest.approx(10.0, rel=1e-6)
+
+
+def test_line_lsb_of_a_known_line():
+    print("column: a 50 mV LSB line")
+    report = analyse(*column_run(lsb=0.05, settle_tau=0.4e-9), SUPPLY)
+    assert report.lsb_mv == pytest.approx(50.0, rel=1e-3)
+    assert report.margin_mv == pytest.approx(25.0, rel=1e-3)
+    assert len(report.decisions) == 4 * len([c for c in report.conversions if c.count is not None and c.valid])
+
+
+def test_wrong_codes_give_their_own_trial_levels():
+    print("column: count 6 returning 7 still fits the LSB")
+    report = analyse(*column_run(lsb=0.05, code_fault=lambda count, code: 7 if count == 6 else code), SUPPLY)
+    assert report.wrong_counts == [6]
+    assert report.lsb_mv == pytest.approx(50.0, rel=1e-3)
+
+
+def test_a_flat_line_gives_no_lsb():
+    print("column: a line that never moves")
+    report = analyse(*column_run(margin=0.02), SUPPLY)
+    assert report.lsb_mv is None
+    assert "mV a count" in report.lsb_problem
+
+
+def test_sweep_activations_follow_the_plan():
+    print("column: activations read at each sweep capture and their changes")
+    plan = column_plan()
+    report = analyse(*column_run(plan=plan), SUPPLY)
+    vectors = {count: plan.activations[plan.sweep_start + VECTOR_CYCLES * index]
+               for index, count in enumerate(plan.sweep_counts)}
+    sweep = [c for c in report.conversions if c.all_ones]
+    for conversion in sweep:
+        assert conversion.activations == vectors[conversion.count]
+    for before, after in zip(plan.sweep_counts, plan.sweep_counts[1:]):
+        changed = bin(vectors[before] ^ vectors[after]).count("1")
+        assert report.sweep_changes[after] == changed
