@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasurementError, bench_parser, bus, crossings, logic_at, read_run, signal, value_at
+from .waves import MeasurementError, bench_parser, bus, check_header_step, crossings, logic_at, read_run, signal, value_at
 
 WEIGHTS = (1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 1, 0, 1, 1)
 LEAD = 1e-9
-HEADER_STEP = 50e-12
 
 
 def outputs(time, waves, when, supply):
@@ -99,15 +98,6 @@ def release_phase(time, waves, supply, power_good):
     return (power_good - before[-1]) * 1e9, bool(releases[0] > after[1])
 
 
-def largest_step(time, start, end):
-    """The longest simulator step that reaches into the window from start to end."""
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasurementError(f"window {start:g} to {end:g} lies outside the waveform")
-    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
-    last = int(np.searchsorted(time, end, side="left"))
-    return float(np.max(np.diff(time[first:last + 1])))
-
-
 def measure_pulse(time, waves, supply, count, weights=WEIGHTS):
     """Power-good low time, VALID drop and recovery, wrong valid codes and kept weights after one PD pulse."""
     half = supply / 2
@@ -135,7 +125,6 @@ def measure_pulse(time, waves, supply, count, weights=WEIGHTS):
         pg_phase_ns, late_phase = release_phase(time, waves, supply, rises[0])
 
     # Check the step where the headers turn on, after the release and after the pulse
-    # A coarse step across the turn-on can flip cells in the solution, which no real cell does.
     first_up = crossings(time, power_good, half, +1)
     first_up = first_up[first_up > releases[0]]
     if not len(first_up):
@@ -143,10 +132,7 @@ def measure_pulse(time, waves, supply, count, weights=WEIGHTS):
     windows = [(releases[0], first_up[0])]
     if len(falls):
         windows.append((start, rises[0]))
-    header_step_ps = max(largest_step(time, *window) for window in windows) * 1e12
-    if header_step_ps > HEADER_STEP * 1e12 * (1 + 1e-6):
-        raise MeasurementError(f"a step of {header_step_ps:.1f} ps where the headers turn on, more than "
-                               f"{HEADER_STEP * 1e12:.0f} ps")
+    header_step_ps = check_header_step(time, windows)
 
     valid_wave = signal(waves, "v(valid)")
     drops = crossings(time, valid_wave, half, -1)

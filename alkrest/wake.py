@@ -2,7 +2,7 @@
 
 import sys
 
-from .waves import MeasurementError, bench_parser, bus, crossings, read_run, signal
+from .waves import MeasurementError, bench_parser, bus, check_header_step, crossings, read_run, signal
 
 
 def measure(time, waves, supply, count):
@@ -16,6 +16,7 @@ def measure(time, waves, supply, count):
     goods = goods[goods > release]
     if not len(goods):
         raise MeasurementError("power-good never rose after release")
+    header_step_ps = check_header_step(time, [(release, goods[0])])
     edges = crossings(time, signal(waves, "v(clk)"), half, +1)
     before = edges[edges <= goods[0]]
     if not len(before):
@@ -33,7 +34,8 @@ def measure(time, waves, supply, count):
         raise MeasurementError("VALID never reached 90% of the supply")
     code = int(bus(time, waves, "code", 4, [settled[0]], supply)[0])
     return {"wake_ns": (rises[0] - release) * 1e9, "pg_delay_ns": (goods[0] - release) * 1e9,
-            "pg_phase_ns": (goods[0] - before[-1]) * 1e9, "code": code, "code_right": code == count}
+            "pg_phase_ns": (goods[0] - before[-1]) * 1e9, "header_step_ps": header_step_ps, "code": code,
+            "code_right": code == count}
 
 
 def main(argv=None):
@@ -47,6 +49,7 @@ def main(argv=None):
         raise SystemExit(f"wake: {error}")
     print(f"pg_delay_ns = {found['pg_delay_ns']:.3f}")
     print(f"pg_phase_ns = {found['pg_phase_ns']:.3f}")
+    print(f"header_step_ps = {found['header_step_ps']:.1f}")
     if found["code_right"]:
         print(f"wake_ns = {found['wake_ns']:.3f}")
     else:

@@ -10,6 +10,9 @@ from pathlib import Path
 import numpy as np
 
 
+HEADER_STEP = 50e-12
+
+
 class MeasurementError(Exception):
     """A waveform or log that cannot give the figure asked for."""
 
@@ -76,6 +79,26 @@ def bus(time, waves, name, width, when, supply):
     """A bus of saved pins v(NAME_0) and up, read as integers at the given times."""
     bits = [logic_at(time, signal(waves, f"v({name}_{bit})"), when, supply) for bit in range(width)]
     return sum(bit.astype(int) << index for index, bit in enumerate(bits))
+
+
+def largest_step(time, start, end):
+    """The longest simulator step that reaches into the window from start to end."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {end:g} lies outside the waveform")
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = int(np.searchsorted(time, end, side="left"))
+    return float(np.max(np.diff(time[first:last + 1])))
+
+
+def check_header_step(time, windows):
+    """The largest step in the windows where the headers turn on, in ps, or an error past 50 ps.
+
+    A coarse step across the turn-on can flip cells in the solution, which no real cell does.
+    """
+    step_ps = max(largest_step(time, *window) for window in windows) * 1e12
+    if step_ps > HEADER_STEP * 1e12 * (1 + 1e-6):
+        raise MeasurementError(f"a step of {step_ps:.1f} ps where the headers turn on, more than {HEADER_STEP * 1e12:.0f} ps")
+    return step_ps
 
 
 def integral(time, values, start, stop):

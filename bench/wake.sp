@@ -28,6 +28,11 @@ Rshift shift 0 1meg
 * Decision time steps
 .include decision_steps.inc
 
+* Step guard
+* Its corners, set by the control script, bound the step where the headers turn on.
+Vguard guard 0 pwl(0 0 1 0)
+Rguard guard 0 1meg
+
 * Power-down release
 Vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
 Rpd pd_source PD 1k
@@ -131,8 +136,23 @@ let release = $cycles_value * $period_value + $late_value + $shift_value - $dela
 let stop = release + 420n
 set release_value = "$&release"
 set stop_value = "$&stop"
+
+* Place a corner every 50 ps where the headers turn on
+* The cells keep their weights through the turn-on, and a step of 0.5 ns or more there can land a
+* cell in the other state in the simulator alone. ngspice has no step limit for part of a run, and a
+* PWL corner is a breakpoint that no step may pass, so the corners run from the release to 5 ns
+* after power-good rises. The measurement script checks the largest step there.
+let guard_count = ceil(($delay_value + 5n) / 50p)
+let corners = vector(2 * guard_count)
+let index = 0
+while index < guard_count
+  let corners[2 * index] = release + index * 50p
+  let corners[2 * index + 1] = 1m * (index - 2 * floor(index / 2))
+  let index = index + 1
+end
 alterparam trelease = $release_value
 reset
+alter @vguard[pwl] = corners
 tran 0.5n $stop_value
 
 set wr_singlescale

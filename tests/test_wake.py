@@ -8,8 +8,11 @@ from alkrest.waves import MeasurementError
 from synthetic import PERIOD, STEP, SUPPLY, ramp_wave, write_waves
 
 
-def wake_run(release=53.5e-9, power_good=60.5e-9, valid=300e-9, code=9, code_late=0.0):
-    time = np.arange(0, 500e-9, STEP)
+def wake_run(release=53.5e-9, power_good=60.5e-9, valid=300e-9, code=9, code_late=0.0, guard_step=25e-12):
+    """A wake run whose time steps are guard_step from the release to 5 ns after power-good."""
+    coarse = np.arange(0, 500e-9, STEP)
+    guarded = np.arange(release, power_good + 5e-9, guard_step)
+    time = np.union1d(coarse[(coarse < release) | (coarse > power_good + 5e-9)], guarded)
     waves = {"v(clk)": ((time % PERIOD) < PERIOD / 2).astype(float) * SUPPLY,
              "v(pd)": ramp_wave(time, [(release, 0.0)], start=SUPPLY),
              "v(xdut.pg)": ramp_wave(time, [(power_good, SUPPLY)]),
@@ -56,3 +59,14 @@ def test_power_good_before_release_is_not_taken():
     waves["v(xdut.pg)"] = np.full_like(time, SUPPLY)
     with pytest.raises(MeasurementError):
         measure(time, waves, SUPPLY, 9)
+
+
+def test_a_coarse_step_at_the_turn_on_fails():
+    print("wake: 250 ps steps between release and power-good")
+    with pytest.raises(MeasurementError, match="where the headers turn on"):
+        measure(*wake_run(guard_step=STEP), SUPPLY, 9)
+
+
+def test_the_header_step_is_reported():
+    print("wake: 25 ps steps between release and power-good")
+    assert measure(*wake_run(), SUPPLY, 9)["header_step_ps"] == pytest.approx(25.0, abs=0.1)

@@ -145,7 +145,7 @@ KLU breaks .noise, and the configuration turns KLU on for every bench. The noise
 
 ## Cells flipped by a coarse step in the PD pulse bench
 
-The first PD pulse runs used the wake bench's 0.5 ns largest step. At ff_hot with a 0.1 ns pulse, rows 0, 1 and 7 lost their ones and 12 readings showed VALID high with a wrong code, while the word lines stayed below 8 mV. The solver had taken one step across the turn-on of the stage 1 headers, in which VDDC rose from 0.12 V to 0.79 V, and landed the cells in the other state. With a 50 ps step the same case keeps every cell within 4 mV of its rail, so the PD pulse bench now steps at most 50 ps. The wake and column benches cross the same turn-on with 0.5 ns and 2 ns steps. A cell flipped there would show as a wrong code, so those benches can fail falsely but not pass falsely.
+The first PD pulse runs used the wake bench's 0.5 ns largest step. At ff_hot with a 0.1 ns pulse, rows 0, 1 and 7 lost their ones and 12 readings showed VALID high with a wrong code, while the word lines stayed below 8 mV. The solver had taken one step across the turn-on of the stage 1 headers, in which VDDC rose from 0.12 V to 0.79 V, and landed the cells in the other state. With a 50 ps step the same case keeps every cell within 4 mV of its rail, so the PD pulse bench now steps at most 50 ps. The wake bench, which keeps its weights through the same turn-on, now has the PD pulse bench's guard, a breakpoint every 50 ps from the release to 5 ns after power-good, and alkrest/wake.py fails a run whose step there passes 50 ps. At tt its largest step there is 26.5 ps and the wake-up is 243.74 ns, as before (`signoff sim signoff/alkrest.toml wake --corner tt`). The column bench crosses the turn-on with steps of up to 2 ns, but it writes every weight after the first valid code and judges no conversion that reads a power-up weight, so a cell flipped there changes none of its figures.
 
 ## Restart after a short PD pulse is slow
 
