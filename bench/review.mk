@@ -32,7 +32,7 @@ crossings-table:
 # Each run keeps its log beside its run folder, with the exit status as its last line, so a run
 # that fails is recorded and the table marks it failed. The comparator is simulated from its extraction.
 logged_sim = mkdir -p $(dir $(1)); \
-	command="signoff sim $(CROSSINGS_CONFIG) $(2) -j 1 --out $(1)"; \
+	command="signoff sim $(or $(3),$(CROSSINGS_CONFIG)) $(2) -j 1 --out $(1)"; \
 	echo "command: $$command" > $(1).log.partial; \
 	$$command >> $(1).log.partial 2>&1; \
 	echo "exit status $$?" >> $(1).log.partial; \
@@ -52,13 +52,13 @@ $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSINGS_BENCHES),$(eval $(ca
 REVIEW_FOLDER := $(CROSSINGS_FOLDER)/review
 PULSE_WIDTHS := 0.1n 0.3n 1n 3n
 
-.PHONY: review-runs review-wake-phases review-pd-pulses review-clock-stop review-plate-settle
+.PHONY: review-runs review-wake-phases review-pd-pulses review-clock-stop review-plate-settle review-100mhz
 
-# Run one review bench, with any further prerequisites
+# Run one review bench, with any further prerequisites and another configuration
 define review_run
-$(REVIEW_FOLDER)/$(1).log: $(CROSSINGS_CONFIG) bench/$(2).sp bench/decision_steps.inc $(wildcard circuit/*.spice) $(4)
+$(REVIEW_FOLDER)/$(1).log: $(or $(5),$(CROSSINGS_CONFIG)) bench/$(2).sp bench/decision_steps.inc $(wildcard circuit/*.spice) $(4)
 	@echo "review: $(1)"
-	@$$(call logged_sim,$(REVIEW_FOLDER)/$(1),$(2) $(3))
+	@$$(call logged_sim,$(REVIEW_FOLDER)/$(1),$(2) $(3),$(5))
 endef
 
 # Wake phases at ss_cold: the worst phase, half a period later, and just before the sampling edge
@@ -78,6 +78,17 @@ $(eval $(call review_run,clock_stop_ff_hot,clock_stop,--corner ff_hot,$(LOGIC_BU
 $(foreach corner,tt ss_cold ff_hot sf_cold fs_hot,$(eval $(call review_run,plate_settle_$(corner),plate_settle,--corner $(corner))))
 REVIEW_PLATES := $(foreach corner,tt ss_cold ff_hot sf_cold fs_hot,$(REVIEW_FOLDER)/plate_settle_$(corner).log)
 
+# Whole column at 100 MHz at the corners that CI runs only at 50 MHz
+CLOCK_100MHZ_CORNERS := sf_cold ff_hot fs_hot
+$(foreach corner,$(CLOCK_100MHZ_CORNERS),$(eval $(call review_run,column_100mhz_$(corner),column,--corner $(corner) --at fclk_mhz=100,$(LOGIC_BUILD)/alkrest_ctrl.spice bench/column_stimulus.inc)))
+REVIEW_100MHZ := $(foreach corner,$(CLOCK_100MHZ_CORNERS),$(REVIEW_FOLDER)/column_100mhz_$(corner).log)
+
+# Line settling at 100 MHz with the gear integrator, at every locked corner
+SETTLING_CONFIG := bench/column_gear.toml
+SETTLING_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+$(foreach corner,$(SETTLING_CORNERS),$(eval $(call review_run,line_settling_$(corner),column,--corner $(corner) --at fclk_mhz=100,$(LOGIC_BUILD)/alkrest_ctrl.spice bench/column_stimulus.inc tools/line_settling.py alkrest/column.py,$(SETTLING_CONFIG))))
+REVIEW_SETTLING := $(foreach corner,$(SETTLING_CORNERS),$(REVIEW_FOLDER)/line_settling_$(corner).log)
+
 review-wake-phases: logic layout
 	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_WAKE)
 
@@ -90,4 +101,7 @@ review-clock-stop: logic layout
 review-plate-settle: layout
 	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_PLATES)
 
-review-runs: review-plate-settle review-wake-phases review-pd-pulses review-clock-stop
+review-100mhz: logic stimulus layout
+	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_100MHZ) $(REVIEW_SETTLING)
+
+review-runs: review-plate-settle review-wake-phases review-pd-pulses review-clock-stop review-100mhz

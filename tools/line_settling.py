@@ -1,0 +1,79 @@
+"""Line settling in a column run"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from alkrest.column import analyse  # noqa: E402
+from alkrest.waves import MeasurementError, read_waves, signal  # noqa: E402
+
+BAND_LSB = 0.05
+
+
+def settle_time(time, values, start, end, band):
+    """Time from start to the last exit of values from the band about their value at end."""
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    samples = np.interp(points, time, values)
+    distance = np.abs(samples - samples[-1])
+    outside = np.nonzero(distance > band)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    share = (distance[last] - band) / (distance[last] - distance[last + 1])
+    return float(points[last] + share * (points[last + 1] - points[last]) - start)
+
+
+def line_settling(time, waves, supply):
+    """The column's report and each decision's settling in ns, as (step, count, ns) rows.
+
+    A step's settling runs from the rising edge that starts it to the line's last exit from a band of
+    0.05 LSB about its value where the column bench reads the overdrive, so it holds the logic's and the
+    drivers' delay as well as the plates' own settling.
+    """
+    report = analyse(time, waves, supply)
+    if report.lsb_mv is None:
+        raise MeasurementError(f"no LSB, {report.lsb_problem or 'no decision was judged'}")
+    line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")
+    band = BAND_LSB * report.lsb_mv * 1e-3
+    rows = [(decision.step, decision.count, settle_time(time, line, decision.start, decision.taken, band) * 1e9)
+            for decision in report.decisions]
+    return report, rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="a column run folder holding column_waves.txt")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+    supply = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(supply) or supply <= 0:
+        raise SystemExit("line_settling: no supply voltage given")
+    path = Path(arguments.folder) / "column_waves.txt"
+    print(f"line_settling: reading {path}", file=sys.stderr)
+    try:
+        time, waves = read_waves(path)
+        report, rows = line_settling(time, waves, supply)
+    except MeasurementError as error:
+        raise SystemExit(f"line_settling: {error}")
+
+    # Print the codes and the slowest decision of each step
+    print(f"code_errors = {report.code_errors}")
+    print(f"valid_errors = {report.valid_errors}")
+    print(f"decision_margin_mv = {report.margin_mv:.3f}")
+    print(f"line_lsb_mv = {report.lsb_mv:.3f}")
+    for step in range(4):
+        slowest = max((row for row in rows if row[0] == step), key=lambda row: row[2])
+        print(f"step_{step}_settle_ns = {slowest[2]:.3f}")
+        print(f"step_{step}_slowest_count = {slowest[1]}")
+    print(f"line_settle_ns = {max(row[2] for row in rows):.3f}")
+
+
+if __name__ == "__main__":
+    main()
