@@ -180,7 +180,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
        sf_cold  23.56    14.48   2.03 1.85     0.18      2.36     0.00   2.66
        ======== ======== ======= ==== ======== ========= ======== ====== =====
 
-       Both corners keep the 2 mV that the plan asks to spare. The offset sigma is 2.73 mV at ss_cold and 2.90 mV at sf_cold over 30 samples each. The trip point on the lines is -0.28 mV at ss_cold and -0.18 mV at sf_cold after either previous decision, so the memory term is under 0.001 mV against its 2 mV budget. Before RL's capacitor returned through an NMOS, the same run on the comparator as it stood read a kickback of 6.35 mV and -1.07 mV to spare at sf_cold. The offset sigma of 30 samples at tt is 2.91 mV, over the 2.75 mV budget, while the comparator's mismatch is that of the comparator as it stood, which read 2.74 and 2.96 mV on two seed sets (case 24).
+       Both corners keep the 2 mV that the plan asks to spare. The offset sigma is 2.73 mV at ss_cold and 2.90 mV at sf_cold over 30 samples each. The trip point on the lines is -0.28 mV at ss_cold and -0.18 mV at sf_cold after either previous decision, so the memory term is under 0.001 mV against its 2 mV budget. Before RL's capacitor returned through an NMOS, the same run on the comparator as it stood read a kickback of 6.35 mV and -1.07 mV to spare at sf_cold. The offset_sigma row of ``signoff run signoff/alkrest.toml`` in the clean-clone CI run of 4f42fe5 read an offset sigma of 2.79 mV over its 30 samples at tt, over the 2.75 mV budget, while the comparator's mismatch is that of the comparator as it stood, which read 2.74 and 2.96 mV on two seed sets (case 24). The 2.91 mV that Design notes, "Comparator energy against its offset", gives for the kept comparator at the same seeds is that of the offset deck before de48efd put breakpoints across each decision, and the notes give both runs.
    * - 33
      - A drawn line of 33 units in one column could raise Ct past its 36 unit budget with no row to notice.
      - The margin table would lose its spare.

@@ -259,19 +259,21 @@ The delay bench now prints `energy_fj`, the VDDC supply energy an evaluation. It
 
 Magic gave p and q 6.1 um2 of diffusion each, where the script draws about 3.5 um2. Each end dummy of the input pair had its gate and both diffusions on p (or q), so Magic recorded it with one diffusion terminal, and ext2spice gave the missing terminal the whole node's area and perimeter (3.42 um2 and 28 um) a second time. The dummies now have their gate and outer diffusion on VSS and stand in the schematic as off devices, which LVS keeps.
 
-Each step below was drawn and measured with `signoff sim signoff/alkrest.toml comparator_delay --corner tt` for the energy and `--corner ss_cold` for the delay, with the offset sigma over the 30 samples of `signoff sim signoff/alkrest.toml comparator_offset --corner tt` at seeds 1 to 30. Steps 1 to 4 were read again at their commits for the offset. Each later step keeps the earlier ones.
+Each step below was drawn and measured with `signoff sim signoff/alkrest.toml comparator_delay --corner tt` for the energy and `--corner ss_cold` for the delay, with the offset sigma over the 30 samples of `signoff sim signoff/alkrest.toml comparator_offset --corner tt` at seeds 1 to 30. Steps 2 to 4 were read again at their commits for the offset. Each later step keeps the earlier ones.
 
 | Step | Change | Evaluation | Delay at ss_cold | Offset sigma | Column at tt |
 |---|---|---|---|---|---|
 | 0 | Comparator as it stood | 480.4 fJ | 1.574 ns | 2.74 mV | 6.0015 pJ |
-| 1 | End dummies with gate and outer diffusion on VSS, listed in the schematic (kept) | 434.0 fJ | 1.502 ns | 2.91 mV | see below |
+| 1 | End dummies with gate and outer diffusion on VSS, listed in the schematic (kept) | 434.0 fJ | 1.502 ns | 2.91 mV without breakpoints, 2.79 mV with them | see below |
 | 2 | Clock NOR drives the tail and reset gates itself with a 4 um PMOS stack, both clock buffers removed | 385.1 fJ | 1.225 ns | 3.89 mV | not run |
 | 3 | A free track between the OUTP and OUTN crossings | 384.0 fJ | 1.212 ns | 2.94 mV | not run |
 | 4 | Tail 1 um, PMOS latch one 1 um finger a device, output drivers 0.84 and 0.42 um | 359.9 fJ | 1.437 ns | 2.89 mV | not run |
 | 5 | End dummies as poly beyond the diffusion | 351.5 fJ | not run | not run | not run |
 | 6 | Latch output inverters and their followers with 0.42 um PMOS | 345.7 fJ | 1.586 ns | 3.48 mV | 5.4779 pJ |
 
-Steps 2 and later miss the 2.75 mV offset budget. At seeds 31 to 60, in copies of the tree, the comparator as it stood read 2.96 mV, step 4 4.03 mV and step 6 3.64 mV, so the larger sigma of those steps is not the draw of one seed set. With mismatch off, a 20 mV gate shift on one device moved step 6's trip point by 20.25 mV for a pair device, 2.0 mV for an NMOS latch device and less than 0.5 mV for a PMOS latch device, a reset switch or a latch output inverter, which accounts for about 2.5 mV. The rest was not traced. The likeliest cause is the slower evaluation edge once the NOR drives the tail and the reset gates directly, which leaves the minimum-size reset switches, with their large threshold mismatch, more time to set which side starts ahead, but no run separated it. Step 1 keeps the clock chain and every active device of the comparator as it stood, and it is kept.
+The offset sigmas of steps 0 and 1 come back with the offset deck as it stood before de48efd put a breakpoint every 100 ps across each decision, and not with the committed deck. In copies of the tree at c798a6c, whose comparator and offset deck are those of 4f42fe5, `signoff sim signoff/alkrest.toml comparator_offset --corner tt --samples 30` read 2.79 mV with a mean of -1.72 mV for the kept comparator on the committed deck, the figure of the offset_sigma row in the clean-clone CI run of 4f42fe5. With the deck before de48efd and nothing else changed, the same command read 2.91 mV with a mean of -1.70 mV. Nine of the 30 samples moved by one 0.5 mV step of the fine ramp, eight of them towards the mean, and the other 21 did not move. The comparator as it stood, in copies at 821357a and de48efd, read 2.74 mV on the deck before the breakpoints and 2.75 mV on the deck with them. Steps 2 to 6 were not run again, so the deck of their figures is not known.
+
+Step 1 misses the 2.75 mV offset budget by 0.04 mV on the committed deck, which signoff/pending lists as offset_budget, and steps 2 and later miss it by more. At seeds 31 to 60, in copies of the tree, the comparator as it stood read 2.96 mV, step 4 4.03 mV and step 6 3.64 mV, so the larger sigma of those steps is not the draw of one seed set. With mismatch off, a 20 mV gate shift on one device moved step 6's trip point by 20.25 mV for a pair device, 2.0 mV for an NMOS latch device and less than 0.5 mV for a PMOS latch device, a reset switch or a latch output inverter, which accounts for about 2.5 mV. The rest was not traced. The likeliest cause is the slower evaluation edge once the NOR drives the tail and the reset gates directly, which leaves the minimum-size reset switches, with their large threshold mismatch, more time to set which side starts ahead, but no run separated it. Step 1 keeps the clock chain and every active device of the comparator as it stood, and it is kept.
 
 The column target of 5.4 pJ at tt is therefore missed. Steps 2, 4 and 6 are the three recorded attempts below it, and the one that reached 5.4779 pJ broke the offset budget. A logic attempt was not made in this round, because the earlier four (Energy on random row sets, Comparator energy, fourth attempt) found at most 0.05 pJ there without losing setup or hold.
 
