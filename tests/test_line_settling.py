@@ -20,6 +20,8 @@ def test_settling_of_a_known_line():
     # The largest step is 7.5 LSB, which takes ln(7.5 / 0.05) time constants into the band. The
     # synthetic clock jumps between two samples, so its edge reads half a sample (0.125 ns) early.
     assert max(row[2] for row in rows) == pytest.approx(0.4 * np.log(7.5 / 0.05) + 0.125, abs=0.03)
+    # The line leaves its old level within one sample of the edge.
+    assert max(row[3] for row in rows) == pytest.approx(0.125, abs=0.13)
 
 
 def test_slower_line_settles_later():
@@ -44,3 +46,4 @@ def test_the_script_prints_each_step(tmp_path, capsys):
     assert "line_lsb_mv = 50.0" in printed
     assert all(f"step_{step}_settle_ns" in printed for step in range(4))
     assert "line_settle_ns = " in printed
+    assert "plate_settle_ns = " in printed

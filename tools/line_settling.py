@@ -30,20 +30,40 @@ def settle_time(time, values, start, end, band):
     return float(points[last] + share * (points[last + 1] - points[last]) - start)
 
 
+def move_time(time, values, start, end, band):
+    """Time from start to the first exit of values from the band about their value at start."""
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    samples = np.interp(points, time, values)
+    distance = np.abs(samples - samples[0])
+    outside = np.nonzero(distance > band)[0]
+    if not len(outside):
+        return None
+    first = outside[0]
+    share = (band - distance[first - 1]) / (distance[first] - distance[first - 1])
+    return float(points[first - 1] + share * (points[first] - points[first - 1]) - start)
+
+
 def line_settling(time, waves, supply):
-    """The column's report and each decision's settling in ns, as (step, count, ns) rows.
+    """The column's report and each decision's timing in ns, as (step, count, settle, moved) rows.
 
     A step's settling runs from the rising edge that starts it to the line's last exit from a band of
     0.05 LSB about its value where the column bench reads the overdrive, so it holds the logic's and the
-    drivers' delay as well as the plates' own settling.
+    drivers' delay as well as the plates' own settling. moved is the time from the same edge to the
+    line's first exit from a band of 0.05 LSB about its level at the edge, where the first plate moves.
     """
     report = analyse(time, waves, supply)
     if report.lsb_mv is None:
         raise MeasurementError(f"no LSB, {report.lsb_problem or 'no decision was judged'}")
     line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")
     band = BAND_LSB * report.lsb_mv * 1e-3
-    rows = [(decision.step, decision.count, settle_time(time, line, decision.start, decision.taken, band) * 1e9)
-            for decision in report.decisions]
+    rows = []
+    for decision in report.decisions:
+        moved = move_time(time, line, decision.start, decision.taken, band)
+        if moved is None:
+            raise MeasurementError(f"the line did not move in step {decision.step} of count {decision.count}")
+        settle = settle_time(time, line, decision.start, decision.taken, band)
+        rows.append((decision.step, decision.count, settle * 1e9, moved * 1e9))
     return report, rows
 
 
@@ -73,6 +93,8 @@ def main(argv=None):
         print(f"step_{step}_settle_ns = {slowest[2]:.3f}")
         print(f"step_{step}_slowest_count = {slowest[1]}")
     print(f"line_settle_ns = {max(row[2] for row in rows):.3f}")
+    print(f"plate_settle_ns = {max(row[2] - row[3] for row in rows):.3f}")
+    print(f"plate_start_ns = {max(row[3] for row in rows):.3f}")
 
 
 if __name__ == "__main__":
