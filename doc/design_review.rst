@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Minimum AND-pair PMOS settle 15 rows to 0.1 LSB in 5.2 ns at ss_cold, too slow for 100 MHz.
      - Minor.
      - AND-pair PMOS of 0.84 um.
-     - The column bench at 100 MHz returns every count at tt and ss_cold (codes_100mhz row). The smallest decision overdrive at ss_cold and 100 MHz was 17.5 mV against 22.2 mV at 50 MHz. ``make review-plate-settle`` timed one cell with its real plate load: 1.21 ns to 0.05 LSB at ss_cold, 1.08 ns at sf_cold and 0.64 ns at tt, within the 3.5 ns budget at 100 MHz (Design review runs, "Plate settling").
+     - The column bench at 100 MHz returns every count at tt and ss_cold (codes_100mhz row). The smallest decision overdrive at ss_cold and 100 MHz was 17.5 mV against 22.2 mV at 50 MHz. ``make review-plate-settle`` timed one cell with its real plate load: 1.21 ns to 0.05 LSB at ss_cold, 1.08 ns at sf_cold and 0.64 ns at tt, within the 3.5 ns budget at 100 MHz (Design review runs, "Plate settling"). ``make review-100mhz`` ran the whole column at 100 MHz at sf_cold, ff_hot and fs_hot, where every count came out right with 22.2 to 25.5 mV of smallest overdrive. Its runs of the same deck with the gear integrator time the whole line with all 15 rows. At ss_cold the plates settle to 0.05 LSB 2.55 ns after they first move, within the 3.5 ns budget, and the line has settled 3.65 ns after the clock edge, 1.15 ns before its overdrive is read (Design review runs, "Column at 100 MHz").
    * - 13
      - The model_lsb row can pass while the SystemVerilog model divides by the 30.5 drawn units instead of Ct, because the bench computes the LSB from its own equation.
      - Would hide a wrong model.
@@ -195,4 +195,4 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The last clean-clone run took 21 to 29 minutes, and the PD pulse rows and the drawn line add runs.
      - A CI run past its limit does not land.
      - ``make test`` starts the configurations side by side and prints each one's wall time. The bitcell fault stays on model_lsb, the offset fault on offset_sigma and the logic fault on logic_bench.
-     - The clean-clone run of ``.ci/run`` on 4f42fe5 took 1927 s (32.1 minutes) and ended SIGNOFF PASS for both configurations. signoff/alkrest.toml took 1913 s, 1471 s of it in its rows and 441 s in its three faults, and signoff/comparator.toml 70 s beside it. For its first 18 minutes that run shared the machine with up to eight simulations of the clock-variant, crossing and review runs. A second clean-clone run, on f06663a, which changes only documents and the pending list's wording, had the machine to itself and took 1668 s (27.8 minutes), with signoff/alkrest.toml taking 1656 s and signoff/comparator.toml 60 s, both SIGNOFF PASS. The CPU minutes of the whole run were not measured.
+     - The clean-clone run of ``.ci/run`` on 4f42fe5 took 1927 s (32.1 minutes) and ended SIGNOFF PASS for both configurations. signoff/alkrest.toml took 1913 s, 1471 s of it in its rows and 441 s in its three faults, and signoff/comparator.toml 70 s beside it. For its first 18 minutes that run shared the machine with up to eight simulations of the clock-variant, crossing and review runs. A second clean-clone run, on f06663a, which changes only documents and the pending list's wording, had the machine to itself and took 1668 s (27.8 minutes), with signoff/alkrest.toml taking 1656 s and signoff/comparator.toml 60 s, both SIGNOFF PASS. The CPU minutes of those two runs were not measured. The clean-clone run on dddf7be, whose .ci/run builds the shared steps and then runs ``make`` beside ``make test`` and counts its own CPU time, had the machine to itself and took 1784 s (29.7 minutes), 16 s under the limit, and 161.2 CPU minutes. signoff/alkrest.toml took 1750 s, 1179 s in its rows and 570 s in its faults, and signoff/comparator.toml 83 s, both SIGNOFF PASS. The rows wait longest on the column at sf_cold (722 s), and the faults on the offset fault, whose 30 samples signoff runs two at a time while the other two faults end after 135 s.

@@ -22,7 +22,7 @@ Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro b
 
 ## Results
 
-The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit 4f42fe5, whose `signoff run signoff/alkrest.toml` ended SIGNOFF PASS, with its three planted faults caught, and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. signoff/pending lists the undrawn compute line and two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
+The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit dddf7be, whose `signoff run signoff/alkrest.toml` ended SIGNOFF PASS, with its three planted faults caught, and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. signoff/pending lists the undrawn compute line and two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -46,11 +46,11 @@ The comparator is drawn (layout/comparator.py, picture below) and every bench of
 | pd_pulse_weights (own row) | every weight kept | kept | ss_cold and ff_hot | pd_pulse | schematic, comparator extracted |
 | pd_pulse_valid_codes (own row) | 0 wrong codes with VALID high | 0 | ss_cold and ff_hot | pd_pulse | schematic, comparator extracted |
 
-A second clean-clone run on f06663a, which changes only documents and the pending list's wording, gave the same figures and took 27.8 minutes on 8 cores with the machine to itself. The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 21.8 mV at ss_cold, 20.7 mV at sf_cold, 21.9 mV at fs_hot, 26.0 mV at ff_hot and 22.2 mV at ss_cold and 100 MHz) and its CPU time (15.1 minutes at ss_cold and 15.9 at sf_cold, the slowest, while the other runs shared the machine). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with 3.3% to spare but misses the plan's 5.4 pJ target, because the comparator steps that reached it raised the offset sigma over its budget (doc/design_notes.md, "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
+That run built the shared steps and then ran `make` beside `make test`. It took 1784 s (29.7 minutes) on 8 cores with the machine to itself and 161.2 CPU minutes, which .ci/run counts over every process that it waited for (162.4 by the machine's own CPU counters over the same time). Its critical path is the column at sf_cold (722 s) in the rows and the offset fault in the faults, whose 30 samples signoff runs two at a time (570 s). The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 21.8 mV at ss_cold, 20.7 mV at sf_cold, 21.9 mV at fs_hot, 26.0 mV at ff_hot and 22.2 mV at ss_cold and 100 MHz) and its CPU time (10.4 minutes at ss_cold and 11.7 at sf_cold, the slowest, beside the run's other benches). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The wake and PD pulse decks also put one every 50 ps where the headers turn on, because a coarser step there can flip a cell in the simulator alone (doc/design_notes.md, "Cells flipped by a coarse step in the PD pulse bench"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with 3.3% to spare but misses the plan's 5.4 pJ target, because the comparator steps that reached it raised the offset sigma over its budget (doc/design_notes.md, "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
 
 `make margin` puts the half-LSB margin at 1.6 V together from measured terms. It keeps 5.08 mV to spare at ss_cold and 2.66 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, and all 30 variants returned every code (doc/review_runs.md).
 
-Each block's shortest bench was also run on the comparator's extraction at the crossings of the specification's ranges, which doc/crossings.md records, and the design review's longer runs (wake phases, PD pulses, a clock stop, plate settling, clock-path variants) are in doc/review_runs.md. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
+Each block's shortest bench was also run on the comparator's extraction at the crossings of the specification's ranges, which doc/crossings.md records, and the design review's longer runs (wake phases, PD pulses, a clock stop, plate settling, clock-path variants, the column at 100 MHz) are in doc/review_runs.md. At 100 MHz the column returns every code at all five corners, at tt and ss_cold in CI and at sf_cold, ff_hot and fs_hot with `make review-100mhz`, and with the gear integrator its plates settle to 0.05 LSB within 2.55 ns of their first move, against the plan's 3.5 ns. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
 
 ## Comparator layout
 
@@ -86,7 +86,7 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, draws every drawn block's layout, and runs the whole column at typical, printing each conversion's count and code |
+| `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, draws every drawn block's layout, and runs the whole column at typical and 50 MHz, printing each conversion's count and code. signoff prints every row of the column bench for that one run, codes_100mhz among them, and only `make test` runs that row at 100 MHz |
 | `make layout` | Draws the comparator with layout/comparator.py into build/gds/comparator.gds |
 | `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ side by side, printing each run's output as it comes and, at the end, each one's verdict and wall time |
 | `make review` | Runs the design review's block benches (precharge settling, cell leakage and writes, power control at every corner, the comparator noise estimate, the logic power report) |

@@ -75,11 +75,13 @@ ACT and the write port are sampled at rising edges of CLK. A CPU's flops may cha
 
 | Parameter | Min | Max | Unit | Condition |
 |---|---|---|---|---|
-| CLK period | 20 | | ns | 50 MHz. The column also converts at 100 MHz at tt and ss_cold (stretch) |
+| CLK period | 20 | | ns | 50 MHz. The column also converts at 100 MHz (stretch), as below |
 | Input hold after the sampling edge (ACT, WE, WADDR, WDATA) | 0 | | ns | Flow constraint, met at both Liberty corners |
 | Input valid after the preceding rising edge | | 5 | ns | Flow constraint, met at both Liberty corners |
 | CLK to CODE and VALID at the logic's outputs | 0.43 | 1.46 | ns | OpenSTA on the simulated netlist, ff_100C_1v95 and ss_n40C_1v60, 5% derate |
 | Comparator delay after the falling edge | 0.80 | 1.50 | ns | Minimum at ff_hot, maximum at ss_cold, both with 10 mV overdrive, extracted |
+
+The column converts at 100 MHz, the stretch clock, with every code right at each of the five corners. The clean-clone CI run on commit dddf7be ran it at tt and ss_cold (row codes_100mhz), and `make review-100mhz` on commit 5a18389 ran it at sf_cold, ff_hot and fs_hot. Runs of the same bench with the gear integrator at all five corners show that the plates settle to 0.05 LSB within 2.55 ns of their first move, at ss_cold, and that the line has settled at least 1.15 ns before each decision (Design review runs, "Column at 100 MHz").
 
 The constraints that give these figures are in flow/alkrest_ctrl.sdc. The flow bench (`make flow`) times both the routed logic and the simulated Yosys netlist against them at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5% derate, and prints the worse slack of the two.
 
@@ -95,11 +97,11 @@ The real-number SystemVerilog model, model/alkrest_column.sv, has the macro's po
 | DELAY_NS | Comparator delay at 10 mV (ns) | 1.00 | 1.49 | 0.81 | 1.25 | 1.25 |
 | PG_DELAY_NS | PD release to power-good (ns) | 40 | 40 | 40 | 40 | 40 |
 
-CU, CT, OFFSET and DELAY_NS come from the model bench of the clean-clone CI run on commit 4f42fe5, whose offset deck resolves the trip point to 0.1 mV. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.38% at every corner (model_lsb row), and the model returns every code at every corner with these parameters (model_codes row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
+CU, CT, OFFSET and DELAY_NS come from the model bench of the clean-clone CI run on commit dddf7be, which read the same figures as that of 4f42fe5, and whose offset deck resolves the trip point to 0.1 mV. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.38% at every corner (model_lsb row), and the model returns every code at every corner with these parameters (model_codes row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit 4f42fe5. Both `signoff run signoff/alkrest.toml` and `signoff run signoff/comparator.toml` ended SIGNOFF PASS. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt.
+The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit dddf7be. Both `signoff run signoff/alkrest.toml` and `signoff run signoff/comparator.toml` ended SIGNOFF PASS. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt.
 
 <!-- results table: written by tools/datasheet_table.py -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Configuration |
@@ -131,9 +133,9 @@ The table gives every row of the specification and the project's own rows, with 
 
 Each curve is drawn by tools/datasheet_plots.py (`make datasheet-plots` with SIGNOFF_RUN set to the CI run's build/signoff/alkrest) from the runs named under it.
 
-![Code against count](plot_transfer.png)
+![Overdrive against count](plot_overdrive.png)
 
-Code against count at each corner, from the model with each corner's parameters, taken from the model bench of the clean-clone CI run on commit 4f42fe5 (`python3 -m alkrest.model_records codes` on that run's folder). The curves are shifted slightly apart so that all five show.
+The line's overdrive, the magnitude of CL minus RL 0.2 ns before each decision, against the count at each corner at 50 MHz. Every decision of every judged conversion of the column bench is shown, from the clean-clone CI run on commit dddf7be. Each corner's points are shifted slightly apart so that all five show. The thin line in each corner's colour is half of that corner's LSB, fitted over its decisions. The grey line is five offset sigmas, 13.9 mV, five times the sigma of the 30 samples of the same run's offset bench at tt. The lowest points, 20.7 mV at sf_cold and 24.2 mV at tt, lie just under half an LSB, and the gap between them and the grey line is what is left for the offset's mean, the comparator's kickback and memory, and the line's settling, which `make margin` adds up at 1.6 V. The same bench with the gear integrator at 100 MHz read smallest overdrives 0.2 to 0.7 mV larger than the sign-off benches' at every corner (Design review runs, "Column at 100 MHz").
 
 ![Comparator delay against overdrive](plot_delay.png)
 
@@ -141,15 +143,15 @@ Comparator clock-to-output delay against overdrive on the extraction at tt, ss_c
 
 ![Offset histogram](plot_offset.png)
 
-Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the clean-clone CI run on commit 4f42fe5.
+Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the clean-clone CI run on commit dddf7be.
 
-![Energy against count](plot_energy.png)
+![Energy against changed activations](plot_energy.png)
 
-Energy of each conversion of the column bench's count sweep at tt, from the column bench of the clean-clone CI run on commit 4f42fe5. Each count comes from a random row set, so the energy follows the activations that change and the decisions taken more than the count.
+Energy of each conversion of the column bench's count sweep at tt, against the number of activations that changed from the conversion before, from the column bench of the clean-clone CI run on commit dddf7be. The sweep takes each count from 0 to 15 once, each with a random row set. The grey line is the mean over the sweep, which the energy row holds to the 6 pJ limit drawn in red.
 
 ![Wake-up](plot_wake.png)
 
-Wake-up at tt from the wake bench of the clean-clone CI run on commit 4f42fe5. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
+Wake-up at tt from the wake bench of the clean-clone CI run on commit dddf7be. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
 
 ![Comparator layout](comparator_layout.png)
 

@@ -290,3 +290,7 @@ The first margin table from measured terms (`make margin`) left -1.07 mV to spar
 | fs_hot | -0.25 mV | -1.93 mV | -0.18 mV | not run |
 
 These runs used the comparator as it stood. With the kept comparator `make margin` read the trip point on the lines at -0.28 mV at ss_cold and -0.18 mV at sf_cold, and 5.08 mV and 2.66 mV to spare.
+
+## Line settling hidden by the integrator's ringing
+
+The first timing of the line's settling read the column bench's own waveform and put the last exit of CL minus RL from a band of 0.05 LSB at 9.0 ns after the edge for bit 3 at tt and 50 MHz (the column run of `make` on c798a6c), and at 4.0 to 4.7 ns in the 100 MHz runs of `make review-100mhz`, against 1.0 to 2.1 ns for the other bits at tt. Once the line has stepped, the solver takes steps of 0.5 to 2 ns, and the trapezoidal rule then leaves a ringing from one time point to the next, which reads 337.3, 343.8 and 337.8 mV on three successive points at tt and swings about 10 mV at sf_cold. That is 0.1 to 0.2 LSB, more than the band, so the figure timed the ringing and not the plates. The same deck with the gear integrator (`options = "klu method=gear"` in bench/column_gear.toml) shows no such alternation, returns every code, and times bit 3 at 1.74 ns at tt and 100 MHz. The column bench therefore prints no settling figure, and `make review-100mhz` times the settling on gear runs with tools/line_settling.py (Design review runs, "Column at 100 MHz"). The sign-off benches keep the trapezoidal rule, because their decisions and figures were all measured with it, and their decisions fall inside the breakpoints that hold the step under 50 ps.
