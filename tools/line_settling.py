@@ -1,8 +1,5 @@
 """Line settling in a column run"""
 
-import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,16 +8,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from alkrest.column import analyse  # noqa: E402
-from alkrest.waves import MeasurementError, read_waves, signal  # noqa: E402
+from alkrest.waves import MeasurementError, bench_parser, read_run, signal  # noqa: E402
 
 BAND_LSB = 0.05
 
 
-def settle_time(time, values, start, end, band):
-    """Time from start to the last exit of values from the band about their value at end."""
+def window(time, values, start, end):
+    """The time points from start to end, both ends included, and the values there."""
     inside = (time > start) & (time < end)
     points = np.concatenate(([start], time[inside], [end]))
-    samples = np.interp(points, time, values)
+    return points, np.interp(points, time, values)
+
+
+def settle_time(time, values, start, end, band):
+    """Time from start to the last exit of values from the band about their value at end."""
+    points, samples = window(time, values, start, end)
     distance = np.abs(samples - samples[-1])
     outside = np.nonzero(distance > band)[0]
     if not len(outside):
@@ -32,9 +34,7 @@ def settle_time(time, values, start, end, band):
 
 def move_time(time, values, start, end, band):
     """Time from start to the first exit of values from the band about their value at start."""
-    inside = (time > start) & (time < end)
-    points = np.concatenate(([start], time[inside], [end]))
-    samples = np.interp(points, time, values)
+    points, samples = window(time, values, start, end)
     distance = np.abs(samples - samples[0])
     outside = np.nonzero(distance > band)[0]
     if not len(outside):
@@ -68,17 +68,9 @@ def line_settling(time, waves, supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="a column run folder holding column_waves.txt")
-    parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default: SIGNOFF_VDD)")
-    arguments = parser.parse_args(argv)
-    supply = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(supply) or supply <= 0:
-        raise SystemExit("line_settling: no supply voltage given")
-    path = Path(arguments.folder) / "column_waves.txt"
-    print(f"line_settling: reading {path}", file=sys.stderr)
+    arguments = bench_parser(__doc__, "column_waves.txt").parse_args(argv)
+    supply, time, waves = read_run("line_settling", arguments, "column_waves.txt")
     try:
-        time, waves = read_waves(path)
         report, rows = line_settling(time, waves, supply)
     except MeasurementError as error:
         raise SystemExit(f"line_settling: {error}")
