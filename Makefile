@@ -23,9 +23,9 @@ build/gmid/done: tools/gmid.py
 	touch $@
 
 # Bench stimulus, generated and committed
-stimulus: bench/column_stimulus.inc bench/powerdown_stimulus.inc
+stimulus: bench/column_stimulus.inc bench/coupling_stimulus.inc bench/powerdown_stimulus.inc
 
-bench/column_stimulus.inc bench/powerdown_stimulus.inc &: tools/column_stimulus.py alkrest/schedule.py
+bench/column_stimulus.inc bench/coupling_stimulus.inc bench/powerdown_stimulus.inc &: tools/column_stimulus.py alkrest/schedule.py
 	$(PYTHON) -m tools.column_stimulus --folder bench
 
 # Whole column at typical and 50 MHz, with each conversion's code

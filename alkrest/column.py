@@ -26,6 +26,7 @@ class Conversion:
     all_ones: bool = False
     activations: int = None
     changed_activations: int = None
+    written: bool = False
 
 
 @dataclass
@@ -60,6 +61,9 @@ class Report:
     decisions: list = field(default_factory=list)
     lsb_mv: float = None
     lsb_problem: str = ""
+    written_conversions: int = 0
+    written_code_errors: int = 0
+    write_shift_mv: float = None
 
     @property
     def energy_pj(self):
@@ -196,8 +200,14 @@ def analyse(time, waves, supply):
             conversion.changed_activations = bin(conversion.activations ^ before).count("1")
         if number == 0:
             conversion.expect_valid, conversion.reason = False, "first conversion after release"
-        elif writes_inside:
+        elif writes_inside and any(written[edge][0] in active for edge in writes_inside):
+            conversion.expect_valid, conversion.reason = False, "a write to an active row landed in cycles 1 to 4"
+        elif writes_inside and any(weights[row] is None for row in active):
             conversion.expect_valid, conversion.reason = False, "a write landed in cycles 1 to 4"
+        elif writes_inside:
+            # A write to an idle row leaves the count alone, so the code is judged though VALID stays low
+            conversion.expect_valid, conversion.reason = False, "idle rows written in cycles 1 to 4"
+            conversion.count, conversion.written = sum(weights[row] for row in active), True
         elif any(weights[row] is None for row in active):
             conversion.expect_valid, conversion.reason = None, "an active row holds its power-up weight"
         else:
@@ -208,7 +218,7 @@ def analyse(time, waves, supply):
     for conversion in report.conversions:
         if conversion.expect_valid is False and conversion.valid:
             report.valid_errors += 1
-    judged = [c for c in report.conversions if c.count is not None and c.start_edge + 5 >= first_valid]
+    judged = [c for c in report.conversions if c.count is not None and not c.written and c.start_edge + 5 >= first_valid]
     for count in COUNTS:
         mine = [c for c in judged if c.count == count]
         if not mine:
@@ -230,7 +240,34 @@ def analyse(time, waves, supply):
     # Take the line's overdrive 0.2 ns before each judged decision
     line = signal(waves, "v(xdut.cl)") - signal(waves, "v(xdut.rl)")
     line_decisions(time, line, edges, period, judged, report)
+    written_decisions(time, line, edges, period, report)
     return report
+
+
+def written_decisions(time, line, edges, period, report):
+    """Codes of the conversions whose idle rows were written, and their overdrives' shift from a quiet twin.
+
+    The twin is the last earlier quiet conversion with the same activations and count, so each of its
+    decisions tried the same code, and the difference is what the writes coupled into the lines.
+    """
+    shifts = []
+    for number, conversion in enumerate(report.conversions):
+        if not conversion.written:
+            continue
+        report.written_conversions += 1
+        if conversion.code != conversion.count:
+            report.written_code_errors += 1
+            continue
+        twins = [c for c in report.conversions[:number] if not c.written and c.count == conversion.count
+                 and c.activations == conversion.activations and c.code == c.count]
+        if not twins:
+            continue
+        for step in range(4):
+            taken = [edges[c.start_edge + 1 + step] + period / 2 - 0.2e-9 for c in (conversion, twins[-1])]
+            written, quiet = value_at(time, line, taken)
+            shifts.append(abs(float(written - quiet)) * 1e3)
+    if shifts:
+        report.write_shift_mv = max(shifts)
 
 
 def main(argv=None):
@@ -273,6 +310,15 @@ def main(argv=None):
         print(f"column: no LSB figure, {report.lsb_problem}", file=sys.stderr)
     elif report.lsb_mv is not None:
         print(f"line_lsb_mv = {report.lsb_mv:.3f}")
+    if report.written_conversions:
+        print(f"written_conversions = {report.written_conversions}")
+        print(f"written_code_errors = {report.written_code_errors}")
+        if report.write_shift_mv is None:
+            print("column: no written conversion has a quiet twin with a right code", file=sys.stderr)
+        else:
+            print(f"write_shift_mv = {report.write_shift_mv:.4f}")
+            if report.lsb_mv is not None:
+                print(f"write_shift_lsb = {report.write_shift_mv / report.lsb_mv:.4f}")
     print(f"cpu_minutes = {seconds / 60:.3f}")
 
 

@@ -146,7 +146,7 @@ def measure_pulse(time, waves, supply, count, weights=WEIGHTS):
 
     final_code, final_valid = outputs(time, waves, [time[-1]], supply)
     recovered = bool(final_valid[0] and final_code[0] == count)
-    cells = np.array([value_at(time, signal(waves, f"v(xdut.xcell{row}.q)"), time[-1]) for row in range(len(weights))])
+    cells = np.array([value_at(time, signal(waves, f"v(xdut.xline.xcell{row}_q)"), time[-1]) for row in range(len(weights))])
     kept = bool(np.all((cells > 0.8 * supply) == np.array(weights, dtype=bool))
                 and np.all((cells > 0.8 * supply) | (cells < 0.2 * supply)))
     return {"pulse_ns": (end - start) * 1e9, "pg_low_ns": pg_low_ns, "pg_phase_ns": pg_phase_ns,

@@ -101,7 +101,7 @@ def charge_capacitance(time, current, plate, start, stop):
 def measure_charge(time, waves, supply, half_period):
     """Unit and probe capacitances of the charge deck."""
     found = {}
-    for name, edge, plate, current in [("cu", "v(s0)", "v(xdac.plate0)", "i(vheld_unit)"),
+    for name, edge, plate, current in [("cu", "v(s0)", "v(xline.xdac_plate0)", "i(vheld_unit)"),
                                        ("probe", "v(probe_plate)", "v(probe_plate)", "i(vheld_probe)")]:
         rises = crossings(time, signal(waves, edge), supply / 2, +1)
         if len(rises) != 1:

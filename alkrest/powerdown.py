@@ -35,7 +35,7 @@ def measure(time, waves, supply):
     if not np.any((edges > start) & (edges < stop)):
         raise MeasurementError("the clock did not run in the last 200 ns")
     kept = [row for row in range(ROWS)
-            if bool(logic_at(time, signal(waves, f"v(xdut.xcell{row}.q)"), [stop], supply)[0]) == weights[row]]
+            if bool(logic_at(time, signal(waves, f"v(xdut.xline.xcell{row}_q)"), [stop], supply)[0]) == weights[row]]
     lost = sorted(set(range(ROWS)) - set(kept))
     current = -integral(time, signal(waves, "i(vvdd)"), start, stop) / WINDOW
     return {"idd_ua": current * 1e6, "lost_rows": lost}

@@ -13,6 +13,9 @@ ALL_ROWS = (1 << ROWS) - 1
 VECTOR_CYCLES = 5
 WRITE_GUARD = 3
 
+# Counts of the coupling bench, two near the middle of the range and one near each end
+COUPLING_COUNTS = (2, 7, 8, 13)
+
 
 @dataclass
 class Plan:
@@ -28,6 +31,7 @@ class Plan:
     sweep_counts: list = field(default_factory=list)
     sweep_start: int = None
     mixed_zero_rows: list = field(default_factory=list)
+    coupling_vectors: list = field(default_factory=list)
 
     @property
     def cycles(self):
@@ -49,6 +53,15 @@ class Plan:
             self.address.append(row)
             self.data.append(value)
             self.activations.append(last)
+
+    def write_idle(self, activations, cycles):
+        """Write the rows that the activations leave idle, one a cycle with alternating data, holding the activations."""
+        idle = [row for row in range(ROWS) if not activations >> row & 1]
+        for step in range(cycles):
+            self.write_enable.append(1)
+            self.address.append(idle[step % len(idle)])
+            self.data.append(step % 2)
+            self.activations.append(activations)
 
     def vector(self, activations):
         """Hold one vector for exactly one conversion period, so exactly one conversion captures it after every earlier write."""
@@ -88,4 +101,23 @@ def column_plan(seed=SEED):
     first_half = random_rows(generator, ROWS // 2 + 1)
     plan.vector(mask(first_half))
     plan.vector(ALL_ROWS ^ mask(first_half))
+    return plan
+
+
+def coupling_plan(seed=SEED):
+    """Every row one, then each coupling count converted quietly and again while its idle rows are written."""
+    generator = np.random.default_rng(seed)
+    plan = Plan()
+    plan.write(range(ROWS), 1)
+    plan.hold(WRITE_GUARD)
+    for count in COUPLING_COUNTS:
+        activations = mask(random_rows(generator, count))
+        plan.coupling_vectors.append(activations)
+
+        # Convert quietly, with a guard before the writes start
+        plan.hold(VECTOR_CYCLES + WRITE_GUARD, activations)
+
+        # Write the idle rows through the next conversion's decisions
+        plan.write_idle(activations, VECTOR_CYCLES)
+        plan.hold(WRITE_GUARD, activations)
     return plan

@@ -61,33 +61,18 @@ Vprecharge pre_source 0 pwl(0 {vdd} {period/2+logic_delay} {vdd} {period/2+logic
 Rprecharge pre_source pre 1k
 
 * Line
-* Fifteen cells with their plates held low and the DAC with its reset plates hold CL as in the
-* column, and RL is the precharge block's replica.
+* The drawn line, with its fifteen plates held low and the DAC's plates at reset, holds CL as in the
+* column, and RL is its replica.
 Vactb actb_source 0 {vdd}
 Ractb actb_source actb 1k
 Rword wl 0 1k
 Rbit bl vddc 1k
 Rbitb blb vddc 1k
-Xcell0 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell1 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell2 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell3 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell4 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell5 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell6 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell7 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell8 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell9 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell10 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell11 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell12 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell13 wl bl blb actb cl vdd vddl 0 bitcell
-Xcell14 wl bl blb actb cl vdd vddl 0 bitcell
 Rdac_bits dac_bits 0 1k
 Rdac_half dac_half vddc 1k
-Xdac dac_bits dac_bits dac_bits dac_bits dac_half cl vddl 0 dac
-Cwire_cl cl 0 30f
-Xprecharge pre cl rl vref vddc vdd 0 precharge
+Xline wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
++ actb actb actb actb actb actb actb actb actb actb actb actb actb actb actb
++ bl blb dac_bits dac_bits dac_bits dac_bits dac_half pre cl rl vref vdd vddl vddc 0 line
 
 * Test units
 * Two units on each line, so both lines gain the same capacitance. The CL pair's plate sets the

@@ -18,7 +18,9 @@ Cvddl vddl 0 10p
 Vheld_unit held_unit 0 {vref}
 Vheld_probe held_probe 0 {vref}
 
-* DAC on a held line, bit 0 pulled low at its trial
+* Drawn line held at VREF, DAC bit 0 pulled low at its trial
+* The unit is the drawn DAC's bit 0, so its charge holds the same fringe to its plate as each cell's unit.
+* The cells' activations are off and the precharge is released, and RL floats.
 Vdac_low dac_low 0 0
 Vs0 s0_source 0 pwl(0 0 {unit_step} 0 {unit_step+edge} {vdd})
 Rs3 dac_low s3 1k
@@ -26,7 +28,10 @@ Rs2 dac_low s2 1k
 Rs1 dac_low s1 1k
 Rs0 s0_source s0 1k
 Rsh supply sh 1k
-Xdac s3 s2 s1 s0 sh held_unit vddl 0 dac
+Xline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl
++ vddl vddl s3 s2 s1 s0 sh 0 held_unit rl vref vddl vddl vddl 0 line
+Vref vref 0 {vref}
 
 * Probe capacitor of the line capacitance deck on a held line
 Vprobe probe_source 0 pwl(0 0 {probe_step} 0 {probe_step+edge} {vdd})
@@ -36,14 +41,14 @@ Xprobe held_probe probe_plate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .tran 0.05n {tstop}
 
 .control
-save v(xdac.plate0) v(probe_plate) v(s0) i(vheld_unit) i(vheld_probe)
+save v(xline.xdac_plate0) v(probe_plate) v(s0) i(vheld_unit) i(vheld_probe)
 run
 rusage time
 
 * Write the plates and the line currents for the measurement script
 set wr_singlescale
 set wr_vecnames
-wrdata charge_waves.txt v(s0) v(xdac.plate0) i(vheld_unit) v(probe_plate) i(vheld_probe)
+wrdata charge_waves.txt v(s0) v(xline.xdac_plate0) i(vheld_unit) v(probe_plate) i(vheld_probe)
 .endc
 
 .end

@@ -91,33 +91,18 @@ Xact12 a12 actb12 vddc 0 act_driver
 Xact13 a13 actb13 vddc 0 act_driver
 Xact14 a14 actb14 vddc 0 act_driver
 
-* Cells, every weight one
-Xcell0 wl bl blb actb0 cl vdd vddl 0 bitcell
-Xcell1 wl bl blb actb1 cl vdd vddl 0 bitcell
-Xcell2 wl bl blb actb2 cl vdd vddl 0 bitcell
-Xcell3 wl bl blb actb3 cl vdd vddl 0 bitcell
-Xcell4 wl bl blb actb4 cl vdd vddl 0 bitcell
-Xcell5 wl bl blb actb5 cl vdd vddl 0 bitcell
-Xcell6 wl bl blb actb6 cl vdd vddl 0 bitcell
-Xcell7 wl bl blb actb7 cl vdd vddl 0 bitcell
-Xcell8 wl bl blb actb8 cl vdd vddl 0 bitcell
-Xcell9 wl bl blb actb9 cl vdd vddl 0 bitcell
-Xcell10 wl bl blb actb10 cl vdd vddl 0 bitcell
-Xcell11 wl bl blb actb11 cl vdd vddl 0 bitcell
-Xcell12 wl bl blb actb12 cl vdd vddl 0 bitcell
-Xcell13 wl bl blb actb13 cl vdd vddl 0 bitcell
-Xcell14 wl bl blb actb14 cl vdd vddl 0 bitcell
-.ic v(xcell0.q)={vdd} v(xcell0.qb)=0 v(xcell1.q)={vdd} v(xcell1.qb)=0 v(xcell2.q)={vdd} v(xcell2.qb)=0
-+ v(xcell3.q)={vdd} v(xcell3.qb)=0 v(xcell4.q)={vdd} v(xcell4.qb)=0 v(xcell5.q)={vdd} v(xcell5.qb)=0
-+ v(xcell6.q)={vdd} v(xcell6.qb)=0 v(xcell7.q)={vdd} v(xcell7.qb)=0 v(xcell8.q)={vdd} v(xcell8.qb)=0
-+ v(xcell9.q)={vdd} v(xcell9.qb)=0 v(xcell10.q)={vdd} v(xcell10.qb)=0 v(xcell11.q)={vdd} v(xcell11.qb)=0
-+ v(xcell12.q)={vdd} v(xcell12.qb)=0 v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)={vdd} v(xcell14.qb)=0
+* Cells, every weight one, with the DAC and the precharge
+Xline wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
++ actb0 actb1 actb2 actb3 actb4 actb5 actb6 actb7 actb8 actb9 actb10 actb11 actb12 actb13 actb14
++ bl blb s3 s2 s1 s0 sh pre cl rl vref vdd vddl vddc 0 line
+.ic v(xline.xcell0_q)={vdd} v(xline.xcell0_qb)=0 v(xline.xcell1_q)={vdd} v(xline.xcell1_qb)=0 v(xline.xcell2_q)={vdd} v(xline.xcell2_qb)=0
++ v(xline.xcell3_q)={vdd} v(xline.xcell3_qb)=0 v(xline.xcell4_q)={vdd} v(xline.xcell4_qb)=0 v(xline.xcell5_q)={vdd} v(xline.xcell5_qb)=0
++ v(xline.xcell6_q)={vdd} v(xline.xcell6_qb)=0 v(xline.xcell7_q)={vdd} v(xline.xcell7_qb)=0 v(xline.xcell8_q)={vdd} v(xline.xcell8_qb)=0
++ v(xline.xcell9_q)={vdd} v(xline.xcell9_qb)=0 v(xline.xcell10_q)={vdd} v(xline.xcell10_qb)=0 v(xline.xcell11_q)={vdd} v(xline.xcell11_qb)=0
++ v(xline.xcell12_q)={vdd} v(xline.xcell12_qb)=0 v(xline.xcell13_q)={vdd} v(xline.xcell13_qb)=0 v(xline.xcell14_q)={vdd} v(xline.xcell14_qb)=0
 
-* DAC, precharge, comparator and the line wire
-Xdac s3 s2 s1 s0 sh cl vddl 0 dac
-Xprecharge pre cl rl vref vddc vdd 0 precharge
+* Comparator
 Xcomparator cl rl clk en cmp cmpb vddc 0 comparator
-Cwcl cl 0 30f
 
 * Comparator loads as in the column
 Xload_p1 cmp 0 0 0 vddc vddc load_p1_q sky130_fd_sc_hd__dlxtp_1

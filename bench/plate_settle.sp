@@ -1,6 +1,6 @@
 * Alkrest plate settling
 
-.include ../circuit/bitcell.spice
+.include ../circuit/line.spice
 .include ../circuit/act_driver.spice
 
 .param tedge=100p
@@ -18,22 +18,22 @@ Vref vref_source 0 {vref}
 Vact act_source 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
 Ract act_source ACT_ON 1k
 
-* Driver and one cell storing 1
+* Driver and the drawn line, cell 0 storing 1
+* The other cells' activations stay off and the DAC's plates stay at reset, so cell 0's unit sees the
+* line's whole load.
 Xdriver ACT_ON ACTB VDD 0 act_driver
-Xcell WL BL BLB ACTB CL VDD VDDL 0 bitcell
+Xline WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL
++ ACTB VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ BL BLB 0 0 0 0 VDD 0 CL RL vref_source VDD VDDL VDD 0 line
 Rwl WL 0 1k
 Rbl BL 0 1k
 Rblb BLB VDD 1k
 
-* Rest of the line
-* The column's line holds 36 units of modelled area with the comparator, switch and wire. One
-* 15.53 um square MIM has the area of the other 35, so the cell's unit sees the line's load.
-Xline CL 0 sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
-
-* Released precharge, a leak to VREF for the operating point
+* Released precharge, a leak to VREF on each line for the operating point
 Rhold CL vref_source 1G
+Rhold_replica RL vref_source 1G
 
-.ic v(xcell.q)={vdd} v(xcell.qb)=0
+.ic v(xline.xcell0_q)={vdd} v(xline.xcell0_qb)=0
 
 * Edge times as nodes, for the control block
 Vton ton_node 0 {ton}

@@ -46,18 +46,18 @@ Cvalid VALID 0 20f
 
 .control
 save v(clk) v(pd) v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata) v(valid) i(vvdd)
-+ v(xdut.xcell0.q) v(xdut.xcell1.q) v(xdut.xcell2.q) v(xdut.xcell3.q) v(xdut.xcell4.q)
-+ v(xdut.xcell5.q) v(xdut.xcell6.q) v(xdut.xcell7.q) v(xdut.xcell8.q) v(xdut.xcell9.q)
-+ v(xdut.xcell10.q) v(xdut.xcell11.q) v(xdut.xcell12.q) v(xdut.xcell13.q) v(xdut.xcell14.q)
++ v(xdut.xline.xcell0_q) v(xdut.xline.xcell1_q) v(xdut.xline.xcell2_q) v(xdut.xline.xcell3_q) v(xdut.xline.xcell4_q)
++ v(xdut.xline.xcell5_q) v(xdut.xline.xcell6_q) v(xdut.xline.xcell7_q) v(xdut.xline.xcell8_q) v(xdut.xline.xcell9_q)
++ v(xdut.xline.xcell10_q) v(xdut.xline.xcell11_q) v(xdut.xline.xcell12_q) v(xdut.xline.xcell13_q) v(xdut.xline.xcell14_q)
 run
 rusage time
 
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown_waves.txt v(clk) v(pd) v(we) v(waddr_0) v(waddr_1) v(waddr_2) v(waddr_3) v(wdata) v(valid) i(vvdd)
-+ v(xdut.xcell0.q) v(xdut.xcell1.q) v(xdut.xcell2.q) v(xdut.xcell3.q) v(xdut.xcell4.q)
-+ v(xdut.xcell5.q) v(xdut.xcell6.q) v(xdut.xcell7.q) v(xdut.xcell8.q) v(xdut.xcell9.q)
-+ v(xdut.xcell10.q) v(xdut.xcell11.q) v(xdut.xcell12.q) v(xdut.xcell13.q) v(xdut.xcell14.q)
++ v(xdut.xline.xcell0_q) v(xdut.xline.xcell1_q) v(xdut.xline.xcell2_q) v(xdut.xline.xcell3_q) v(xdut.xline.xcell4_q)
++ v(xdut.xline.xcell5_q) v(xdut.xline.xcell6_q) v(xdut.xline.xcell7_q) v(xdut.xline.xcell8_q) v(xdut.xline.xcell9_q)
++ v(xdut.xline.xcell10_q) v(xdut.xline.xcell11_q) v(xdut.xline.xcell12_q) v(xdut.xline.xcell13_q) v(xdut.xline.xcell14_q)
 .endc
 
 .end

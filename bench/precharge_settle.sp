@@ -1,6 +1,6 @@
 * Alkrest precharge settling
 
-.include ../circuit/precharge.spice
+.include ../circuit/line.spice
 
 .param lsb={vdd/36}
 .param tclk={1e-6/fclk_mhz}
@@ -16,19 +16,17 @@ Rref vref_source VREF 50
 Vpre pre_source 0 pulse(0 {vdd} {start} 100p 100p {tclk/2} {10*tclk})
 Rpre pre_source PRE 1k
 
-* Line loads, 36 units each
-* Draw each line as one 15.75 um square MIM, which has the modelled area of 36 units.
-Xlineup CLUP 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
-Xreplup RLUP 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
-Xlinedn CLDN 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
-Xrepldn RLDN 0 sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
-
-* Switches from 15 LSB above and below VREF
-Xup PRE CLUP RLUP VREF VDD VDD 0 precharge
-Xdn PRE CLDN RLDN VREF VDD VDD 0 precharge
+* Two drawn lines, one from 15 LSB above VREF and one from 15 LSB below
+* Every activation is off and the DAC's plates are at reset, as during precharge.
+Xup 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD 0 0 0 0 VDD PRE CLUP RLUP VREF VDD VDD VDD 0 line
+Xdn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD 0 0 0 0 VDD PRE CLDN RLDN VREF VDD VDD VDD 0 line
 
 .ic v(CLUP)={vref+15*lsb} v(RLUP)={vref-15*lsb} v(CLDN)={vref-15*lsb} v(RLDN)={vref+15*lsb}
-.tran 10p {start+tclk} uic
+.tran 10p {start+tclk}
 
 * Settling to 0.05 LSB
 .meas tran err_up_mv find par('1000*(v(CLUP)-v(VREF))') at={start+10n}

@@ -52,11 +52,11 @@ $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSINGS_BENCHES),$(eval $(ca
 REVIEW_FOLDER := $(CROSSINGS_FOLDER)/review
 PULSE_WIDTHS := 0.1n 0.3n 1n 3n
 
-.PHONY: review-runs review-wake-phases review-pd-pulses review-clock-stop review-plate-settle review-100mhz
+.PHONY: review-runs review-wake-phases review-pd-pulses review-clock-stop review-plate-settle review-100mhz review-coupling
 
 # Run one review bench, with any further prerequisites and another configuration
 define review_run
-$(REVIEW_FOLDER)/$(1).log: $(or $(5),$(CROSSINGS_CONFIG)) bench/$(2).sp bench/decision_steps.inc $(wildcard circuit/*.spice) $(4)
+$(REVIEW_FOLDER)/$(1).log: $(or $(5),$(CROSSINGS_CONFIG)) bench/$(2).sp bench/decision_steps.inc bench/column_body.inc $(wildcard circuit/*.spice) $(4)
 	@echo "review: $(1)"
 	@$$(call logged_sim,$(REVIEW_FOLDER)/$(1),$(2) $(3),$(5))
 endef
@@ -89,6 +89,9 @@ SETTLING_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 $(foreach corner,$(SETTLING_CORNERS),$(eval $(call review_run,line_settling_$(corner),column,--corner $(corner) --at fclk_mhz=100,$(LOGIC_BUILD)/alkrest_ctrl.spice bench/column_stimulus.inc tools/line_settling.py alkrest/column.py,$(SETTLING_CONFIG))))
 REVIEW_SETTLING := $(foreach corner,$(SETTLING_CORNERS),$(REVIEW_FOLDER)/line_settling_$(corner).log)
 
+# Whole column at tt with the idle rows written during conversions, with the gear integrator
+$(eval $(call review_run,column_coupling_tt,column_coupling,--corner tt,$(LOGIC_BUILD)/alkrest_ctrl.spice bench/coupling_stimulus.inc alkrest/column.py,$(SETTLING_CONFIG)))
+
 review-wake-phases: logic layout
 	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_WAKE)
 
@@ -104,4 +107,7 @@ review-plate-settle: layout
 review-100mhz: logic stimulus layout
 	$(MAKE) -j $(CROSSINGS_JOBS) $(REVIEW_100MHZ) $(REVIEW_SETTLING)
 
-review-runs: review-plate-settle review-wake-phases review-pd-pulses review-clock-stop review-100mhz
+review-coupling: logic stimulus layout
+	$(MAKE) $(REVIEW_FOLDER)/column_coupling_tt.log
+
+review-runs: review-plate-settle review-wake-phases review-pd-pulses review-clock-stop review-100mhz review-coupling

@@ -79,14 +79,14 @@ Cvalid VALID 0 20f
 * Weights 1 1 0 1 0 1 1 1 0 0 1 1 0 1 1 from row 0, so the active rows count 9
 * Start with collapsed rails and the line 0.7 V below VREF.
 .ic v(xdut.vddc)=0 v(xdut.vddl)=0 v(xdut.cl)=0.3
-+ v(xdut.xcell0.q)={vdd} v(xdut.xcell0.qb)=0 v(xdut.xcell1.q)={vdd} v(xdut.xcell1.qb)=0
-+ v(xdut.xcell2.q)=0 v(xdut.xcell2.qb)={vdd} v(xdut.xcell3.q)={vdd} v(xdut.xcell3.qb)=0
-+ v(xdut.xcell4.q)=0 v(xdut.xcell4.qb)={vdd} v(xdut.xcell5.q)={vdd} v(xdut.xcell5.qb)=0
-+ v(xdut.xcell6.q)={vdd} v(xdut.xcell6.qb)=0 v(xdut.xcell7.q)={vdd} v(xdut.xcell7.qb)=0
-+ v(xdut.xcell8.q)=0 v(xdut.xcell8.qb)={vdd} v(xdut.xcell9.q)=0 v(xdut.xcell9.qb)={vdd}
-+ v(xdut.xcell10.q)={vdd} v(xdut.xcell10.qb)=0 v(xdut.xcell11.q)={vdd} v(xdut.xcell11.qb)=0
-+ v(xdut.xcell12.q)=0 v(xdut.xcell12.qb)={vdd} v(xdut.xcell13.q)={vdd} v(xdut.xcell13.qb)=0
-+ v(xdut.xcell14.q)={vdd} v(xdut.xcell14.qb)=0
++ v(xdut.xline.xcell0_q)={vdd} v(xdut.xline.xcell0_qb)=0 v(xdut.xline.xcell1_q)={vdd} v(xdut.xline.xcell1_qb)=0
++ v(xdut.xline.xcell2_q)=0 v(xdut.xline.xcell2_qb)={vdd} v(xdut.xline.xcell3_q)={vdd} v(xdut.xline.xcell3_qb)=0
++ v(xdut.xline.xcell4_q)=0 v(xdut.xline.xcell4_qb)={vdd} v(xdut.xline.xcell5_q)={vdd} v(xdut.xline.xcell5_qb)=0
++ v(xdut.xline.xcell6_q)={vdd} v(xdut.xline.xcell6_qb)=0 v(xdut.xline.xcell7_q)={vdd} v(xdut.xline.xcell7_qb)=0
++ v(xdut.xline.xcell8_q)=0 v(xdut.xline.xcell8_qb)={vdd} v(xdut.xline.xcell9_q)=0 v(xdut.xline.xcell9_qb)={vdd}
++ v(xdut.xline.xcell10_q)={vdd} v(xdut.xline.xcell10_qb)=0 v(xdut.xline.xcell11_q)={vdd} v(xdut.xline.xcell11_qb)=0
++ v(xdut.xline.xcell12_q)=0 v(xdut.xline.xcell12_qb)={vdd} v(xdut.xline.xcell13_q)={vdd} v(xdut.xline.xcell13_qb)=0
++ v(xdut.xline.xcell14_q)={vdd} v(xdut.xline.xcell14_qb)=0
 
 .control
 save v(clk) v(pd) v(xdut.pg) v(xdut.pre) v(valid) v(code_0) v(code_1) v(code_2) v(code_3) v(period) v(half) v(shift)

@@ -1,8 +1,6 @@
 * Alkrest column
 
-.include bitcell.spice
-.include dac.spice
-.include precharge.spice
+.include line.spice
 .include comparator.spice
 .include act_driver.spice
 .include wl_driver.spice
@@ -65,26 +63,12 @@ Xwl14 WL_ON_14 WL_14 PGB VDDC VSS wl_driver
 * Write driver
 Xwrite BIT_DATA BL BLB VDDC VSS write_driver
 
-* Cells
-Xcell0 WL_0 BL BLB ACTB_0 CL VDD VDDL VSS bitcell
-Xcell1 WL_1 BL BLB ACTB_1 CL VDD VDDL VSS bitcell
-Xcell2 WL_2 BL BLB ACTB_2 CL VDD VDDL VSS bitcell
-Xcell3 WL_3 BL BLB ACTB_3 CL VDD VDDL VSS bitcell
-Xcell4 WL_4 BL BLB ACTB_4 CL VDD VDDL VSS bitcell
-Xcell5 WL_5 BL BLB ACTB_5 CL VDD VDDL VSS bitcell
-Xcell6 WL_6 BL BLB ACTB_6 CL VDD VDDL VSS bitcell
-Xcell7 WL_7 BL BLB ACTB_7 CL VDD VDDL VSS bitcell
-Xcell8 WL_8 BL BLB ACTB_8 CL VDD VDDL VSS bitcell
-Xcell9 WL_9 BL BLB ACTB_9 CL VDD VDDL VSS bitcell
-Xcell10 WL_10 BL BLB ACTB_10 CL VDD VDDL VSS bitcell
-Xcell11 WL_11 BL BLB ACTB_11 CL VDD VDDL VSS bitcell
-Xcell12 WL_12 BL BLB ACTB_12 CL VDD VDDL VSS bitcell
-Xcell13 WL_13 BL BLB ACTB_13 CL VDD VDDL VSS bitcell
-Xcell14 WL_14 BL BLB ACTB_14 CL VDD VDDL VSS bitcell
+* Compute line
+Xline WL_0 WL_1 WL_2 WL_3 WL_4 WL_5 WL_6 WL_7 WL_8 WL_9 WL_10 WL_11 WL_12 WL_13 WL_14
++ ACTB_0 ACTB_1 ACTB_2 ACTB_3 ACTB_4 ACTB_5 ACTB_6 ACTB_7 ACTB_8 ACTB_9 ACTB_10 ACTB_11 ACTB_12 ACTB_13 ACTB_14
++ BL BLB SAR_3 SAR_2 SAR_1 SAR_0 HALF_LOW PRE CL RL VREF VDD VDDL VDDC VSS line
 
-* Line DAC, precharge and comparator
-Xdac SAR_3 SAR_2 SAR_1 SAR_0 HALF_LOW CL VDDL VSS dac
-Xprecharge PRE CL RL VREF VDDC VDD VSS precharge
+* Comparator
 Xcomparator CL RL CLK CMP_EN CMP CMPB VDDC VSS comparator
 
 * CMPB dummy load
@@ -104,8 +88,6 @@ Xclamp3 CODE_INT_3 CODE_3 PG VDD VSS output_clamp
 Xclamp4 VALID_INT VALID PG VDD VSS output_clamp
 
 * Top-level wire estimates
-* The line wire runs the height of 15 cells and the DAC, about 60 um on metal 3.
-Cwcl CL VSS 30f
 Cwclk CLK VSS 20f
 Cwcmp CMP VSS 3f
 Cwcmpb CMPB VSS 3f

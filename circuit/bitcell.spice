@@ -23,10 +23,4 @@ Xnc_act plate ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * Unit capacitor
 Xcu CL plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* Wire estimates
-Cw_wl WL VSS 0.8f $ 5 um cell width of word line
-Cw_bl BL VSS 0.5f $ 2.7 um cell pitch of bit line
-Cw_blb BLB VSS 0.5f $ 2.7 um cell pitch of bit line
-Cw_plate plate VSS 1.0f $ plate strap and bottom plate edge
-
 .ends bitcell

@@ -42,16 +42,4 @@ Xn0 plate0 S0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 Xph plateh SH VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum ratioed pair
 Xnh plateh SH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum ratioed pair
 
-* Wire estimates
-Cw3 plate3 VSS 6f
-Cw2 plate2 VSS 4f
-Cw1 plate1 VSS 3f
-Cw0 plate0 VSS 2f
-Cwh plateh VSS 2f
-Cws3 S3 VSS 3f
-Cws2 S2 VSS 3f
-Cws1 S1 VSS 3f
-Cws0 S0 VSS 3f
-Cwsh SH VSS 3f
-
 .ends dac

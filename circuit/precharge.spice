@@ -20,17 +20,42 @@ Xdmcl CL gateb CL VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 Xdmrl RL gateb RL VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the switch, takes back its channel charge
 
 * Replica line capacitor
-* One block of 30.5 units of area plus 20 fF stands for the line's units and its extra wire, so RL tracks Ct over the capacitor corners.
+* Thirty units and a half unit copy the line's units in the same array, and RL's wire copies CL's, so RL
+* tracks Ct over the capacitor corners.
 * Its bottom plate returns to VSS through an NMOS held on, because CL's units return through their plate drivers.
 * With the capacitor straight on VSS, the comparator's kickback moved CL more than RL, and the trip point on the
 * lines sat 4 to 5 mV above the one with stiff inputs.
-Xcrl RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+Xcrl0 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl1 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl2 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl3 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl4 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl5 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl6 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl7 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl8 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl9 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl10 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl11 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl12 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl13 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl14 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl15 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl16 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl17 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl18 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl19 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl20 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl21 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl22 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl23 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl24 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl25 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl26 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl27 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl28 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrl29 RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xcrlh RL rl_plate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=1.175
 Xrl_plate rl_plate VDDC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ brings the lines' trip point within 1.5 mV of the stiff one at every corner
-
-* Wire estimates
-Cwgate gate VSS 6f
-Cwgateb gateb VSS 4f
-Cwvref VREF VSS 5f
-Cwrl RL VSS 10f
 
 .ends precharge

@@ -1,18 +1,18 @@
-# Comparator layout build
+# Drawn blocks' layout build
 
-LAYOUT_GDS := build/gds/comparator.gds
-LAYOUT_PNG := doc/comparator_layout.png
+LAYOUT_GDS := build/gds/comparator.gds build/gds/line.gds
+LAYOUT_PNG := doc/comparator_layout.png doc/line_layout.png
 
 .PHONY: layout layout-png
 
 layout: $(LAYOUT_GDS)
 
-# Draw the comparator
-$(LAYOUT_GDS): layout/comparator.py
-	$(PYTHON) layout/comparator.py $@
+# Draw each block
+build/gds/%.gds: layout/%.py
+	$(PYTHON) $< $@
 
-# Render the layout picture for the documents
+# Render the layout pictures for the documents
 layout-png: $(LAYOUT_PNG)
 
-$(LAYOUT_PNG): $(LAYOUT_GDS) layout/render.py
+doc/%_layout.png: build/gds/%.gds layout/render.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/render.py

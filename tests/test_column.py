@@ -5,7 +5,7 @@ import pytest
 
 from alkrest.column import analyse, main
 from alkrest.waves import MeasurementError
-from alkrest.schedule import VECTOR_CYCLES, column_plan
+from alkrest.schedule import COUPLING_COUNTS, VECTOR_CYCLES, column_plan, coupling_plan
 from synthetic import PERIOD, SUPPLY, column_run, write_waves
 
 
@@ -218,3 +218,13 @@ def test_sweep_activations_follow_the_plan():
     for before, after in zip(plan.sweep_counts, plan.sweep_counts[1:]):
         changed = bin(vectors[before] ^ vectors[after]).count("1")
         assert report.sweep_changes[after] == changed
+
+
+def test_idle_rows_written_during_conversions_keep_their_codes():
+    print("column: the coupling plan's written conversions are judged by code, with no shift on a clean line")
+    time, waves = column_run(plan=coupling_plan(), lsb=0.05)
+    report = analyse(time, waves, SUPPLY)
+    assert report.written_conversions >= len(COUPLING_COUNTS)
+    assert report.written_code_errors == 0
+    assert report.write_shift_mv == pytest.approx(0, abs=1e-6)
+    assert all(not c.valid for c in report.conversions if c.written)

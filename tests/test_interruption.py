@@ -34,7 +34,7 @@ def pulse_run(pg_fall=426e-9, pg_rise=500e-9, drop=427e-9, back=760e-9, code_bac
              "v(xdut.pre)": ramp_wave(time, [(pre_fall, 0.0), (pre_fall + 90e-9, SUPPLY)], start=SUPPLY)}
     code_waves(time, waves, [(270e-9, 9), (code_drop_time or drop, code_drop), (back, code_back)])
     for row, weight in enumerate(weights):
-        waves[f"v(xdut.xcell{row}.q)"] = np.full_like(time, SUPPLY * weight)
+        waves[f"v(xdut.xline.xcell{row}_q)"] = np.full_like(time, SUPPLY * weight)
     return time, waves
 
 

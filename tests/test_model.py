@@ -123,7 +123,7 @@ def charge_run(capacitance=14e-15, swing=-SUPPLY, probe=53e-15, sign=1.0):
     probe_edge = 2 * PERIOD + 1e-9
     unit_plate = ramp_wave(time, [(unit_edge, SUPPLY + swing)], start=SUPPLY, edge=0.4e-9)
     probe_plate = ramp_wave(time, [(probe_edge, SUPPLY)], edge=0.4e-9)
-    waves = {"v(s0)": ramp_wave(time, [(unit_edge - 0.1e-9, SUPPLY)]), "v(xdac.plate0)": unit_plate,
+    waves = {"v(s0)": ramp_wave(time, [(unit_edge - 0.1e-9, SUPPLY)]), "v(xline.xdac_plate0)": unit_plate,
              "i(vheld_unit)": sign * capacitance * np.gradient(unit_plate, time),
              "v(probe_plate)": probe_plate, "i(vheld_probe)": sign * probe * np.gradient(probe_plate, time)}
     return time, waves

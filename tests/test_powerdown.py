@@ -31,7 +31,7 @@ def powerdown_run(current=1.5e-6, lost=(), clock_at_end=True, late_write=False):
         waves[f"v(waddr_{bit})"] = ramp_wave(time, address[bit])
     for row in range(15):
         kept = PATTERN[row] ^ (row in lost)
-        waves[f"v(xdut.xcell{row}.q)"] = np.full_like(time, SUPPLY * kept)
+        waves[f"v(xdut.xline.xcell{row}_q)"] = np.full_like(time, SUPPLY * kept)
     waves["i(vvdd)"] = np.where(time > 900e-9, -current, -1e-3)
     return time, waves
 

@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from alkrest.schedule import ROWS, column_plan
+from alkrest.schedule import ROWS, column_plan, coupling_plan
 
 POWERDOWN_PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
 HEADER = """* Alkrest {name} bench stimulus
@@ -93,11 +93,17 @@ def clock_bursts(bursts):
     return [f"Vclk clk_source 0 pwl({body})", "Rclk clk_source CLK 1k"]
 
 
-def column_text():
-    plan = column_plan()
-    lines = [HEADER.format(name="column").rstrip(), "", TIMING,
-             f"* Sweep counts in order: {' '.join(map(str, plan.sweep_counts))}",
-             f"* Rows written to zero before the mixed pattern: {' '.join(map(str, plan.mixed_zero_rows))}",
+def column_text(plan=None):
+    if plan is None:
+        plan = column_plan()
+        notes = [f"* Sweep counts in order: {' '.join(map(str, plan.sweep_counts))}",
+                 f"* Rows written to zero before the mixed pattern: {' '.join(map(str, plan.mixed_zero_rows))}"]
+        name = "column"
+    else:
+        notes = [f"* Activations converted quietly, then with their idle rows written: "
+                 f"{' '.join(f'{vector:04x}' for vector in plan.coupling_vectors)}"]
+        name = "coupling"
+    lines = [HEADER.format(name=name).rstrip(), "", TIMING, *notes,
              "* Stop two cycles after the last conversion can end, where CODE is read.",
              f".param tstop={{(w0-1+{plan.cycles}+8)*tclk}}",
              "", "* Clock", *clock_pulse()]
@@ -125,7 +131,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default="bench")
     folder = Path(parser.parse_args().folder)
-    for name, text in (("column_stimulus.inc", column_text()), ("powerdown_stimulus.inc", powerdown_text())):
+    for name, text in (("column_stimulus.inc", column_text()), ("coupling_stimulus.inc", column_text(coupling_plan())),
+                       ("powerdown_stimulus.inc", powerdown_text())):
         (folder / name).write_text(text)
         print(f"column_stimulus: wrote {folder / name}")
 

@@ -58,6 +58,38 @@ Each block's shortest bench was also run on the comparator's extraction at the c
 
 The comparator is 17.3 um by 36.0 um. Its input pair has four 2 um fingers a device at L 0.5 um in two rows, ABBA over BAAB around the tail sources, with an end dummy at each row end whose gate and outer diffusion sit on VSS, so that no dummy gate loads p or q. The schematic lists the four dummies as off devices, because LVS keeps them. The latch pairs are two 1 um fingers a device, interdigitated, and the x-side and y-side devices of the RS latch mirror each other beside the latch rows, each side holding the output drivers that its own latch outputs switch. The enable inverter, clock NOR and buffers sit on the axis below the core. The extraction holds 98.4 fF of wiring, with x at 7.01 fF against y at 6.94 fF (1.02%) and p at 6.31 fF against q at 6.42 fF (1.78%), from `signoff extract signoff/comparator.toml comparator` and tools/extracted_caps.py.
 
+## Compute line layout
+
+![Compute line layout](doc/line_layout.png)
+
+The compute line (layout/line.py, circuit/line.spice) is the 15 cells, the DAC with its half unit, the precharge switches and the replica line, drawn as one block of 22.9 um by 91.8 um. Every MIM unit sits in one array of four columns on a pitch of 4.4 um by 4.0 um, which Magic's 1.34 um spacing from a MIM to unrelated metal 3 sets (doc/design_notes.md, "MIM pitch of the drawn line"). From left to right the columns hold the cells' units over the cells, replica units over the cells, replica units, and the DAC's units. The bitcell is drawn once, its unit above its devices, and placed 15 times. A row of dummy units closes each end of the array, and two more fill the slots beside the last cell, with both plates on VSS.
+
+| Part | Placement and the matching it serves |
+|---|---|
+| Cells | Column 0, rows 1 to 15, each unit over its own 6T and AND pair |
+| DAC | Column 3, rows 1 to 16, at the cell unit's size, orientation and pitch. Bit 3 takes rows 1 to 4 and 13 to 16, bit 2 rows 5, 6, 11 and 12, bit 1 rows 7 and 10, bit 0 row 8 and the half unit row 9, so every bit's rows have the array's centre as their mean and a linear gradient cancels to first order |
+| Replica | Columns 1 and 2, 30 units and a half unit on one bottom plate that returns to VSS through the NMOS held on |
+| CL and RL | A metal 4 spine over each column of units, joined below the array on metal 5 (CL) and metal 4 (RL). CL's spines are the outer two, so the two lines' wiring is alike, and a metal 3 plane on VSS lies under the joins |
+| Plate buses | Minimum width, 1.2 um apart, in a channel beside the array with nothing above them, because their capacitance charges from VDDL at every conversion |
+| Band | Precharge drivers, the two native switches and their dummies as mirror images about the axis between CL and RL, the replica plate's NMOS and the five plate drivers |
+
+`signoff extract signoff/line.toml line` writes the extraction in seconds, and `python3 tools/line_extraction.py build/extracted/line.spice` prints its capacitances (the extraction bench of signoff/line.toml runs the same script).
+
+| Figure | CL | RL |
+|---|---|---|
+| MIM units (kit model, 14.045 fF a unit) | 30.5 | 30.5 |
+| Extracted wiring, fF | 45.0 | 51.0 |
+| Total, fF | 473.4 | 479.4 (1.27% over CL) |
+| Word lines, fF | 0.080 | 0.053 |
+| Bit lines, fF | 0.041 | 0.095 |
+| Activation lines, fF | 0.032 | 0 |
+| Cell storage nodes, fF | 0.020 | 0.055 |
+| Other cells' plates, fF | none | 0.189 |
+| DAC plates outside the line's own units, fF | none | 0.206 |
+| DAC inputs and precharge nodes, fF | 0.976 | 0.480 |
+
+A cell's unit holds 14.76 to 14.83 fF from CL to its plate, against 12.5 fF from 2 fF/um2 over its drawn area and 14.045 fF from the kit's model, which adds 0.15 um to each side. The rest is the fringe from CL's metal to the plate's rim, and a DAC unit holds the same, about 0.79 fF. The model bench therefore measures Cu on the drawn DAC's bit 0 unit. The write nets (word lines, bit lines and storage nodes) couple 0.14 fF into CL in all, so even if every one of them swung the full supply the same way, CL would move by 0.51 mV, under 0.01 LSB.
+
 ## Model
 
 The real-number SystemVerilog model (model/alkrest_column.sv) has the macro's ports and runs the control logic of rtl/alkrest_ctrl.sv unchanged. After each trial its line is VREF plus VDD times the sum over every plate of its capacitance and its step, divided by Ct, and its comparator decides the sign of CL minus RL plus its offset after its delay. The model bench (alkrest/model.py) measures Cu, Ct, the offset and the delay in transistor runs of its own at each corner, runs the model in Icarus with them, and compares the model's line step with the step of the transistor line, which holds the comparator's extraction in reset. Ct comes from the line's response to a kit capacitor stepped onto it, so the comparison is no identity. The offset deck finds the comparator's trip point by 1 mV steps from -20 mV to 20 mV, then by 0.1 mV steps across the step in which the comparator flipped, and the model's offset is the middle of that 0.1 mV step. The bench also counts the codes that the model gets wrong over the counts 0 to 15 with these parameters, and row model_codes allows none at any corner, so a broken offset or delay in the model fails a row. doc/model_runs.md gives the bench's figures at every corner and the records that CI does not run (codes against count, random weights and activations, and a right-code yield over 1000 samples of offset and unit mismatch).
@@ -87,16 +119,17 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 | Command | What it does |
 |---|---|
 | `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, draws every drawn block's layout, and runs the whole column at typical and 50 MHz, printing each conversion's count and code. signoff prints every row of the column bench for that one run, codes_100mhz among them, and only `make test` runs that row at 100 MHz |
-| `make layout` | Draws the comparator with layout/comparator.py into build/gds/comparator.gds |
+| `make layout` | Draws the comparator and the compute line with layout/comparator.py and layout/line.py into build/gds |
 | `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ side by side, printing each run's output as it comes and, at the end, each one's verdict and wall time |
 | `make review` | Runs the design review's block benches (precharge settling, cell leakage and writes, power control at every corner, the comparator noise estimate, the logic power report) |
 | `make review-runs` | Runs the design review's longer records (wake phases, PD pulses, clock stop, plate settling, the column at 100 MHz), whose results doc/review_runs.md keeps |
+| `make review-coupling` | Runs the whole column at tt with the gear integrator while idle rows are written during conversions, and prints the written conversions' codes and the lines' shift against quiet twins |
 | `make review-100mhz` | Runs the whole column at 100 MHz at sf_cold, ff_hot and fs_hot, the corners where CI runs it only at 50 MHz |
 | `make margin` | Runs the model, offset, comparator_memory and plate_settle benches at ss_cold and sf_cold, and prints the half-LSB margin from their measured terms |
 | `make clock-variants` | Runs the column at sf_cold with each clock-path device of the extracted comparator 25% narrower and 25% wider, and prints a table of their codes |
 | `make crossings` | Runs each block's shortest bench at the five crossings of the specification's ranges and writes doc/crossings.md |
 | `make logic-sim` | Runs the RTL bench of the control logic in Icarus |
-| `make layout-png` | Draws doc/comparator_layout.png from the GDS with KLayout |
+| `make layout-png` | Draws doc/comparator_layout.png and doc/line_layout.png from the GDS with KLayout |
 | `make logic-bench` | Runs the logic bench and the reset test around the model in Icarus |
 | `make flow` | Places and routes the logic with the stock flow and prints its slacks and routing violations |
 | `make flow-power` | Reports the routed logic's power with the RTL bench's activity |
@@ -141,8 +174,8 @@ After bit k has been tried, CL = VREF + (N - D + 1/2) LSB, where N is the count,
 | rtl/, tb/, flow/ | Control logic, its Icarus benches, its synthesis and power scripts, and the stock flow's script and constraints |
 | model/ | Real-number model of the column and the make targets of its records |
 | bench/ | ngspice benches (the stimulus files are written by tools/column_stimulus.py), and bench/crossings.toml with the crossing corners and the review benches that CI does not run |
-| signoff/ | The locked limits, the two sign-off configurations (the column and the drawn comparator) and the pending list |
-| layout/ | The comparator's gdstk layout script and its picture script |
+| signoff/ | The locked limits, the three sign-off configurations (the column, the drawn comparator and the drawn line) and the pending list |
+| layout/ | The comparator's and the compute line's gdstk layout scripts and their picture script |
 | alkrest/, tests/ | Python measurement code and its pytest cases |
 | tools/ | gm/ID table script, stimulus writer, logic netlist writer, datasheet curves |
 | doc/ | Datasheet and its curves, design review table, design notes, model runs, crossings and review runs |

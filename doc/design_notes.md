@@ -294,3 +294,31 @@ These runs used the comparator as it stood. With the kept comparator `make margi
 ## Line settling hidden by the integrator's ringing
 
 The first timing of the line's settling read the column bench's own waveform and put the last exit of CL minus RL from a band of 0.05 LSB at 9.0 ns after the edge for bit 3 at tt and 50 MHz (the column run of `make` on c798a6c), and at 4.0 to 4.7 ns in the 100 MHz runs of `make review-100mhz`, against 1.0 to 2.1 ns for the other bits at tt. Once the line has stepped, the solver takes steps of 0.5 to 2 ns, and the trapezoidal rule then leaves a ringing from one time point to the next, which reads 337.3, 343.8 and 337.8 mV on three successive points at tt and swings about 10 mV at sf_cold. That is 0.1 to 0.2 LSB, more than the band, so the figure timed the ringing and not the plates. The same deck with the gear integrator (`options = "klu method=gear"` in bench/column_gear.toml) shows no such alternation, returns every code, and times bit 3 at 1.74 ns at tt and 100 MHz. The column bench therefore prints no settling figure, and `make review-100mhz` times the settling on gear runs with tools/line_settling.py (Design review runs, "Column at 100 MHz"). The sign-off benches keep the trapezoidal rule, because their decisions and figures were all measured with it, and their decisions fall inside the breakpoints that hold the step under 50 ps.
+
+## MIM pitch of the drawn line
+
+The plan put the units on a 3.3 um pitch, from the MIM's own 0.84 um spacing. Magic also keeps any metal 3 that is not a MIM's own bottom plate 1.34 um from the MIM, and the kit's KLayout deck keeps bottom plates 1.2 um apart. Units with separate bottom plates therefore sit 4.0 um apart along a column, and 4.4 um across, where each plate's tab for its via2 lies between the columns. The replica units share one plate, so their spacing could be smaller, but they keep the same pitch so that RL's units and wire copy CL's.
+
+## Plate vias too close to the MIM
+
+The first DAC units put their plate via2 0.1 um from the MIM, which the rule allows. Magic measures from the via's metal 2 enclosure, so it reported 33 capm.8 errors, and KLayout found the via2 outside the half unit's shorter plate. The DAC units' vias now sit 0.16 um from the MIM and 0.5 um above the plate's lower rim, where the half unit's plate also holds them.
+
+## Via4 on the MIM's contacts
+
+The first straps dropped to metal 5 through a via4 over the first unit's via3 grid. Magic read the stacked cuts as a MIM contact under 0.32 um wide and reported three errors. Each via4 now sits on its strap below the first unit, where no via3 lies.
+
+## Tile joins in the bitcell
+
+The bitcell passed DRC alone but not stacked. Its compute NMOS dropped to the VSS rail in li at the same x at the top and at the bottom, so the drops of two stacked cells touched across the join and broke the li spacing. The upper drop now moves 0.4 um aside. Every drawn tile is checked in a stack of three before it is placed.
+
+## Plate buses cost 0.29 pJ a conversion
+
+With the DAC's plate buses 0.3 um wide under RL's bottom plate, each bus also coupled to its neighbours and to that plate, and the five plates held 89 fF besides their units. Each plate rises once a conversion, at its rejected trial or at the next precharge, so the column at tt took 6.13 pJ against the 6 pJ limit. The same run with the plates' parasitics taken out of the extraction took 5.81 pJ. The buses now run at minimum width, 1.2 um apart, in a channel beside the array with nothing above them, and the smaller bits sit near the array's centre, which cut the plates' wiring to 51 fF. The same bench then read 5.99 pJ, under the limit but with almost nothing to spare, and the 5.4 pJ target stays open in signoff/pending.
+
+## DAC plates coupled into RL
+
+In the first placement RL's join and one of its risers crossed the plate buses below the array, and the extraction gave 0.89 fF from the DAC's plates into RL, enough to move RL by 1.5 mV at a trial of bit 3. A metal 3 plane on VSS now lies under the lines' joins, and the buses no longer pass under RL, which leaves 0.17 fF.
+
+## Model step against the drawn unit
+
+On the extracted line the model's step read 5.8% low. The model bench took Cu from a DAC simulated from its schematic, while each drawn unit also holds the fringe from CL's strap to its bottom plate's rim, 0.85 fF on 14.05 fF. The charge deck now measures Cu on the drawn DAC's bit 0 unit inside the extracted line, which holds the same fringe as a cell's unit, and the step agrees within 0.1% at tt.
