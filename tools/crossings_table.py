@@ -186,16 +186,18 @@ def write_table(results, commands, problems, path):
              "outside CI, from the configuration bench/crossings.toml. That file includes signoff/alkrest.toml and adds "
              "the two corners that set the passives against the transistors, so CI does not run them. The other three "
              "crossings are locked corners with the supply or the temperature moved by `--at`.", "",
-             "Every block but the comparator is simulated from its schematic with its estimated wire loads. The "
-             "comparator is simulated from the capacitance extraction of its layout, which `signoff sim` makes from "
-             "build/gds/comparator.gds. The wake and pd_pulse benches run the whole column with the synthesised "
-             "logic.", "",
+             "The comparator and the compute line (cells, DAC, precharge and replica) are simulated from the "
+             "capacitance extractions of their layouts, which `signoff sim` makes from build/gds/comparator.gds and "
+             "build/gds/line.gds, and the other blocks from their schematics. The precharge_settle bench runs two "
+             "extracted lines. The cell_write and cell_leakage benches hold one bitcell from its schematic, because "
+             "they time one cell against its drivers. The wake and pd_pulse benches run the whole column with the "
+             "synthesised logic.", "",
              "You repeat every run with `make crossings`, which runs three benches at a time on one core each and "
              "writes this file with tools/crossings_table.py from the logs in build/crossings/. Each log begins with "
              "its exact command and ends with its exit status.", "",
              "## Blocks and benches", "",
              "| Block | Bench | What it shows |", "|---|---|---|",
-             "| Precharge switch | precharge_settle | CL and a second line settle from 15 LSB above and below VREF to "
+             "| Precharge switch | precharge_settle | Two drawn lines settle from 15 LSB above and below VREF to "
              "0.05 LSB |",
              "| Bitcell with word-line and write drivers | cell_write | A 1 and then a 0 written within the word-line "
              "pulse |",

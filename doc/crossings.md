@@ -2,7 +2,7 @@
 
 The specification's ranges (1.6 to 1.95 V, -40 to 125 C, every process corner) meet at corners that the five locked corners do not hold. Each block's shortest bench was run once at five such crossings, outside CI, from the configuration bench/crossings.toml. That file includes signoff/alkrest.toml and adds the two corners that set the passives against the transistors, so CI does not run them. The other three crossings are locked corners with the supply or the temperature moved by `--at`.
 
-Every block but the comparator is simulated from its schematic with its estimated wire loads. The comparator is simulated from the capacitance extraction of its layout, which `signoff sim` makes from build/gds/comparator.gds. The wake and pd_pulse benches run the whole column with the synthesised logic.
+The comparator and the compute line (cells, DAC, precharge and replica) are simulated from the capacitance extractions of their layouts, which `signoff sim` makes from build/gds/comparator.gds and build/gds/line.gds, and the other blocks from their schematics. The precharge_settle bench runs two extracted lines. The cell_write and cell_leakage benches hold one bitcell from its schematic, because they time one cell against its drivers. The wake and pd_pulse benches run the whole column with the synthesised logic.
 
 You repeat every run with `make crossings`, which runs three benches at a time on one core each and writes this file with tools/crossings_table.py from the logs in build/crossings/. Each log begins with its exact command and ends with its exit status.
 
@@ -10,7 +10,7 @@ You repeat every run with `make crossings`, which runs three benches at a time o
 
 | Block | Bench | What it shows |
 |---|---|---|
-| Precharge switch | precharge_settle | CL and a second line settle from 15 LSB above and below VREF to 0.05 LSB |
+| Precharge switch | precharge_settle | Two drawn lines settle from 15 LSB above and below VREF to 0.05 LSB |
 | Bitcell with word-line and write drivers | cell_write | A 1 and then a 0 written within the word-line pulse |
 | Bitcell | cell_leakage | Hold current of a cell storing each value, periphery collapsed |
 | Power control | power_control | Wake from collapsed rails, plate step, load peak and PD pulses of 0.1, 0.3, 1 and 3 ns |
@@ -38,14 +38,14 @@ The comparator_offset bench also takes `--samples 30`, and its sigma and mean ar
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| settle_up_ns | 4.043 | 3.401 | 2.058 | 3.248 | 3.62 | at most 10 | precharge settling budget |
-| settle_dn_ns | 1.98 | 2.239 | 0.9652 | 1.598 | 2.27 | at most 10 | precharge settling budget |
+| settle_up_ns | 4.077 | 3.272 | 1.783 | 3.039 | 3.667 | at most 10 | precharge settling budget |
+| settle_dn_ns | 3.005 | 2.746 | 1.324 | 2.218 | 3.001 | at most 10 | precharge settling budget |
 
 ### cell_write
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| write_ns | 0.1147 | 0.06661 | 0.04398 | 0.1147 | 0.04978 | at most 10 | half a clock period |
+| write_ns | 0.1112 | 0.06509 | 0.04258 | 0.1112 | 0.0487 | at most 10 | half a clock period |
 | written | 1 | 1 | 1 | 1 | 1 | 1 | both writes complete |
 
 ### cell_leakage
@@ -60,16 +60,16 @@ The comparator_offset bench also takes `--samples 30`, and its sigma and mean ar
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| pg_delay_ns | 19.96 | 12.44 | 7.867 | 19.95 | 9.118 | at most 60 | power-good delay that makes 300 ns |
+| pg_delay_ns | 19.96 | 12.43 | 7.865 | 19.95 | 9.115 | at most 60 | power-good delay that makes 300 ns |
 | idd_pd_ua | 0.0001609 | 0.02081 | 0.0002905 | 0.0001609 | 0.02524 | at most 2 | the specification's power-down current |
-| vdd_droop_mv | 12.55 | 7.782 | 19.07 | 11.29 | 13.75 | at most 50 | VDD droop budget |
+| vdd_droop_mv | 12.54 | 7.781 | 19.07 | 11.28 | 13.75 | at most 50 | VDD droop budget |
 | vddl_settle_mv | 0 | 0 | 0 | 0 | 0 | at most 2 | VDDL settled before the second conversion |
 | pg_low_min_ns | 18.47 | 10.43 | 8.064 | 12.37 | 14.79 | at least 2 | power-good low after a PD pulse, a clean reset of every flop |
 | pg_low_max_ns | 18.47 | 10.43 | 8.065 | 12.38 | 14.79 | at most 55 | power-good low after a PD pulse, a restart within 300 ns |
-| vddc_trip_pct | 60.6 | 73.45 | 64.99 | 60.6 | 72.22 | none | recorded |
+| vddc_trip_pct | 60.6 | 73.45 | 64.98 | 60.6 | 72.22 | none | recorded |
 | vddl_dip_mv | 17.62 | 21.86 | 24.8 | 18.83 | 24.12 | none | recorded |
 | vddl_step_mv | 0 | 0.018 | 0 | 0 | 0.031 | none | recorded |
-| vddc_dip_mv | 41.57 | 36.13 | 28.9 | 41.57 | 31.08 | none | recorded |
+| vddc_dip_mv | 41.58 | 36.13 | 28.9 | 41.58 | 31.08 | none | recorded |
 
 ### comparator_offset
 
@@ -89,21 +89,21 @@ The comparator_offset bench also takes `--samples 30`, and its sigma and mean ar
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| wake_ns | 245.8 | 244.4 | 242.8 | 245.8 | 243.7 | at most 300 | the specification's wake-up time, printed only with a right code |
-| pg_delay_ns | 5.469 | 4.195 | 2.658 | 5.441 | 3.528 | at most 60 | power-good delay that makes 300 ns |
-| pg_phase_ns | 0.836 | 0.445 | 0.346 | 0.826 | 0.303 | none | recorded |
+| wake_ns | 245.9 | 244.4 | 242.8 | 245.9 | 243.7 | at most 300 | the specification's wake-up time, printed only with a right code |
+| pg_delay_ns | 5.419 | 4.173 | 2.639 | 5.418 | 3.505 | at most 60 | power-good delay that makes 300 ns |
+| pg_phase_ns | 0.712 | 0.428 | 0.307 | 0.69 | 0.323 | none | recorded |
 
 ### pd_pulse
 
 | Figure | slow_cold | fast_hot_low_supply | fast_cold_high_supply | ss_passives_low | ff_passives_high | Limit | Basis |
 |---|---|---|---|---|---|---|---|
-| recovery_ns | 259.9 | 250.8 | 248 | 253.9 | 254.6 | at most 300 | the specification's wake-up time, for a 0.1 ns PD pulse in the worst phase |
+| recovery_ns | 259.9 | 250.8 | 247.7 | 253.6 | 254.7 | at most 300 | the specification's wake-up time, for a 0.1 ns PD pulse in the worst phase |
 | valid_errors | 0 | 0 | 0 | 0 | 0 | at most 0 | no wrong code with VALID high |
 | weights_kept | 1 | 1 | 1 | 1 | 1 | 1 | every cell keeps its weight |
 | late_phase | 1 | 1 | 1 | 1 | 1 | 1 | power-good returned just after the synchroniser's sampling edge |
-| pg_low_ns | 18.54 | 10.44 | 8.095 | 12.5 | 14.78 | none | recorded |
-| pg_phase_ns | 1.112 | 1.074 | 1.106 | 0.996 | 1.344 | none | recorded |
-| cpu_minutes | 6.289 | 4.86 | 8.745 | 5.544 | 7.43 | none | recorded |
+| pg_low_ns | 18.53 | 10.44 | 8.096 | 12.54 | 14.78 | none | recorded |
+| pg_phase_ns | 1.139 | 1.043 | 1.414 | 1.366 | 1.19 | none | recorded |
+| cpu_minutes | 5.634 | 4.556 | 8.286 | 5.121 | 4.178 | none | recorded |
 
 ## Failures
 

@@ -322,3 +322,11 @@ In the first placement RL's join and one of its risers crossed the plate buses b
 ## Model step against the drawn unit
 
 On the extracted line the model's step read 5.8% low. The model bench took Cu from a DAC simulated from its schematic, while each drawn unit also holds the fringe from CL's strap to its bottom plate's rim, 0.85 fF on 14.05 fF. The charge deck now measures Cu on the drawn DAC's bit 0 unit inside the extracted line, which holds the same fringe as a cell's unit, and the step agrees within 0.1% at tt.
+
+## Precharge deck started every node at zero
+
+With the drawn line in the precharge_settle deck, the deck's start from zero volts (`uic`) left every cell's and DAC plate's node to charge at the first time step, and that pushed the lower line through its settling threshold before the precharge pulse began, so the deck printed a settling time of -1.28 ns. The deck now solves its operating point with the two lines held at their starting levels and then runs from there.
+
+## Write coupling read on the integrator's ringing
+
+The first record of writes during conversions compared each written conversion's overdrive with that of its quiet twin on a trapezoidal run and read 2.87 mV, 0.054 LSB, over the 0.05 LSB that the plan allows. The largest difference came 0.2 ns before a decision, where the solver's 2 ns steps left the floating line ringing by a few millivolts from one time point to the next, and a few time points later the same pair differed by 0.24 mV. The record now runs with the gear integrator and reads 0.161 mV, 0.0031 LSB.

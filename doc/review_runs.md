@@ -1,6 +1,6 @@
 # Design review runs
 
-These runs answer items 8, 11, 12, 25 and 30 of the design review table. They are longer or more special than CI needs, so their benches sit in bench/crossings.toml and bench/comparator_variants.toml, outside signoff/, and you run them with make targets from bench/review.mk and the Makefile. Every block but the comparator is simulated from its schematic with its estimated wire loads. The comparator is simulated from the capacitance extraction of its kept layout, the one with the input pair's end dummies on VSS. The logic is the synthesised netlist that `make logic` writes, simulated with the kit's cell SPICE. The column, wake and PD pulse decks put a breakpoint every 100 ps across each decision (bench/decision_steps.inc and the PD pulse bench's own guard).
+These runs answer items 8, 11, 12, 25, 30 and 33 to 35 of the design review table. They are longer or more special than CI needs, so their benches sit in bench/crossings.toml, bench/column_gear.toml and bench/comparator_variants.toml, outside signoff/, and you run them with make targets from bench/review.mk and the Makefile. The comparator is simulated from the capacitance extraction of its kept layout, the one with the input pair's end dummies on VSS. The runs of commit 546fb36 and later simulate the compute line (cells, DAC, precharge and replica) from the capacitance extraction of layout/line.py, and the other blocks from their schematics. Each section names the commit whose line it ran. The logic is the synthesised netlist that `make logic` writes, simulated with the kit's cell SPICE. The column, wake and PD pulse decks put a breakpoint every 100 ps across each decision (bench/decision_steps.inc and the PD pulse bench's own guard).
 
 | Target | Runs | Bench |
 |---|---|---|
@@ -8,6 +8,7 @@ These runs answer items 8, 11, 12, 25 and 30 of the design review table. They ar
 | `make review-pd-pulses` | PD pulses of 0.1, 0.3, 1 and 3 ns at ff_hot and ss_cold | bench/pd_pulse.sp |
 | `make review-clock-stop` | Clock stopped for 10 us with PD low at ff_hot | bench/clock_stop.sp |
 | `make review-plate-settle` | One cell's plate settling at the five locked corners | bench/plate_settle.sp |
+| `make review-coupling` | The whole column at tt with the gear integrator, writing idle rows during conversions | bench/column_coupling.sp, bench/column_gear.toml |
 | `make review-100mhz` | The whole column at 100 MHz at sf_cold, ff_hot and fs_hot, and its line settling with the gear integrator at the five locked corners | bench/column.sp, bench/column_gear.toml |
 | `make review-runs` | All of the above | |
 | `make clock-variants` | The column at sf_cold with each clock-path device of the comparator 25% narrower and 25% wider | bench/column.sp |
@@ -70,17 +71,36 @@ The run was `signoff sim bench/crossings.toml clock_stop --corner ff_hot -j 1`. 
 
 ## Plate settling
 
-The plate_settle deck holds one bitcell storing 1, driven by its own activation driver, with its unit on a line of the column's capacitance. The rest of the line is one MIM with the modelled area of 35 units, so the line holds 36 units as in the precharge and comparator benches. VDDL comes from the bench's supply through 1 ohm, so the deck times the cell alone, and the power_control bench covers VDDL's recovery from a step of 23 plates. The activation rises at 5 ns and falls at 25 ns. The step that the unit gives the line is one LSB, and the deck times each edge from ACTB's mid-level crossing to the last entry of CL into a band of 0.05 LSB about its final value. The budget is 7 ns at 50 MHz and 3.5 ns at 100 MHz, at ss_cold.
+The plate_settle deck holds the drawn line's extraction with cell 0 storing 1, driven by its own activation driver. The other cells' activations stay off and the DAC's plates stay at their reset levels, so cell 0's unit sees the whole line's load. VDDL comes from the bench's supply through 1 ohm, so the deck times the cell alone, and the power_control bench covers VDDL's recovery from a step of 23 plates. The activation rises at 5 ns and falls at 25 ns. The step that the unit gives the line is one LSB, and the deck times each edge from ACTB's mid-level crossing to the last entry of CL into a band of 0.05 LSB about its final value. The budget is 7 ns at 50 MHz and 3.5 ns at 100 MHz, at ss_cold. `make review-plate-settle` ran these on the line of commit 546fb36.
 
 | Corner | Command | step_mv | rise_ns | fall_ns | plate_settle_ns | Within 3.5 ns |
 |---|---|---|---|---|---|---|
-| tt | `signoff sim bench/crossings.toml plate_settle --corner tt -j 1` | 49.98 | 0.639 | 0.232 | 0.639 | yes |
-| ss_cold | same, `--corner ss_cold` | 47.02 | 1.211 | 0.366 | 1.211 | yes |
-| ff_hot | same, `--corner ff_hot` | 51.03 | 0.415 | 0.175 | 0.415 | yes |
-| sf_cold | same, `--corner sf_cold` | 44.43 | 1.076 | 0.219 | 1.076 | yes |
-| fs_hot | same, `--corner fs_hot` | 44.42 | 0.640 | 0.364 | 0.640 | yes |
+| tt | `signoff sim bench/crossings.toml plate_settle --corner tt -j 1` | 55.40 | 0.478 | 0.145 | 0.478 | yes |
+| ss_cold | same, `--corner ss_cold` | 49.67 | 0.994 | 0.239 | 0.994 | yes |
+| ff_hot | same, `--corner ff_hot` | 59.39 | 0.298 | 0.107 | 0.298 | yes |
+| sf_cold | same, `--corner sf_cold` | 49.34 | 0.916 | 0.142 | 0.916 | yes |
+| fs_hot | same, `--corner fs_hot` | 49.15 | 0.455 | 0.239 | 0.455 | yes |
 
-At ss_cold one cell settles in 1.21 ns, within both budgets. The driver adds 0.07 to 0.10 ns before ACTB crosses mid-level.
+At ss_cold one cell settles in 0.99 ns, within both budgets. The driver adds 0.05 to 0.10 ns before ACTB crosses mid-level. On the line from its schematics, with the rest of the line one MIM of 35 units, the same deck read 1.21 ns at ss_cold. The drawn line's step is larger, because its Ct is about 33 units, so the line moves faster for the same unit.
+
+## Precharge settling
+
+The precharge_settle deck holds two extracted lines with every activation off and the DAC's plates at reset, one from 15 LSB above VREF and one from 15 LSB below, and times each from the start of the precharge pulse to 0.05 LSB of VREF. `make review-precharge` ran it on the line of commit 546fb36.
+
+| Corner | Command | settle_up_ns | settle_dn_ns | Within 10 ns |
+|---|---|---|---|---|
+| ss_cold | `signoff sim signoff/alkrest.toml precharge_settle --corner ss_cold` | 4.077 | 3.005 | yes |
+| sf_cold | same, `--corner sf_cold` | 2.961 | 2.195 | yes |
+
+## Writes during conversions
+
+A write in the low half of a cycle must not move CL by more than 0.05 LSB. bench/column_coupling.sp is the column deck with the stimulus of alkrest.schedule's coupling plan: every row is written to one, then each of the counts 2, 7, 8 and 13 is converted on a random row set once quietly and once while the idle rows are written, one a cycle with alternating data, through the conversion's decisions. alkrest/column.py judges the code of every conversion whose writes landed only on idle rows, though VALID is low for it, and compares the lines' overdrive before each of its decisions with that of its quiet twin, the last earlier conversion with the same activations and count. `make review-coupling` ran it at tt with the gear integrator (`signoff sim bench/column_gear.toml column_coupling --corner tt -j 1`) on the line of commit 546fb36.
+
+| Written conversions | Wrong codes among them | VALID high among them | Largest shift from the quiet twin (mV) | In LSB |
+|---|---|---|---|---|
+| 10 | 0 | 0 | 0.161 | 0.0031 |
+
+The plan converts only four counts, so the same run prints code_errors = 12 for the twelve counts that it never converts. The trapezoidal integrator of the sign-off benches rings by a few millivolts from one time point to the next on the floating line, and the same comparison on a trapezoidal run read 2.87 mV at one decision and 0.24 mV a few time points later, so this record uses the gear integrator. The extraction agrees: the word lines, bit lines and storage nodes couple 0.14 fF into CL in all, which cannot move it by more than 0.51 mV.
 
 ## Clock-path variants at sf_cold
 
