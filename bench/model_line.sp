@@ -74,22 +74,39 @@ Ra12 a12_source a12 1k
 Ra13 a13_source a13 1k
 Ra14 a14_source a14 1k
 
-* Activation drivers
-Xact0 a0 actb0 vddc 0 act_driver
-Xact1 a1 actb1 vddc 0 act_driver
-Xact2 a2 actb2 vddc 0 act_driver
-Xact3 a3 actb3 vddc 0 act_driver
-Xact4 a4 actb4 vddc 0 act_driver
-Xact5 a5 actb5 vddc 0 act_driver
-Xact6 a6 actb6 vddc 0 act_driver
-Xact7 a7 actb7 vddc 0 act_driver
-Xact8 a8 actb8 vddc 0 act_driver
-Xact9 a9 actb9 vddc 0 act_driver
-Xact10 a10 actb10 vddc 0 act_driver
-Xact11 a11 actb11 vddc 0 act_driver
-Xact12 a12 actb12 vddc 0 act_driver
-Xact13 a13 actb13 vddc 0 act_driver
-Xact14 a14 actb14 vddc 0 act_driver
+* Activation inputs of the line
+* Each ACTB is the complement of its activation, driven through 1 kohm as a driver would, so that the bench
+* holds no block that has no layout.
+Vab0 ab0_source 0 pwl(0 {vdd} {first_row+0*period} {vdd} {first_row+0*period+edge} 0)
+Vab1 ab1_source 0 pwl(0 {vdd} {first_row+1*period} {vdd} {first_row+1*period+edge} 0)
+Vab2 ab2_source 0 pwl(0 {vdd} {first_row+2*period} {vdd} {first_row+2*period+edge} 0)
+Vab3 ab3_source 0 pwl(0 {vdd} {first_row+3*period} {vdd} {first_row+3*period+edge} 0)
+Vab4 ab4_source 0 pwl(0 {vdd} {first_row+4*period} {vdd} {first_row+4*period+edge} 0)
+Vab5 ab5_source 0 pwl(0 {vdd} {first_row+5*period} {vdd} {first_row+5*period+edge} 0)
+Vab6 ab6_source 0 pwl(0 {vdd} {first_row+6*period} {vdd} {first_row+6*period+edge} 0)
+Vab7 ab7_source 0 pwl(0 {vdd} {first_row+7*period} {vdd} {first_row+7*period+edge} 0)
+Vab8 ab8_source 0 pwl(0 {vdd} {first_row+8*period} {vdd} {first_row+8*period+edge} 0)
+Vab9 ab9_source 0 pwl(0 {vdd} {first_row+9*period} {vdd} {first_row+9*period+edge} 0)
+Vab10 ab10_source 0 pwl(0 {vdd} {first_row+10*period} {vdd} {first_row+10*period+edge} 0)
+Vab11 ab11_source 0 pwl(0 {vdd} {first_row+11*period} {vdd} {first_row+11*period+edge} 0)
+Vab12 ab12_source 0 pwl(0 {vdd} {first_row+12*period} {vdd} {first_row+12*period+edge} 0)
+Vab13 ab13_source 0 pwl(0 {vdd} {first_row+13*period} {vdd} {first_row+13*period+edge} 0)
+Vab14 ab14_source 0 pwl(0 {vdd} {first_row+14*period} {vdd} {first_row+14*period+edge} 0)
+Rab0 ab0_source actb0 1k
+Rab1 ab1_source actb1 1k
+Rab2 ab2_source actb2 1k
+Rab3 ab3_source actb3 1k
+Rab4 ab4_source actb4 1k
+Rab5 ab5_source actb5 1k
+Rab6 ab6_source actb6 1k
+Rab7 ab7_source actb7 1k
+Rab8 ab8_source actb8 1k
+Rab9 ab9_source actb9 1k
+Rab10 ab10_source actb10 1k
+Rab11 ab11_source actb11 1k
+Rab12 ab12_source actb12 1k
+Rab13 ab13_source actb13 1k
+Rab14 ab14_source actb14 1k
 
 * Cells, every weight one, with the DAC and the precharge
 Xline wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl

@@ -43,39 +43,24 @@ Rbl bl vdd 1k
 Rblb blb vdd 1k
 
 * Activations off
-Vact_off act_off 0 0
-Ra0 act_off a0 1k
-Ra1 act_off a1 1k
-Ra2 act_off a2 1k
-Ra3 act_off a3 1k
-Ra4 act_off a4 1k
-Ra5 act_off a5 1k
-Ra6 act_off a6 1k
-Ra7 act_off a7 1k
-Ra8 act_off a8 1k
-Ra9 act_off a9 1k
-Ra10 act_off a10 1k
-Ra11 act_off a11 1k
-Ra12 act_off a12 1k
-Ra13 act_off a13 1k
-Ra14 act_off a14 1k
-
-* Activation drivers
-Xact0 a0 actb0 vddc 0 act_driver
-Xact1 a1 actb1 vddc 0 act_driver
-Xact2 a2 actb2 vddc 0 act_driver
-Xact3 a3 actb3 vddc 0 act_driver
-Xact4 a4 actb4 vddc 0 act_driver
-Xact5 a5 actb5 vddc 0 act_driver
-Xact6 a6 actb6 vddc 0 act_driver
-Xact7 a7 actb7 vddc 0 act_driver
-Xact8 a8 actb8 vddc 0 act_driver
-Xact9 a9 actb9 vddc 0 act_driver
-Xact10 a10 actb10 vddc 0 act_driver
-Xact11 a11 actb11 vddc 0 act_driver
-Xact12 a12 actb12 vddc 0 act_driver
-Xact13 a13 actb13 vddc 0 act_driver
-Xact14 a14 actb14 vddc 0 act_driver
+* Each ACTB is held high through 1 kohm as a driver would hold it, so that the bench holds no block that has
+* no layout.
+Vactb_off actb_off 0 {vdd}
+Rab0 actb_off actb0 1k
+Rab1 actb_off actb1 1k
+Rab2 actb_off actb2 1k
+Rab3 actb_off actb3 1k
+Rab4 actb_off actb4 1k
+Rab5 actb_off actb5 1k
+Rab6 actb_off actb6 1k
+Rab7 actb_off actb7 1k
+Rab8 actb_off actb8 1k
+Rab9 actb_off actb9 1k
+Rab10 actb_off actb10 1k
+Rab11 actb_off actb11 1k
+Rab12 actb_off actb12 1k
+Rab13 actb_off actb13 1k
+Rab14 actb_off actb14 1k
 
 * Cells, every weight one and every plate low, with the DAC and the precharge
 Xline wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
