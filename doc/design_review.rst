@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults that they could show. The table below keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. A second reading of the plan and the specification added cases 13 and 14. A review of the first cut and of the amended plan, which ran a clean-clone CI run and a column bench of its own with random weights and activations, added cases 15 to 23. Figures come from the runs named in the last column. Rows 1 to 14 give figures from the schematic with estimated wire loads, taken before the comparator was drawn, except the model and flow figures of rows 4, 9 and 13, which were taken with the comparator's extraction. Rows 15 to 23 say for each figure whether the comparator was simulated from its schematic or its extraction. A review of the drawn comparator, the model and the flow added cases 24 to 30, and a review of the amended plan and of the next two pieces of work added cases 31 to 35. Their figures come from the comparator's extraction with every other block from its schematic.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults that they could show. The table below keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. A second reading of the plan and the specification added cases 13 and 14. A review of the first cut and of the amended plan, which ran a clean-clone CI run and a column bench of its own with random weights and activations, added cases 15 to 23. Figures come from the runs named in the last column. Rows 1 to 14 give figures from the schematic with estimated wire loads, taken before the comparator was drawn, except the model and flow figures of rows 4, 9 and 13, which were taken with the comparator's extraction. Rows 15 to 23 say for each figure whether the comparator was simulated from its schematic or its extraction. A review of the drawn comparator, the model and the flow added cases 24 to 30, and a review of the amended plan and of the next two pieces of work added cases 31 to 35. Their figures come from the comparator's extraction with every other block from its schematic, except where a figure names a commit from 546fb36 on, where the compute line is simulated from its extraction too.
 
 .. list-table::
    :header-rows: 1
@@ -171,28 +171,28 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - An offset sigma of 3 mV uses up the half-LSB margin, and no row would see it.
      - The five-sigma cover could lapse silently.
      - ``make margin`` prints the margin at ss_cold and sf_cold from measured terms: half the model bench's transistor LSB at 1.6 V, five sigmas and the mean of 30 offset samples at that corner, the kickback as the comparator_memory bench's trip point on the lines less the offset's mean, the release injection from the same bench, 0.05 LSB of plate settling once the plate_settle bench settles within its 7 ns, and the memory as the trip point's shift between a high and a low previous decision.
-     - ``make margin`` on the kept comparator, all terms in mV:
+     - ``make margin`` on the kept comparator and the drawn line of commit bafb80d, all terms in mV:
 
        ======== ======== ======= ==== ======== ========= ======== ====== =====
        Corner   Half LSB 5 sigma Mean Kickback Injection Settling Memory Spare
        ======== ======== ======= ==== ======== ========= ======== ====== =====
-       ss_cold  23.92    13.64   1.48 1.20     0.12      2.39     0.00   5.08
-       sf_cold  23.56    14.48   2.03 1.85     0.18      2.36     0.00   2.66
+       ss_cold  24.31    13.64   1.48 1.27     0.12      2.43     0.00   5.37
+       sf_cold  24.05    14.48   2.03 1.67     0.18      2.40     0.00   3.28
        ======== ======== ======= ==== ======== ========= ======== ====== =====
 
-       Both corners keep the 2 mV that the plan asks to spare. The offset sigma is 2.73 mV at ss_cold and 2.90 mV at sf_cold over 30 samples each. The trip point on the lines is -0.28 mV at ss_cold and -0.18 mV at sf_cold after either previous decision, so the memory term is under 0.001 mV against its 2 mV budget. Before RL's capacitor returned through an NMOS, the same run on the comparator as it stood read a kickback of 6.35 mV and -1.07 mV to spare at sf_cold. The offset_sigma row of ``signoff run signoff/alkrest.toml`` in the clean-clone CI run of 4f42fe5 read an offset sigma of 2.79 mV over its 30 samples at tt, over the 2.75 mV budget, while the comparator's mismatch is that of the comparator as it stood, which read 2.74 and 2.96 mV on two seed sets (case 24). The 2.91 mV that Design notes, "Comparator energy against its offset", gives for the kept comparator at the same seeds is that of the offset deck before de48efd put breakpoints across each decision, and the notes give both runs.
+       Both corners keep the 2 mV that the plan asks to spare. The half LSB comes from the model bench on the extracted line, whose Ct is 32.8 units at ss_cold and 33.1 at sf_cold, less than the line from its schematics held there, so the half LSB grew by 0.39 and 0.49 mV. The offset sigma is 2.73 mV at ss_cold and 2.90 mV at sf_cold over 30 samples each. The comparator_memory bench now holds the extracted line, and its trip point on the lines is -0.21 mV at ss_cold and -0.36 mV at sf_cold after either previous decision, so the memory term is under 0.001 mV against its 2 mV budget. On the comparator as it stood and the line from its schematics the table read 5.08 mV to spare at ss_cold and 2.66 mV at sf_cold, and before RL's capacitor returned through an NMOS a kickback of 6.35 mV left -1.07 mV at sf_cold. The offset_sigma row in the clean-clone CI run of bafb80d read an offset sigma of 2.79 mV over its 30 samples at tt, over the 2.75 mV budget, while the comparator's mismatch is that of the comparator as it stood, which read 2.74 and 2.96 mV on two seed sets (case 24). The 2.91 mV that Design notes, "Comparator energy against its offset", gives for the kept comparator at the same seeds is that of the offset deck before de48efd put breakpoints across each decision, and the notes give both runs.
    * - 33
      - A drawn line of 33 units in one column could raise Ct past its 36 unit budget with no row to notice.
      - The margin table would lose its spare.
-     - The plan asks for a row of the project's own on the model bench's Ct, 36 units or less at every corner, once the line is drawn.
-     - This waits for the drawn line, which signoff/pending lists. The model bench reads Ct of 33.4 to 34.8 units over the corners with the line from its schematics.
+     - Row line_ct_units of the project's own holds the model bench's Ct to 36 units or less at every corner on the drawn line, whose units sit in a two-dimensional array with the end dummies' top plates off CL.
+     - Row line_ct_units of signoff/line.toml holds the model bench's Ct to 36 units at every corner on the line's extraction. In the clean-clone CI run of bafb80d it read 32.84 units at ss_cold to 33.86 units at ff_hot, against 33.4 to 34.8 units with the line from its schematics. The units sit in an array of four columns and 18 rows, so each of CL's two metal 4 spines runs over 15 or 16 units (README, "Compute line layout"). The extraction gives CL 45.0 fF of wiring, of which 23.7 fF is the fringe from CL to its own units' plates, which the model bench counts in Cu, and 21.3 fF goes to VSS, RL and other nets, under the plan's 30 fF. The dummy units' top plates are tied to their own plates on VSS. The margin table of case 32, recomputed on the extraction, keeps 5.37 mV at ss_cold and 3.28 mV at sf_cold.
    * - 34
      - CL's 30 fF wire estimate in circuit/alkrest.spice and the model decks would be counted twice once the line's extraction carries it.
      - Costs margin and hides the replica's mismatch.
-     - The plan removes those estimates with the blocks' own once the line is drawn, and holds CL and RL within 5% on the extraction.
-     - This waits for the drawn line, which signoff/pending lists.
+     - Those estimates went with the blocks' own once the line was drawn, and row line_replica_match holds CL and RL within 5% on the extraction.
+     - CL's 30 fF in circuit/alkrest.spice and the model decks went with the blocks' own estimates, and the replica is now 30 units and a half unit in the same array, with RL's spines drawn as copies of CL's. ``signoff extract signoff/line.toml line`` and tools/line_extraction.py on commit bafb80d give CL 473.4 fF and RL 479.4 fF with their units, 1.27% apart, and row line_replica_match of signoff/line.toml, which holds them within 5%, read the same 1.27% in the clean-clone CI run. CL's and RL's spines also couple 5.6 fF to each other. The comparator_memory bench on the extracted lines puts the kickback term of case 32 at 1.27 mV at ss_cold and 1.67 mV at sf_cold, against 1.20 and 1.85 mV with the line from its schematics.
    * - 35
      - The last clean-clone run took 21 to 29 minutes, and the PD pulse rows and the drawn line add runs.
      - A CI run past its limit does not land.
      - ``make test`` starts the configurations side by side and prints each one's wall time. The bitcell fault stays on model_lsb, the offset fault on offset_sigma and the logic fault on logic_bench.
-     - The clean-clone run of ``.ci/run`` on 4f42fe5 took 1927 s (32.1 minutes) and ended SIGNOFF PASS for both configurations. signoff/alkrest.toml took 1913 s, 1471 s of it in its rows and 441 s in its three faults, and signoff/comparator.toml 70 s beside it. For its first 18 minutes that run shared the machine with up to eight simulations of the clock-variant, crossing and review runs. A second clean-clone run, on f06663a, which changes only documents and the pending list's wording, had the machine to itself and took 1668 s (27.8 minutes), with signoff/alkrest.toml taking 1656 s and signoff/comparator.toml 60 s, both SIGNOFF PASS. The CPU minutes of those two runs were not measured. The clean-clone run on dddf7be, whose .ci/run builds the shared steps and then runs ``make`` beside ``make test`` and counts its own CPU time, had the machine to itself and took 1784 s (29.7 minutes), 16 s under the limit, and 161.2 CPU minutes. signoff/alkrest.toml took 1750 s, 1179 s in its rows and 570 s in its faults, and signoff/comparator.toml 83 s, both SIGNOFF PASS. The rows wait longest on the column at sf_cold (722 s), and the faults on the offset fault, whose 30 samples signoff runs two at a time while the other two faults end after 135 s.
+     - The clean-clone run of ``.ci/run`` on 4f42fe5 took 1927 s (32.1 minutes) and ended SIGNOFF PASS for both configurations. signoff/alkrest.toml took 1913 s, 1471 s of it in its rows and 441 s in its three faults, and signoff/comparator.toml 70 s beside it. For its first 18 minutes that run shared the machine with up to eight simulations of the clock-variant, crossing and review runs. A second clean-clone run, on f06663a, which changes only documents and the pending list's wording, had the machine to itself and took 1668 s (27.8 minutes), with signoff/alkrest.toml taking 1656 s and signoff/comparator.toml 60 s, both SIGNOFF PASS. The CPU minutes of those two runs were not measured. The clean-clone run on dddf7be, whose .ci/run builds the shared steps and then runs ``make`` beside ``make test`` and counts its own CPU time, had the machine to itself and took 1784 s (29.7 minutes), 16 s under the limit, and 161.2 CPU minutes. signoff/alkrest.toml took 1750 s, 1179 s in its rows and 570 s in its faults, and signoff/comparator.toml 83 s, both SIGNOFF PASS. The rows wait longest on the column at sf_cold (722 s), and the faults on the offset fault, whose 30 samples signoff runs two at a time while the other two faults end after 135 s. The clean-clone run on bafb80d, with the drawn line and its configuration, had the machine to itself and took 1685 s (28.1 minutes) and 176.7 CPU minutes. signoff/alkrest.toml took 1654 s, 1320 s in its rows and 333 s in its two faults, signoff/line.toml 239 s beside it and signoff/comparator.toml 93 s, all three SIGNOFF PASS. The bitcell fault moved to signoff/line.toml, because signoff divides a configuration's cores among its faults, and with two faults left the offset fault's 30 samples run four at a time. signoff/line.toml alone on the same clone took 113 s, under its 3 minutes.

@@ -12,16 +12,16 @@ END = "<!-- end of results table -->"
 
 # Source of each row's figure
 SOURCES = {
-    "codes_typical": "schematic, comparator extracted",
-    "codes_every_corner": "schematic, comparator extracted",
-    "codes_100mhz": "schematic, comparator extracted",
+    "codes_typical": "comparator and line extracted",
+    "codes_every_corner": "comparator and line extracted",
+    "codes_100mhz": "comparator and line extracted",
     "offset_sigma": "extracted",
     "offset_sigma_stretch": "extracted",
     "comparator_delay": "extracted",
-    "energy": "schematic, comparator extracted",
-    "powerdown_current": "schematic, comparator extracted",
-    "wake_up": "schematic, comparator extracted",
-    "model_lsb": "model against schematic, comparator extracted",
+    "energy": "comparator and line extracted",
+    "powerdown_current": "comparator and line extracted",
+    "wake_up": "comparator and line extracted",
+    "model_lsb": "model against the extracted line and comparator",
     "logic_bench": "model with the RTL",
     "logic_reset": "model with the RTL",
     "flow_setup_slack": "routed and simulated netlists",
@@ -29,9 +29,11 @@ SOURCES = {
     "flow_violations": "routed netlist",
     "logic_rtl_bench": "RTL",
     "model_codes": "model with measured parameters",
-    "pd_pulse_restart": "schematic, comparator extracted",
-    "pd_pulse_weights": "schematic, comparator extracted",
-    "pd_pulse_valid_codes": "schematic, comparator extracted",
+    "pd_pulse_restart": "comparator and line extracted",
+    "pd_pulse_weights": "comparator and line extracted",
+    "pd_pulse_valid_codes": "comparator and line extracted",
+    "line_ct_units": "line and comparator extracted",
+    "line_replica_match": "line extracted",
 }
 
 
@@ -97,7 +99,8 @@ def main(argv=None):
     # Read each configuration's rows and figures
     lines = []
     for name, limit_files in (("alkrest", ["signoff/alkrest.limits.toml", "signoff/alkrest.toml"]),
-                              ("comparator", ["signoff/comparator.limits.toml"])):
+                              ("comparator", ["signoff/comparator.limits.toml"]),
+                              ("line", ["signoff/line.limits.toml", "signoff/line.toml"])):
         values_path = run / f"build/signoff/{name}/spec/values.csv"
         if not values_path.is_file():
             raise SystemExit(f"datasheet_table: {values_path} does not exist")

@@ -22,19 +22,19 @@ Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro b
 
 ## Results
 
-The comparator is drawn (layout/comparator.py, picture below) and every bench of both configurations simulates its capacitance extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit dddf7be, whose `signoff run signoff/alkrest.toml` ended SIGNOFF PASS, with its three planted faults caught, and whose `signoff run signoff/comparator.toml` ended SIGNOFF PASS. signoff/pending lists the undrawn compute line and two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
+The comparator and the compute line (the 15 cells, the DAC, the precharge and the replica) are drawn (layout/comparator.py and layout/line.py, pictures below), and every bench of the three configurations simulates their capacitance extractions wherever it holds them. The other blocks (power control, activation, word-line and write drivers, output clamps and the synthesised logic) are simulated from their schematics. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit bafb80d, in which `signoff run` ended SIGNOFF PASS for signoff/alkrest.toml with its two planted faults caught, for signoff/comparator.toml and for signoff/line.toml with the bitcell fault caught. signoff/pending lists two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
-| codes_typical | 0 wrong codes | 0 | tt | column | schematic, comparator extracted |
-| codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column | schematic, comparator extracted |
-| codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column at 100 MHz | schematic, comparator extracted |
-| offset_sigma | 5 mV (stretch 3 mV) | 2.79 mV | tt, 30 samples | comparator_offset | extracted |
-| comparator_delay | 2 ns | 1.49 ns (1.50 ns in signoff/comparator.toml) | ss_cold (1.00 ns at tt) | comparator_delay | extracted |
-| energy | 6 pJ | 5.8025 pJ (largest conversion 6.40 pJ, VDDC 4.51, VDDL 1.17, VREF 0.0004) | tt | column | schematic, comparator extracted |
-| powerdown_current | 2 uA | 0.0376 uA with every weight kept | ff_hot | powerdown | schematic, comparator extracted |
-| wake_up | 300 ns | 245.8 ns | ss_cold (243.7 ns at tt) | wake | schematic, comparator extracted |
-| model_lsb | 3% | 0.38% (0.14% at tt) | ff_hot | model | model against schematic, comparator extracted |
+| codes_typical | 0 wrong codes | 0 | tt | column | comparator and line extracted, the rest from schematics |
+| codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column | comparator and line extracted, the rest from schematics |
+| codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column at 100 MHz | comparator and line extracted, the rest from schematics |
+| offset_sigma | 5 mV (stretch 3 mV) | 2.79 mV | tt, 30 samples | comparator_offset | comparator extracted |
+| comparator_delay | 2 ns | 1.49 ns (1.50 ns in signoff/comparator.toml) | ss_cold (1.00 ns at tt) | comparator_delay | comparator extracted |
+| energy | 6 pJ | 5.9913 pJ (largest conversion 6.65 pJ, VDDC 4.53, VDDL 1.34, VREF 0.0003) | tt | column | comparator and line extracted, the rest from schematics |
+| powerdown_current | 2 uA | 0.0375 uA with every weight kept | ff_hot | powerdown | comparator and line extracted, the rest from schematics |
+| wake_up | 300 ns | 245.9 ns | ss_cold (243.9 ns at tt) | wake | comparator and line extracted, the rest from schematics |
+| model_lsb | 3% | 0.39% (0.05% at tt) | fs_hot | model | model against the extracted line and comparator, in both signoff/alkrest.toml and signoff/line.toml |
 | logic_bench | 0 failed checks | 0 of 248528 over eight brackets | | logic | model with the RTL |
 | logic_reset | 0 unknown outputs | 0 | | logic | model with the RTL |
 | flow_setup_slack | 0 ns | 0 ns (a latch borrowing time) | slow and fast Liberty | flow | routed and simulated netlists |
@@ -42,15 +42,18 @@ The comparator is drawn (layout/comparator.py, picture below) and every bench of
 | flow_violations | 0 | 0 | | flow | routed |
 | logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl | RTL |
 | model_codes (own row) | 0 wrong codes | 0 at each of the five corners | all | model | model with measured parameters |
-| pd_pulse_restart (own row) | 300 ns | 259.9 ns (249.4 ns at ff_hot) | ss_cold | pd_pulse, 0.1 ns pulse in the worst phase | schematic, comparator extracted |
-| pd_pulse_weights (own row) | every weight kept | kept | ss_cold and ff_hot | pd_pulse | schematic, comparator extracted |
-| pd_pulse_valid_codes (own row) | 0 wrong codes with VALID high | 0 | ss_cold and ff_hot | pd_pulse | schematic, comparator extracted |
+| pd_pulse_restart (own row) | 300 ns | 259.8 ns (249.2 ns at ff_hot) | ss_cold | pd_pulse, 0.1 ns pulse in the worst phase | comparator and line extracted, the rest from schematics |
+| pd_pulse_weights (own row) | every weight kept | kept | ss_cold and ff_hot | pd_pulse | comparator and line extracted, the rest from schematics |
+| pd_pulse_valid_codes (own row) | 0 wrong codes with VALID high | 0 | ss_cold and ff_hot | pd_pulse | comparator and line extracted, the rest from schematics |
+| line drc and lvs (signoff/line.toml) | clean in Magic and KLayout, matched by netgen | clean, matched | | | line layout |
+| line_ct_units (own row, signoff/line.toml) | 36 units | 33.86 units (33.32 at tt, 32.84 at ss_cold) | ff_hot | model | line and comparator extracted |
+| line_replica_match (own row, signoff/line.toml) | 5% | 1.27%, RL over CL | tt | extraction | line extracted |
 
-That run built the shared steps and then ran `make` beside `make test`. It took 1784 s (29.7 minutes) on 8 cores with the machine to itself and 161.2 CPU minutes, which .ci/run counts over every process that it waited for (162.4 by the machine's own CPU counters over the same time). Its critical path is the column at sf_cold (722 s) in the rows and the offset fault in the faults, whose 30 samples signoff runs two at a time (570 s). The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 21.8 mV at ss_cold, 20.7 mV at sf_cold, 21.9 mV at fs_hot, 26.0 mV at ff_hot and 22.2 mV at ss_cold and 100 MHz) and its CPU time (10.4 minutes at ss_cold and 11.7 at sf_cold, the slowest, beside the run's other benches). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The wake and PD pulse decks also put one every 50 ps where the headers turn on, because a coarser step there can flip a cell in the simulator alone (doc/design_notes.md, "Cells flipped by a coarse step in the PD pulse bench"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with 3.3% to spare but misses the plan's 5.4 pJ target, because the comparator steps that reached it raised the offset sigma over its budget (doc/design_notes.md, "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
+That run built the shared steps and then ran `make` beside `make test`. It took 1685 s (28.1 minutes) on 8 cores with the machine to itself and 176.7 CPU minutes, which .ci/run counts over every process that it waited for. signoff/alkrest.toml took 1654 s, 1320 s in its rows and 333 s in its two faults, signoff/line.toml 239 s beside it and signoff/comparator.toml 93 s. signoff/line.toml alone on the same clone took 113 s. The bitcell fault runs in signoff/line.toml, because signoff shares a configuration's cores among its faults, and the offset fault's 30 samples now run four at a time. The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 22.1 mV at ss_cold, 21.9 mV at sf_cold, 22.2 mV at fs_hot, 25.4 mV at ff_hot and 21.0 mV at ss_cold and 100 MHz) and its CPU time (12.6 minutes at ss_cold and 13.9 at sf_cold, the slowest, beside the run's other benches). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The wake and PD pulse decks also put one every 50 ps where the headers turn on, because a coarser step there can flip a cell in the simulator alone (doc/design_notes.md, "Cells flipped by a coarse step in the PD pulse bench"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with only 0.14% to spare. The drawn DAC's plate wiring, 51 fF besides its units, charges from VDDL at every conversion and costs about 0.18 pJ, and the comparator steps that would win energy back raised the offset sigma over its budget (doc/design_notes.md, "Plate buses cost 0.29 pJ a conversion" and "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
 
-`make margin` puts the half-LSB margin at 1.6 V together from measured terms. It keeps 5.08 mV to spare at ss_cold and 2.66 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, and all 30 variants returned every code (doc/review_runs.md).
+`make margin` puts the half-LSB margin at 1.6 V together from measured terms. On the drawn line of commit bafb80d it keeps 5.37 mV to spare at ss_cold and 3.28 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, on the line from its schematics before it was drawn, and all 30 variants returned every code (doc/review_runs.md). It was not run again on the drawn line.
 
-Each block's shortest bench was also run on the comparator's extraction at the crossings of the specification's ranges, which doc/crossings.md records, and the design review's longer runs (wake phases, PD pulses, a clock stop, plate settling, clock-path variants, the column at 100 MHz) are in doc/review_runs.md. At 100 MHz the column returns every code at all five corners, at tt and ss_cold in CI and at sf_cold, ff_hot and fs_hot with `make review-100mhz`, and with the gear integrator its plates settle to 0.05 LSB within 2.55 ns of their first move, against the plan's 3.5 ns. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
+Each block's shortest bench was also run at the crossings of the specification's ranges on the extractions of the comparator and the line of commit 546fb36, and every figure met its limit (doc/crossings.md). The design review's longer runs (wake phases, PD pulses, a clock stop, plate and precharge settling, writes during conversions, clock-path variants, the column at 100 MHz) are in doc/review_runs.md, each with the commit whose line it ran. With idle rows written during conversions, the column at tt returned all ten written conversions with right codes, and the lines' overdrive moved by 0.0031 LSB against quiet twins, under the 0.05 LSB that the plan allows (`make review-coupling`, gear integrator). At 100 MHz the column returns every code at all five corners, at tt and ss_cold in CI and at sf_cold, ff_hot and fs_hot with `make review-100mhz`, and with the gear integrator its plates settle to 0.05 LSB within 2.55 ns of their first move, against the plan's 3.5 ns. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
 
 ## Comparator layout
 
@@ -92,7 +95,7 @@ A cell's unit holds 14.76 to 14.83 fF from CL to its plate, against 12.5 fF from
 
 ## Model
 
-The real-number SystemVerilog model (model/alkrest_column.sv) has the macro's ports and runs the control logic of rtl/alkrest_ctrl.sv unchanged. After each trial its line is VREF plus VDD times the sum over every plate of its capacitance and its step, divided by Ct, and its comparator decides the sign of CL minus RL plus its offset after its delay. The model bench (alkrest/model.py) measures Cu, Ct, the offset and the delay in transistor runs of its own at each corner, runs the model in Icarus with them, and compares the model's line step with the step of the transistor line, which holds the comparator's extraction in reset. Ct comes from the line's response to a kit capacitor stepped onto it, so the comparison is no identity. The offset deck finds the comparator's trip point by 1 mV steps from -20 mV to 20 mV, then by 0.1 mV steps across the step in which the comparator flipped, and the model's offset is the middle of that 0.1 mV step. The bench also counts the codes that the model gets wrong over the counts 0 to 15 with these parameters, and row model_codes allows none at any corner, so a broken offset or delay in the model fails a row. doc/model_runs.md gives the bench's figures at every corner and the records that CI does not run (codes against count, random weights and activations, and a right-code yield over 1000 samples of offset and unit mismatch).
+The real-number SystemVerilog model (model/alkrest_column.sv) has the macro's ports and runs the control logic of rtl/alkrest_ctrl.sv unchanged. After each trial its line is VREF plus VDD times the sum over every plate of its capacitance and its step, divided by Ct, and its comparator decides the sign of CL minus RL plus its offset after its delay. The model bench (alkrest/model.py) measures Cu, Ct, the offset and the delay in transistor runs of its own at each corner, runs the model in Icarus with them, and compares the model's line step with the step of the transistor line, which holds the extractions of the drawn line and of the comparator, in reset. Cu comes from the charge of the drawn DAC's bit 0 unit inside the extracted line, and Ct from the line's response to a kit capacitor stepped onto it, so the comparison is no identity. The offset deck finds the comparator's trip point by 1 mV steps from -20 mV to 20 mV, then by 0.1 mV steps across the step in which the comparator flipped, and the model's offset is the middle of that 0.1 mV step. The bench also counts the codes that the model gets wrong over the counts 0 to 15 with these parameters, and row model_codes allows none at any corner, so a broken offset or delay in the model fails a row. doc/model_runs.md gives the bench's figures at every corner and the records that CI does not run (codes against count, random weights and activations, and a right-code yield over 1000 samples of offset and unit mismatch).
 
 The logic bench (tb/alkrest_column_tb.sv) checks the RTL around the model in Icarus: every count from random weights and activations, back-to-back writes from every sequencer state, writes during reset and the held-invalid conversion, power-down in every state, short PD pulses in each clock phase and wake-up. After every release it checks that PRE holds the line at VREF from the releasing edge through the high half of the first cycle 0 and lets it go at the falling edge. Its reset test (tb/alkrest_reset_tb.sv) counts every unknown output after release.
 
@@ -102,7 +105,7 @@ Both benches run the model at brackets that cover every corner, every combinatio
 |---|---|---|
 | DELAY_NS | 0.4 ns and 2 ns | 2 ns is the comparator_delay row's limit. 0.4 ns is under half the fastest corner's 0.87 ns (ff_hot) |
 | OFFSET | -14 mV and +14 mV | The offset's mean and five sigmas at the plan's 2.5 mV. Five sigmas at the 5 mV limit, 25 mV, exceed half an LSB (20.4 mV) at the largest Ct bracket, where a correct model returns wrong codes |
-| CT | 364 fF and 618 fF | The model bench's Ct runs from 404.5 fF (ff_hot) to 561.5 fF (ss_cold), and the brackets add 10% at each end. The line then steps 40.8 mV to 69.2 mV a count, around the corners' measured 47.0 mV to 56.2 mV |
+| CT | 364 fF and 618 fF | The model bench's Ct ran from 404.5 fF (ff_hot) to 561.5 fF (ss_cold) on the line from its schematics, and the brackets add 10% at each end. On the drawn line it runs from 420.5 fF to 577.8 fF, inside them. The line then steps 40.8 mV to 69.2 mV a count, around the corners' measured 47.9 mV to 57.7 mV on the drawn line |
 
 `make -s logic-bench` ran both benches in 15.5 s of wall time on a shared machine, and the planted fault of row logic_bench reruns it.
 

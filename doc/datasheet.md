@@ -49,7 +49,7 @@ The macro converts as long as PD is low and CLK runs. A conversion takes five cy
 | 3 and 4 | Bits 1 and 0 in the same way | Decide d1 and d0 |
 | next 0 | CODE takes d3 d2 d1 d0, VALID updated | |
 
-After bit k has been tried, CL = VREF + (N - D + 1/2) LSB, where N is the count, D the trial code and LSB = Cu VDD / Ct. Ct is the whole line's capacitance, 33.4 to 34.8 units with the comparator's input, the precharge switch and the wire. One count moves the line by about VDD/34, 47.8 mV at ss_cold (1.6 V) and 52.9 mV at tt, so every decision has about half an LSB of overdrive, less the comparator's offset.
+After bit k has been tried, CL = VREF + (N - D + 1/2) LSB, where N is the count, D the trial code and LSB = Cu VDD / Ct. Ct is the whole line's capacitance, 32.8 to 33.9 units on the drawn line's extraction with the comparator's input, the precharge switch and the wire. One count moves the line by about VDD/33, 48.6 mV at ss_cold (1.6 V) and 54.0 mV at tt, so every decision has about half an LSB of overdrive, less the comparator's offset.
 
 ## Writing weights
 
@@ -91,31 +91,31 @@ The real-number SystemVerilog model, model/alkrest_column.sv, has the macro's po
 
 | Parameter | Meaning | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| CU | Unit capacitance (fF) | 14.05 | 16.80 | 11.62 | 14.04 | 14.04 |
-| CT | Line capacitance (fF) | 478.4 | 561.6 | 404.6 | 476.0 | 477.3 |
+| CU | Unit capacitance (fF) | 14.84 | 17.59 | 12.42 | 14.84 | 14.83 |
+| CT | Line capacitance (fF) | 494.5 | 577.8 | 420.5 | 491.8 | 493.5 |
 | OFFSET | Added to CL minus RL (mV), the negative of the comparator's nominal trip point | 0.75 | 0.45 | 1.25 | 1.15 | 0.45 |
 | DELAY_NS | Comparator delay at 10 mV (ns) | 1.00 | 1.49 | 0.81 | 1.25 | 1.25 |
 | PG_DELAY_NS | PD release to power-good (ns) | 40 | 40 | 40 | 40 | 40 |
 
-CU, CT, OFFSET and DELAY_NS come from the model bench of the clean-clone CI run on commit dddf7be, which read the same figures as that of 4f42fe5, and whose offset deck resolves the trip point to 0.1 mV. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the transistor line's within 0.38% at every corner (model_lsb row), and the model returns every code at every corner with these parameters (model_codes row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
+CU, CT, OFFSET and DELAY_NS come from the model bench of the clean-clone CI run on commit bafb80d, whose offset deck resolves the trip point to 0.1 mV. CU is the drawn DAC's bit 0 unit in the line's extraction, with the fringe from CL to its plate's rim, and CT the extracted line's. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the extracted line's within 0.39% at every corner (model_lsb row), and the model returns every code at every corner with these parameters (model_codes row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit dddf7be. Both `signoff run signoff/alkrest.toml` and `signoff run signoff/comparator.toml` ended SIGNOFF PASS. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt.
+The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit bafb80d. `signoff run` ended SIGNOFF PASS for signoff/alkrest.toml, signoff/comparator.toml and signoff/line.toml, and the last column says which configuration gave each row. The comparator and the compute line are simulated from their extractions, and the other blocks from their schematics. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt.
 
 <!-- results table: written by tools/datasheet_table.py -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Configuration |
 |---|---|---|---|---|---|---|---|---|---|
-| codes_typical | at most 0 | codes | 0 |  |  |  |  | schematic, comparator extracted | alkrest |
-| codes_every_corner | at most 0 | codes | 0 | 0 | 0 | 0 | 0 | schematic, comparator extracted | alkrest |
-| codes_100mhz | at most 0 (stretch) | codes | 0 | 0 |  |  |  | schematic, comparator extracted | alkrest |
+| codes_typical | at most 0 | codes | 0 |  |  |  |  | comparator and line extracted | alkrest |
+| codes_every_corner | at most 0 | codes | 0 | 0 | 0 | 0 | 0 | comparator and line extracted | alkrest |
+| codes_100mhz | at most 0 (stretch) | codes | 0 | 0 |  |  |  | comparator and line extracted | alkrest |
 | offset_sigma | at most 5 | mV | 2.7883 |  |  |  |  | extracted | alkrest |
 | offset_sigma_stretch | at most 3 (stretch) | mV | 2.7883 |  |  |  |  | extracted | alkrest |
 | comparator_delay | at most 2 | ns | 1.0031 | 1.4851 | 0.80347 | 1.2475 | 1.2458 | extracted | alkrest |
-| energy | at most 6 | pJ | 5.8025 |  |  |  |  | schematic, comparator extracted | alkrest |
-| powerdown_current | at most 2 | uA |  |  | 0.0376 |  |  | schematic, comparator extracted | alkrest |
-| wake_up | at most 300 | ns | 243.74 | 245.79 | 243.72 | 245.09 | 245.29 | schematic, comparator extracted | alkrest |
-| model_lsb | at most 3 | % | 0.1442 | 0.0332 | 0.3804 | 0.158 | 0.1909 | model against schematic, comparator extracted | alkrest |
+| energy | at most 6 | pJ | 5.9913 |  |  |  |  | comparator and line extracted | alkrest |
+| powerdown_current | at most 2 | uA |  |  | 0.0375 |  |  | comparator and line extracted | alkrest |
+| wake_up | at most 300 | ns | 243.87 | 245.88 | 243.68 | 245.1 | 245.22 | comparator and line extracted | alkrest |
+| model_lsb | at most 3 | % | 0.0466 | 0.1978 | 0.145 | 0.3633 | 0.3899 | model against the extracted line and comparator | alkrest |
 | logic_bench | at most 0 | checks | 0 |  |  |  |  | model with the RTL | alkrest |
 | logic_reset | at most 0 | outputs | 0 |  |  |  |  | model with the RTL | alkrest |
 | flow_setup_slack | at least 0 | ns | 0 |  |  |  |  | routed and simulated netlists | alkrest |
@@ -123,10 +123,13 @@ The table gives every row of the specification and the project's own rows, with 
 | flow_violations | at most 0 | violations | 0 |  |  |  |  | routed netlist | alkrest |
 | logic_rtl_bench | at most 0 | checks | 0 |  |  |  |  | RTL | alkrest |
 | model_codes | at most 0 | codes | 0 | 0 | 0 | 0 | 0 | model with measured parameters | alkrest |
-| pd_pulse_restart | at most 300 | ns |  | 259.86 | 249.36 |  |  | schematic, comparator extracted | alkrest |
-| pd_pulse_weights | at least 1 | flag |  | 1 | 1 |  |  | schematic, comparator extracted | alkrest |
-| pd_pulse_valid_codes | at most 0 | codes |  | 0 | 0 |  |  | schematic, comparator extracted | alkrest |
+| pd_pulse_restart | at most 300 | ns |  | 259.85 | 249.21 |  |  | comparator and line extracted | alkrest |
+| pd_pulse_weights | at least 1 | flag |  | 1 | 1 |  |  | comparator and line extracted | alkrest |
+| pd_pulse_valid_codes | at most 0 | codes |  | 0 | 0 |  |  | comparator and line extracted | alkrest |
 | comparator_delay | at most 2 | ns | 1.0136 | 1.5024 | 0.81215 | 1.2656 | 1.2556 | extracted | comparator |
+| model_lsb | at most 3 | % | 0.0466 | 0.1978 | 0.145 | 0.3639 | 0.3899 | model against the extracted line and comparator | line |
+| line_ct_units | at most 36 | units | 33.321 | 32.845 | 33.864 | 33.148 | 33.269 | line and comparator extracted | line |
+| line_replica_match | at most 5 | % | 1.2673 |  |  |  |  | line extracted | line |
 <!-- end of results table -->
 
 ## Curves
@@ -135,7 +138,7 @@ Each curve is drawn by tools/datasheet_plots.py (`make datasheet-plots` with SIG
 
 ![Overdrive against count](plot_overdrive.png)
 
-The line's overdrive, the magnitude of CL minus RL 0.2 ns before each decision, against the count at each corner at 50 MHz. Every decision of every judged conversion of the column bench is shown, from the clean-clone CI run on commit dddf7be. Each corner's points are shifted slightly apart so that all five show. The thin line in each corner's colour is half of that corner's LSB, fitted over its decisions. The grey line is five offset sigmas, 13.9 mV, five times the sigma of the 30 samples of the same run's offset bench at tt. The lowest points, 20.7 mV at sf_cold and 24.2 mV at tt, lie just under half an LSB, and the gap between them and the grey line is what is left for the offset's mean, the comparator's kickback and memory, and the line's settling, which `make margin` adds up at 1.6 V. The same bench with the gear integrator at 100 MHz read smallest overdrives 0.2 to 0.7 mV larger than the sign-off benches' at every corner (Design review runs, "Column at 100 MHz").
+The line's overdrive, the magnitude of CL minus RL 0.2 ns before each decision, against the count at each corner at 50 MHz. Every decision of every judged conversion of the column bench is shown, from the clean-clone CI run on commit bafb80d, which simulates the drawn line's extraction. Each corner's points are shifted slightly apart so that all five show. The thin line in each corner's colour is half of that corner's LSB, fitted over its decisions. The grey line is five offset sigmas, 13.9 mV, five times the sigma of the 30 samples of the same run's offset bench at tt. The lowest points, 21.9 mV at sf_cold and 24.2 mV at tt, lie just under half an LSB, and the gap between them and the grey line is what is left for the offset's mean, the comparator's kickback and memory, and the line's settling, which `make margin` adds up at 1.6 V. On the line from its schematics, the same bench with the gear integrator at 100 MHz read smallest overdrives 0.2 to 0.7 mV larger than the sign-off benches' at every corner (Design review runs, "Column at 100 MHz").
 
 ![Comparator delay against overdrive](plot_delay.png)
 
@@ -143,22 +146,26 @@ Comparator clock-to-output delay against overdrive on the extraction at tt, ss_c
 
 ![Offset histogram](plot_offset.png)
 
-Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the clean-clone CI run on commit dddf7be.
+Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the clean-clone CI run on commit bafb80d.
 
 ![Energy against changed activations](plot_energy.png)
 
-Energy of each conversion of the column bench's count sweep at tt, against the number of activations that changed from the conversion before, from the column bench of the clean-clone CI run on commit dddf7be. The sweep takes each count from 0 to 15 once, each with a random row set. The grey line is the mean over the sweep, which the energy row holds to the 6 pJ limit drawn in red.
+Energy of each conversion of the column bench's count sweep at tt, against the number of activations that changed from the conversion before, from the column bench of the clean-clone CI run on commit bafb80d. The sweep takes each count from 0 to 15 once, each with a random row set. The grey line is the mean over the sweep, which the energy row holds to the 6 pJ limit drawn in red.
 
 ![Wake-up](plot_wake.png)
 
-Wake-up at tt from the wake bench of the clean-clone CI run on commit dddf7be. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
+Wake-up at tt from the wake bench of the clean-clone CI run on commit bafb80d. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
 
 ![Comparator layout](comparator_layout.png)
 
 The comparator's layout, 17.3 um by 36.0 um, drawn by layout/comparator.py.
 
+![Compute line layout](line_layout.png)
+
+The compute line's layout, 22.9 um by 91.8 um, drawn by layout/line.py: the cells' units in the left column, the replica's in the two middle columns and the DAC's in the right column, with the plate buses beside them and the precharge and DAC drivers below.
+
 ## Known limitations
 
 A conversion holds its line on floating capacitors, so keep CLK running while the column is awake. A clock held low for 10 us at ff_hot in the middle of a conversion moved CL minus RL by 0.418 mV, and every code after it was right (Design review runs, "Clock stop with PD low"). A straight-line extrapolation of that drift, an estimate and not a run, reaches half an LSB after about 0.6 ms, so do not stop the clock for more than 60 us with PD low.
 
-The energy a conversion at tt, 5.8025 pJ, meets the 6 pJ limit with 3.3% to spare, less than the 10% that the design targets. The comparator's offset sigma over its 30 fixed-seed samples is 2.79 mV, over the 2.75 mV that the design budgets, and the half-LSB margin at 1.6 V still keeps 2.66 mV to spare at sf_cold. signoff/pending lists both, and doc/design_notes.md records the attempts.
+The energy a conversion at tt, 5.9913 pJ on the drawn line, meets the 6 pJ limit with only 0.14% to spare, far less than the 10% that the design targets. The drawn DAC's plate wiring costs about 0.18 pJ of it. The comparator's offset sigma over its 30 fixed-seed samples is 2.79 mV, over the 2.75 mV that the design budgets, and the half-LSB margin at 1.6 V on the drawn line still keeps 3.28 mV to spare at sf_cold. signoff/pending lists both, and doc/design_notes.md records the attempts.

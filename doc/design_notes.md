@@ -313,11 +313,11 @@ The bitcell passed DRC alone but not stacked. Its compute NMOS dropped to the VS
 
 ## Plate buses cost 0.29 pJ a conversion
 
-With the DAC's plate buses 0.3 um wide under RL's bottom plate, each bus also coupled to its neighbours and to that plate, and the five plates held 89 fF besides their units. Each plate rises once a conversion, at its rejected trial or at the next precharge, so the column at tt took 6.13 pJ against the 6 pJ limit. The same run with the plates' parasitics taken out of the extraction took 5.81 pJ. The buses now run at minimum width, 1.2 um apart, in a channel beside the array with nothing above them, and the smaller bits sit near the array's centre, which cut the plates' wiring to 51 fF. The same bench then read 5.99 pJ, under the limit but with almost nothing to spare, and the 5.4 pJ target stays open in signoff/pending.
+With the DAC's plate buses 0.3 um wide under RL's bottom plate, each bus also coupled to its neighbours and to that plate, and the five plates held 89 fF besides their units. Each plate rises once a conversion, at its rejected trial or at the next precharge, so the column at tt took 6.13 pJ against the 6 pJ limit. The same run with the plates' parasitics taken out of the extraction took 5.81 pJ. The buses now run at minimum width, 1.2 um apart, in a channel beside the array with nothing above them, and the smaller bits sit near the array's centre, which cut the plates' wiring to 51 fF. The column bench then read 5.99 pJ, under the limit but with almost nothing to spare, and the 5.4 pJ target stays open in signoff/pending.
 
 ## DAC plates coupled into RL
 
-In the first placement RL's join and one of its risers crossed the plate buses below the array, and the extraction gave 0.89 fF from the DAC's plates into RL, enough to move RL by 1.5 mV at a trial of bit 3. A metal 3 plane on VSS now lies under the lines' joins, and the buses no longer pass under RL, which leaves 0.17 fF.
+In the first placement RL's join and one of its risers crossed the plate buses below the array, and the extraction gave 0.89 fF from the DAC's plates into RL, enough to move RL by 1.5 mV at a trial of bit 3. A metal 3 plane on VSS now lies under the lines' joins, and the buses no longer pass under RL, which leaves 0.21 fF.
 
 ## Model step against the drawn unit
 
@@ -330,3 +330,7 @@ With the drawn line in the precharge_settle deck, the deck's start from zero vol
 ## Write coupling read on the integrator's ringing
 
 The first record of writes during conversions compared each written conversion's overdrive with that of its quiet twin on a trapezoidal run and read 2.87 mV, 0.054 LSB, over the 0.05 LSB that the plan allows. The largest difference came 0.2 ns before a decision, where the solver's 2 ns steps left the floating line ringing by a few millivolts from one time point to the next, and a few time points later the same pair differed by 0.24 mV. The record now runs with the gear integrator and reads 0.161 mV, 0.0031 LSB.
+
+## Activation drivers in the drawn line's configuration
+
+The first clean-clone run of signoff/line.toml failed model_lsb and line_ct_units with "act_driver has no layout yet". A configuration of kind analog judges a row only on drawn blocks, and the model decks drove the line's ACTB inputs through the activation drivers, which are not drawn. The model decks now drive each ACTB as its activation's complement from a source through 1 kohm, as a driver would, and both configurations run the same decks.

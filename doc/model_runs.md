@@ -2,14 +2,14 @@
 
 The real-number model (model/alkrest_column.sv) has the macro's ports and runs the control logic of rtl/alkrest_ctrl.sv unchanged. Its line follows the charge equation. After each trial CL is VREF plus VDDL times the sum over every plate of its capacitance and its step, divided by Ct, and the comparator decides the sign of CL minus RL plus its offset after its delay. The model bench takes Cu, Ct, the offset and the delay from transistor runs of its own at each corner, runs the model in Icarus with them, and compares the model's line step with the transistor line's step on row model_lsb (3% at most). Row model_codes counts the model's own wrong codes in the same run, none allowed at any corner, so that a broken offset or delay in the model fails a row.
 
-This page describes the model bench and the records that CI does not run, and gives their results. Unless a section says otherwise, every figure comes from commit f7683f2, with the comparator simulated from its capacitance extraction and every other block from its schematic with junction areas and estimated wire loads.
+This page describes the model bench and the records that CI does not run, and gives their results. Unless a section says otherwise, every figure comes from commit f7683f2, with the comparator simulated from its capacitance extraction and every other block from its schematic with junction areas and estimated wire loads. Those records were taken on the line from its schematics, before it was drawn, and were not run again on the drawn line. The model bench's figures on the drawn line's extraction, from the clean-clone CI run on commit bafb80d, are in doc/datasheet.md (Model) and in the results table of README.md.
 
 ## Model parameters
 
 | Parameter | Meaning | Where the bench takes it from |
 |---|---|---|
-| CU | One unit's capacitance | Charge into a held line while the DAC's bit 0 plate falls (bench/model_charge.sp). The DAC's unit is the cell's drawn unit |
-| CT | Everything on CL, the comparator held in reset, the precharge switch and the 30 fF wire among it | The line's step when a 5 um square cap_mim_m3_1 is stepped onto it (bench/model_probe.sp), with the probe's own capacitance from a charge run (bench/model_charge.sp) |
+| CU | One unit's capacitance | Charge into the held, extracted line while the drawn DAC's bit 0 plate falls (bench/model_charge.sp). The DAC's unit has the cell unit's geometry and the same fringe from CL to its plate |
+| CT | Everything on CL, the comparator held in reset, the precharge switch and the extracted wire among it | The line's step when a 5 um square cap_mim_m3_1 is stepped onto it (bench/model_probe.sp), with the probe's own capacitance from a charge run (bench/model_charge.sp) |
 | OFFSET | Added to CL minus RL, minus the comparator's trip point | A nominal run of bench/model_offset.sp, which resolves the trip point to 0.1 mV (below) |
 | DELAY_NS | Clock to output | The delay bench's deck at 10 mV overdrive (bench/model_delay.sp) |
 | cell_cap, dac_cap, half_cap | Each plate's own capacitance, drawn units of CU unless a bench overwrites them | Written by the yield record |
