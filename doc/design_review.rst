@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A transmission-gate precharge switch sits in weak inversion at 1.6 V and -40 C, so CL is still 2 to 3 LSB off VREF when the first valid conversion starts.
      - Blocks wake_up and codes_every_corner.
      - A native nfet_03v3_nvt (4 um by 0.5 um) gated from VDDC, with a half-size dummy on each line.
-     - The precharge_settle bench starts CL 15 LSB above and below VREF and measures the time to 0.05 LSB from the start of the precharge pulse. With 36 units on each line it settles at ss_cold in 4.06 ns from above and 1.97 ns from below, and at sf_cold in 3.00 ns and 1.43 ns, against the 10 ns budget (``make review-precharge``). The wake bench starts CL 0.7 V below VREF and meets wake_up at every corner.
+     - The precharge_settle bench starts CL 15 LSB above and below VREF and measures the time to 0.05 LSB from the start of the precharge pulse. With 36 units on each line it settles at ss_cold in 4.06 ns from above and 1.97 ns from below, and at sf_cold in 3.00 ns and 1.43 ns, against the 10 ns budget (``make review-precharge``). On two drawn lines of commit 546fb36 it settles at ss_cold in 4.08 ns from above and 3.01 ns from below, and at sf_cold in 2.96 ns and 2.19 ns (Design review runs, "Precharge settling"). The wake bench starts CL 0.7 V below VREF and meets wake_up at every corner.
    * - 2
      - The line, ten free-running flops and the gated registers put the energy at 6.3 to 7.2 pJ a conversion.
      - Blocks energy.
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Minimum AND-pair PMOS settle 15 rows to 0.1 LSB in 5.2 ns at ss_cold, too slow for 100 MHz.
      - Minor.
      - AND-pair PMOS of 0.84 um.
-     - The column bench at 100 MHz returns every count at tt and ss_cold (codes_100mhz row). The smallest decision overdrive at ss_cold and 100 MHz was 17.5 mV against 22.2 mV at 50 MHz. ``make review-plate-settle`` timed one cell with its real plate load: 1.21 ns to 0.05 LSB at ss_cold, 1.08 ns at sf_cold and 0.64 ns at tt, within the 3.5 ns budget at 100 MHz (Design review runs, "Plate settling"). ``make review-100mhz`` ran the whole column at 100 MHz at sf_cold, ff_hot and fs_hot, where every count came out right with 22.2 to 25.5 mV of smallest overdrive. Its runs of the same deck with the gear integrator time the whole line with all 15 rows. At ss_cold the plates settle to 0.05 LSB 2.55 ns after they first move, within the 3.5 ns budget, and the line has settled 3.65 ns after the clock edge, 1.15 ns before its overdrive is read (Design review runs, "Column at 100 MHz").
+     - The column bench at 100 MHz returns every count at tt and ss_cold (codes_100mhz row). The smallest decision overdrive at ss_cold and 100 MHz was 17.5 mV against 22.2 mV at 50 MHz. ``make review-plate-settle`` timed one cell with its real plate load: 1.21 ns to 0.05 LSB at ss_cold, 1.08 ns at sf_cold and 0.64 ns at tt, within the 3.5 ns budget at 100 MHz, and on the drawn line of commit 546fb36 0.99 ns at ss_cold, 0.92 ns at sf_cold and 0.48 ns at tt (Design review runs, "Plate settling"). ``make review-100mhz`` ran the whole column at 100 MHz at sf_cold, ff_hot and fs_hot, where every count came out right with 22.2 to 25.5 mV of smallest overdrive. Its runs of the same deck with the gear integrator time the whole line with all 15 rows. At ss_cold the plates settle to 0.05 LSB 2.55 ns after they first move, within the 3.5 ns budget, and the line has settled 3.65 ns after the clock edge, 1.15 ns before its overdrive is read (Design review runs, "Column at 100 MHz"). On the drawn line of commit bafb80d the same runs read 2.70 ns at ss_cold and 3.03 ns at sf_cold, the slowest, and the line settled at least 1.08 ns before its overdrive is read.
    * - 13
      - The model_lsb row can pass while the SystemVerilog model divides by the 30.5 drawn units instead of Ct, because the bench computes the LSB from its own equation.
      - Would hide a wrong model.

@@ -53,7 +53,7 @@ That run built the shared steps and then ran `make` beside `make test`. It took 
 
 `make margin` puts the half-LSB margin at 1.6 V together from measured terms. On the drawn line of commit bafb80d it keeps 5.37 mV to spare at ss_cold and 3.28 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, on the line from its schematics before it was drawn, and all 30 variants returned every code (doc/review_runs.md). It was not run again on the drawn line.
 
-Each block's shortest bench was also run at the crossings of the specification's ranges on the extractions of the comparator and the line of commit 546fb36, and every figure met its limit (doc/crossings.md). The design review's longer runs (wake phases, PD pulses, a clock stop, plate and precharge settling, writes during conversions, clock-path variants, the column at 100 MHz) are in doc/review_runs.md, each with the commit whose line it ran. With idle rows written during conversions, the column at tt returned all ten written conversions with right codes, and the lines' overdrive moved by 0.0031 LSB against quiet twins, under the 0.05 LSB that the plan allows (`make review-coupling`, gear integrator). At 100 MHz the column returns every code at all five corners, at tt and ss_cold in CI and at sf_cold, ff_hot and fs_hot with `make review-100mhz`, and with the gear integrator its plates settle to 0.05 LSB within 2.55 ns of their first move, against the plan's 3.5 ns. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
+Each block's shortest bench was also run at the crossings of the specification's ranges on the extractions of the comparator and the line of commit 546fb36, and every figure met its limit (doc/crossings.md). The design review's longer runs (wake phases, PD pulses, a clock stop, plate and precharge settling, writes during conversions, clock-path variants, the column at 100 MHz) are in doc/review_runs.md, each with the commit whose line it ran. With idle rows written during conversions, the column at tt returned all ten written conversions with right codes, and the lines' overdrive moved by 0.0031 LSB against quiet twins, under the 0.05 LSB that the plan allows (`make review-coupling`, gear integrator). At 100 MHz the drawn line returns every code at all five corners, at tt and ss_cold in CI and at sf_cold, ff_hot and fs_hot with `make review-100mhz` on commit bafb80d, and with the gear integrator its plates settle to 0.05 LSB within 3.03 ns of their first move (sf_cold), against the plan's 3.5 ns. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
 
 ## Comparator layout
 

@@ -81,7 +81,7 @@ ACT and the write port are sampled at rising edges of CLK. A CPU's flops may cha
 | CLK to CODE and VALID at the logic's outputs | 0.43 | 1.46 | ns | OpenSTA on the simulated netlist, ff_100C_1v95 and ss_n40C_1v60, 5% derate |
 | Comparator delay after the falling edge | 0.80 | 1.50 | ns | Minimum at ff_hot, maximum at ss_cold, both with 10 mV overdrive, extracted |
 
-The column converts at 100 MHz, the stretch clock, with every code right at each of the five corners. The clean-clone CI run on commit dddf7be ran it at tt and ss_cold (row codes_100mhz), and `make review-100mhz` on commit 5a18389 ran it at sf_cold, ff_hot and fs_hot. Runs of the same bench with the gear integrator at all five corners show that the plates settle to 0.05 LSB within 2.55 ns of their first move, at ss_cold, and that the line has settled at least 1.15 ns before each decision (Design review runs, "Column at 100 MHz").
+The column converts at 100 MHz, the stretch clock, with every code right at each of the five corners on the drawn line. The clean-clone CI run on commit bafb80d ran it at tt and ss_cold (row codes_100mhz), and `make review-100mhz` on the same commit ran it at sf_cold, ff_hot and fs_hot. Runs of the same bench with the gear integrator at all five corners show that the plates settle to 0.05 LSB within 3.03 ns of their first move, at sf_cold, and that the line has settled at least 1.08 ns before each decision (Design review runs, "Column at 100 MHz").
 
 The constraints that give these figures are in flow/alkrest_ctrl.sdc. The flow bench (`make flow`) times both the routed logic and the simulated Yosys netlist against them at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5% derate, and prints the worse slack of the two.
 

@@ -144,26 +144,26 @@ A device name gives its type, its gate net and its channel's two nets, so p_eval
 
 ## Column at 100 MHz
 
-CI runs the whole column at 100 MHz at tt and ss_cold (row codes_100mhz). `make review-100mhz` runs it at the other three locked corners with `signoff sim bench/crossings.toml column --corner CORNER --at fclk_mhz=100 -j 1`, on the bench and circuits of commit 5a18389. Every count came out right at each of the three corners, with VALID right.
+CI runs the whole column at 100 MHz at tt and ss_cold (row codes_100mhz). `make review-100mhz` runs it at the other three locked corners with `signoff sim bench/crossings.toml column --corner CORNER --at fclk_mhz=100 -j 1`, here on the drawn line of commit bafb80d. Every count came out right at each of the three corners, with VALID right.
 
 | Corner | Wrong codes | VALID errors | Smallest overdrive (mV) | LSB (mV) | Energy (pJ) | CPU minutes |
 |---|---|---|---|---|---|---|
-| sf_cold | 0 | 0 | 22.24 | 46.68 | 4.422 | 9.9 |
-| ff_hot | 0 | 0 | 25.54 | 55.31 | 8.279 | 7.1 |
-| fs_hot | 0 | 0 | 22.42 | 46.44 | 5.129 | 6.6 |
+| sf_cold | 0 | 0 | 22.30 | 47.08 | 4.573 | 12.2 |
+| ff_hot | 0 | 0 | 25.48 | 55.98 | 8.494 | 8.9 |
+| fs_hot | 0 | 0 | 22.12 | 46.77 | 5.277 | 9.5 |
 
-The smallest overdrive is the least magnitude of CL minus RL 0.2 ns before a decision, over every decision of every judged conversion, and the LSB is the line's step a count fitted over the same decisions. The energy row holds only at tt, but `signoff sim` judges it at whatever corner it is given, so the run at ff_hot exits with status 1 for its 8.28 pJ at 1.95 V and 125 C against the 6 pJ of tt. Its codes are all right. The CPU minutes are of runs that shared the machine with up to seven others.
+The smallest overdrive is the least magnitude of CL minus RL 0.2 ns before a decision, over every decision of every judged conversion, and the LSB is the line's step a count fitted over the same decisions. The energy row holds only at tt, but `signoff sim` judges it at whatever corner it is given, so the run at ff_hot exits with status 1 for its 8.49 pJ at 1.95 V and 125 C against the 6 pJ of tt. Its codes are all right. The CPU minutes are of runs that shared the machine with up to seven others. On the line from its schematics, commit 5a18389, the same runs read 22.24, 25.54 and 22.42 mV of smallest overdrive.
 
 ### Line settling
 
-The benches integrate with the trapezoidal rule, which leaves a ringing from one time point to the next on the floating line once its steps grow to 0.5 ns or more. In cycle 1 of a count-15 conversion at sf_cold and 100 MHz, CL minus RL reads 355.2, 344.6, 354.0 and 345.1 mV on four successive time points. That ringing is about 0.2 LSB from peak to peak, so the column's own waveform cannot time the line's settling to 0.05 LSB, and at tt and 50 MHz it put the last exit from that band 9.0 ns after the clock edge (`python3 tools/line_settling.py` on the column run at tt of the clean-clone CI run on commit dddf7be). bench/column_gear.toml runs the same deck with the gear integrator, which does not ring, and tools/line_settling.py times each step of every judged conversion on its waveform. The make target runs it at the five locked corners with `signoff sim bench/column_gear.toml column --corner CORNER --at fclk_mhz=100 -j 1`, on the bench and configuration of commit 5a18389, and the figures below come from `python3 tools/line_settling.py` of commit dddf7be on those runs' waveforms.
+The benches integrate with the trapezoidal rule, which leaves a ringing from one time point to the next on the floating line once its steps grow to 0.5 ns or more. In cycle 1 of a count-15 conversion at sf_cold and 100 MHz, CL minus RL read 355.2, 344.6, 354.0 and 345.1 mV on four successive time points of a run on the line from its schematics. That ringing is about 0.2 LSB from peak to peak, so the column's own waveform cannot time the line's settling to 0.05 LSB. bench/column_gear.toml runs the same deck with the gear integrator, which does not ring, and tools/line_settling.py times each step of every judged conversion on its waveform. The make target runs it at the five locked corners with `signoff sim bench/column_gear.toml column --corner CORNER --at fclk_mhz=100 -j 1`, here on the drawn line of commit bafb80d.
 
 | Corner | Wrong codes | Smallest overdrive (mV) | LSB (mV) | First plate moves (ns) | Line settled, from the edge (ns) | Plates settled, from their first move (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 25.42 | 52.31 | 0.76 | 1.81 | 1.44 |
-| ss_cold | 0 | 22.60 | 47.30 | 1.33 | 3.65 | 2.55 |
-| ff_hot | 0 | 26.06 | 55.38 | 0.55 | 1.39 | 1.08 |
-| sf_cold | 0 | 22.50 | 46.54 | 1.11 | 3.17 | 2.15 |
-| fs_hot | 0 | 22.63 | 46.40 | 0.92 | 2.37 | 1.71 |
+| tt | 0 | 25.24 | 52.75 | 0.75 | 1.96 | 1.60 |
+| ss_cold | 0 | 22.31 | 47.59 | 1.31 | 3.72 | 2.70 |
+| ff_hot | 0 | 25.65 | 55.99 | 0.55 | 1.48 | 1.17 |
+| sf_cold | 0 | 22.32 | 46.94 | 1.11 | 3.53 | 3.03 |
+| fs_hot | 0 | 22.45 | 46.76 | 0.89 | 2.49 | 1.83 |
 
-Each time is the worst over every step of every judged conversion. The line has settled when it stays within 0.05 LSB of its value where the overdrive is read, 4.8 ns after the edge at 100 MHz. The first plate moves when the line first leaves a band of 0.05 LSB about its level at the edge, which holds the logic's and the drivers' delay. The slowest step is bit 3's, in which every active cell and DAC unit 8 switch at once, at every corner but tt, where bit 2's is 0.08 ns slower. At ss_cold the plates settle 2.55 ns after they first move, within the 3.5 ns that the plan budgets at 100 MHz, and the line has settled 1.15 ns before its overdrive is read. The gear runs also returned every code. Their smallest overdrives are 0.2 to 0.7 mV larger than those of the trapezoidal runs at 100 MHz, which read 24.76 mV at tt and 22.17 mV at ss_cold in the clean-clone CI run on commit dddf7be and the figures above at the other corners, so the ringing decides no code.
+Each time is the worst over every step of every judged conversion. The line has settled when it stays within 0.05 LSB of its value where the overdrive is read, 4.8 ns after the edge at 100 MHz. The first plate moves when the line first leaves a band of 0.05 LSB about its level at the edge, which holds the logic's and the drivers' delay. At ss_cold the plates settle 2.70 ns after they first move and at sf_cold 3.03 ns, within the 3.5 ns that the plan budgets at 100 MHz, and the line has settled at least 1.08 ns before its overdrive is read. On the line from its schematics the plates settled in 2.55 ns at ss_cold and 2.15 ns at sf_cold. At sf_cold the slowest step is bit 2's, in a conversion of count 0, and it keeps 0.47 ns of the budget. These runs do not separate the part of the slowdown that the drawn plate wiring adds. The gear runs also returned every code.
