@@ -651,8 +651,9 @@ for net, x in BUS_X.items():
     box(line, MET2, band_x - 0.07, BAND_TOP - 0.5, band_x + 0.07, low + 0.1)
 
 # Draw the replica units on one plate
-# Columns 1 and 2 share one bottom plate, so RL's units need no vias of their own. Column 2 has one row more
-# than column 1, as the DAC has one unit more than the cells.
+# Replica units have the line's unit size, orientation and pitch, so that RL follows CL's extraction over the
+# corners. Columns 1 and 2 share one bottom plate, so RL's units need no vias of their own. Column 2 has one
+# row more than column 1, as the DAC has one unit more than the cells.
 for column, rows in ((1, range(1, CELLS + 1)), (2, range(1, 17))):
     for row in rows:
         sx, sy = slot(column, row)
@@ -667,7 +668,8 @@ square(line, VIA2, RL_PLATE_X, 8.0, 0.2)
 box(line, MET2, RL_PLATE_X - 0.15, BAND_TOP, RL_PLATE_X + 0.15, 8.2)
 
 # Close the array's ends with dummies
-# The dummies of a row share one plate on VSS, and their top plates are tied to it, off CL and RL.
+# The dummies give the end units the same neighbours as the inner ones. The dummies of a row share one plate
+# on VSS, and their top plates are tied to it, off CL and RL.
 for row, columns in ((0, range(4)), (SLOT_ROWS - 1, range(4)), (CELLS + 1, range(2))):
     for column in columns:
         dummy(line, *slot(column, row))
