@@ -120,6 +120,12 @@ def trial_code(code, step):
     return (code >> (bit + 1) << (bit + 1)) | (1 << bit)
 
 
+def decision_times(edges, period, conversion, step):
+    """The rising edge that starts a decision's cycle, and the time 0.2 ns before the decision, where its overdrive is read."""
+    start = edges[conversion.start_edge + 1 + step]
+    return start, start + period / 2 - 0.2e-9
+
+
 def line_decisions(time, line, edges, period, judged, report):
     """Each judged decision's overdrive, and the line's LSB fitted over them.
 
@@ -128,8 +134,7 @@ def line_decisions(time, line, edges, period, judged, report):
     """
     for conversion in judged:
         for step in range(4):
-            start = edges[conversion.start_edge + 1 + step]
-            taken = start + period / 2 - 0.2e-9
+            start, taken = decision_times(edges, period, conversion, step)
             overdrive = float(value_at(time, line, [taken])[0])
             report.decisions.append(Decision(conversion.count, step, trial_code(conversion.code, step),
                                              overdrive * 1e3, start, taken))
@@ -263,7 +268,7 @@ def written_decisions(time, line, edges, period, report):
         if not twins:
             continue
         for step in range(4):
-            taken = [edges[c.start_edge + 1 + step] + period / 2 - 0.2e-9 for c in (conversion, twins[-1])]
+            taken = [decision_times(edges, period, c, step)[1] for c in (conversion, twins[-1])]
             written, quiet = value_at(time, line, taken)
             shifts.append(abs(float(written - quiet)) * 1e3)
     if shifts:

@@ -87,6 +87,10 @@ def group_of(net):
     return next((name for name, pattern in GROUPS if pattern.match(net)), None)
 
 
+def group_key(line, group):
+    return f"{line.lower()}_{group.replace(' ', '_').lower()}_ff"
+
+
 def figures(mims, capacitors):
     unit = mim_capacitance(UNIT_SIDE, UNIT_SIDE)
     result = {"unit_model_ff": unit * 1e15}
@@ -98,8 +102,7 @@ def figures(mims, capacitors):
         plates = {mim[1] for mim in own}
         wire = coupling(capacitors, name)
         mim_total = sum(mim_capacitance(w, l) for _, _, w, l in own)
-        lines[name] = {"mims": own, "plates": plates, "wire": wire, "mim": mim_total,
-                       "parasitic": sum(wire.values()), "total": mim_total + sum(wire.values())}
+        lines[name] = {"mims": own, "plates": plates, "wire": wire, "total": mim_total + sum(wire.values())}
         result[f"{name.lower()}_mims"] = len(own)
         result[f"{name.lower()}_mim_units"] = mim_total / unit
         result[f"{name.lower()}_wire_ff"] = sum(wire.values()) * 1e15
@@ -112,19 +115,14 @@ def figures(mims, capacitors):
         for group, _ in GROUPS:
             total = sum(value for other, value in lines[name]["wire"].items()
                         if group_of(other) == group and other not in lines[name]["plates"])
-            result[f"{name.lower()}_{group.replace(' ', '_').lower()}_ff"] = total * 1e15
-        result[f"{name.lower()}_write_nets_ff"] = sum(result[f"{name.lower()}_{group.replace(' ', '_').lower()}_ff"]
-                                                     for group in WRITE_GROUPS)
+            result[group_key(name, group)] = total * 1e15
+        result[f"{name.lower()}_write_nets_ff"] = sum(result[group_key(name, group)] for group in WRITE_GROUPS)
 
     # Add each cell unit's own fringe to its kit capacitance
-    tops = []
-    for top, bottom, width, length in lines["CL"]["mims"]:
-        if re.match(r"^xcell\d+_plate$", bottom):
-            fringe = lines["CL"]["wire"].get(bottom, 0.0)
-            tops.append((bottom, width, length, mim_capacitance(width, length) + fringe))
-    if len(tops) != 15:
-        raise ExtractionError(f"{len(tops)} cell units found on CL, not 15")
-    values = [value for *_, value in tops]
+    values = [mim_capacitance(width, length) + lines["CL"]["wire"].get(bottom, 0.0)
+              for _, bottom, width, length in lines["CL"]["mims"] if group_of(bottom) == "cell plates"]
+    if len(values) != 15:
+        raise ExtractionError(f"{len(values)} cell units found on CL, not 15")
     result["cell_unit_min_ff"] = min(values) * 1e15
     result["cell_unit_max_ff"] = max(values) * 1e15
     result["cell_unit_area_model_ff"] = 2 * UNIT_SIDE * UNIT_SIDE
