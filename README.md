@@ -49,7 +49,7 @@ The comparator and the compute line (the 15 cells, the DAC, the precharge and th
 | line_ct_units (own row, signoff/line.toml) | 36 units | 33.86 units (33.32 at tt, 32.84 at ss_cold) | ff_hot | model | line and comparator extracted |
 | line_replica_match (own row, signoff/line.toml) | 5% | 1.27%, RL over CL | tt | extraction | line extracted |
 
-That run built the shared steps and then ran `make` beside `make test`. It took 1685 s (28.1 minutes) on 8 cores with the machine to itself and 176.7 CPU minutes, which .ci/run counts over every process that it waited for. signoff/alkrest.toml took 1654 s, 1320 s in its rows and 333 s in its two faults, signoff/line.toml 239 s beside it and signoff/comparator.toml 93 s. signoff/line.toml alone on the same clone took 113 s. A second clean-clone run, on 0713f4d, whose changes after bafb80d are documents, pictures and the datasheet table's script, took 1752 s (29.2 minutes) and 185.6 CPU minutes with the same verdicts, so CI keeps under a minute of its 30 to spare. The bitcell fault runs in signoff/line.toml, because signoff shares a configuration's cores among its faults, and the offset fault's 30 samples now run four at a time. The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 22.1 mV at ss_cold, 21.9 mV at sf_cold, 22.2 mV at fs_hot, 25.4 mV at ff_hot and 21.0 mV at ss_cold and 100 MHz) and its CPU time (12.6 minutes at ss_cold and 13.9 at sf_cold, the slowest, beside the run's other benches). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The wake and PD pulse decks also put one every 50 ps where the headers turn on, because a coarser step there can flip a cell in the simulator alone (doc/design_notes.md, "Cells flipped by a coarse step in the PD pulse bench"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with only 0.14% to spare. The drawn DAC's plate wiring, 51 fF besides its units, charges from VDDL at every conversion and costs about 0.18 pJ, and the comparator steps that would win energy back raised the offset sigma over its budget (doc/design_notes.md, "Plate buses cost 0.29 pJ a conversion" and "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
+That run built the shared steps and then ran `make` beside `make test`. It took 1685 s (28.1 minutes) on 8 cores with the machine to itself and 176.7 CPU minutes, which .ci/run counts over every process that it waited for. signoff/alkrest.toml took 1654 s, 1320 s in its rows and 333 s in its two faults, signoff/line.toml 239 s beside it and signoff/comparator.toml 93 s. signoff/line.toml alone on the same clone took 113 s. A second clean-clone run, on 0713f4d, whose changes after bafb80d are documents, pictures and the datasheet table's script, took 1752 s (29.2 minutes) and 185.6 CPU minutes with the same verdicts. A third, on 558d2d8, which only shares a helper in the column and extraction scripts, also had the machine to itself and ended with the same verdicts, but took 1829 s (30.5 minutes), 29 s over the 30 minutes that CI allows, and 190.5 CPU minutes. Its rows took 1465 s against 1320 s in the first run. The column runs on the extracted line leave CI no time to spare, and the wall time is not yet within its limit on every run. The bitcell fault runs in signoff/line.toml, because signoff shares a configuration's cores among its faults, and the offset fault's 30 samples now run four at a time. The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 22.1 mV at ss_cold, 21.9 mV at sf_cold, 22.2 mV at fs_hot, 25.4 mV at ff_hot and 21.0 mV at ss_cold and 100 MHz) and its CPU time (12.6 minutes at ss_cold and 13.9 at sf_cold, the slowest, beside the run's other benches). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The wake and PD pulse decks also put one every 50 ps where the headers turn on, because a coarser step there can flip a cell in the simulator alone (doc/design_notes.md, "Cells flipped by a coarse step in the PD pulse bench"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with only 0.14% to spare. The drawn DAC's plate wiring, 51 fF besides its units, charges from VDDL at every conversion and costs about 0.18 pJ, and the comparator steps that would win energy back raised the offset sigma over its budget (doc/design_notes.md, "Plate buses cost 0.29 pJ a conversion" and "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
 
 `make margin` puts the half-LSB margin at 1.6 V together from measured terms. On the drawn line of commit bafb80d it keeps 5.37 mV to spare at ss_cold and 3.28 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, on the line from its schematics before it was drawn, and all 30 variants returned every code (doc/review_runs.md). It was not run again on the drawn line.
 
