@@ -100,7 +100,7 @@ set_false_path -hold -through [get_pins -of_objects [get_nets {decision[*]}] -fi
 
 # The capture latches are transparent only in the low half of cycle 0, where
 # half_low holds every act_on low.
-set_false_path -hold -through [get_pins -of_objects [get_nets {act_held_n[*]}] -filter "direction == output"] -to [get_ports {act_on[*]}]
+set_false_path -hold -through [get_pins -of_objects [get_nets {act_held[*]}] -filter "direction == output"] -to [get_ports {act_on[*]}]
 
 # released_late falls only through its reset, never at a clock edge, so it
 # cannot raise PRE at the falling edge.

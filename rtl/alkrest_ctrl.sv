@@ -161,33 +161,28 @@ module alkrest_ctrl (
         else     released_late <= released;
 
     // Sequencer
-    // The five states are a Johnson count with 100 skipped. Only the 110 to 000
-    // step changes two bits, and its intermediate states are unused, so the full
-    // three-bit decodes below cannot glitch.
+    // The five states are a Johnson count with 100 skipped, 000 001 011 111 110.
+    // Each decode reads only the bits that tell its state apart from the other
+    // four and from 100 and 010, which the 110 to 000 step can pass through, so
+    // every decode moves at most once on each step. Two-bit decodes charge fewer
+    // gate inputs on the state nets than the full three-bit ones.
     logic [2:0] state;
     logic [2:0] state_next;
 
-    always_comb
-        case (state)
-            3'b000:  state_next = 3'b001;
-            3'b001:  state_next = 3'b011;
-            3'b011:  state_next = 3'b111;
-            3'b111:  state_next = 3'b110;
-            default: state_next = 3'b000;
-        endcase
+    assign state_next = {state[1] & state[0], state[0], ~state[2]};
 
     always_ff @(posedge clk or negedge released)
         if (!released) state <= 3'b000;
         else           state <= state_next;
 
     // Cycle decodes
-    logic cycle0, cycle1, cycle2, cycle3;
+    logic cycle1, cycle2, cycle3, cycle4;
 
-    assign cycle0 = state == 3'b000;
-    assign cycle1 = state == 3'b001;
-    assign cycle2 = state == 3'b011;
-    assign cycle3 = state == 3'b111;
-    assign converting = ~cycle0;
+    assign cycle1 = state[0] & ~state[1];
+    assign cycle2 = state[1] & state[0] & ~state[2];
+    assign cycle3 = state[2] & state[0];
+    assign cycle4 = state[2] & ~state[0];
+    assign converting = state[0] | state[1];
 
     assign low_enable[TRIAL3] = cycle1;
     assign low_enable[TRIAL2] = cycle2;
@@ -224,24 +219,23 @@ module alkrest_ctrl (
 
     // Activation capture
     // The latches follow act in the low half of cycle 0 and close on the edge
-    // that starts cycle 1. They keep the inverse for the NOR output gates.
-    logic [14:0] act_held_n;
+    // that starts cycle 1.
+    logic [14:0] act_held;
 
 `ifdef SYNTHESIS
     for (genvar i = 0; i < 15; i++) begin : capture
-        sky130_fd_sc_hd__dlxbp_1 cell (
+        sky130_fd_sc_hd__dlxtp_1 cell (
             .D   (act_late[i]),
             .GATE(capture_open[i / 5]),
-            .Q   (),
-            .Q_N (act_held_n[i])
+            .Q   (act_held[i])
         );
     end
 `else
     always_latch
-        if (capture_open[0]) act_held_n = ~act_late;
+        if (capture_open[0]) act_held = act_late;
 `endif
 
-    assign act_on = ~(act_held_n | {15{half_low}});
+    assign act_on = act_held & ~{15{half_low}};
 
     // Decision latches
     // Each follows cmp in the low half of its trial cycle and holds the decision
@@ -261,7 +255,7 @@ module alkrest_ctrl (
     assign sar[3] = converting & (cycle1 | decision[3]);
     assign sar[2] = state[1] & (cycle2 | decision[2]);
     assign sar[1] = state[2] & (cycle3 | decision[1]);
-    assign sar[0] = state == 3'b110;
+    assign sar[0] = cycle4;
 
     // Write capture
     // hold takes WE in the low half before each edge, but its gate opens only
