@@ -31,11 +31,17 @@ bench/column_stimulus.inc bench/coupling_stimulus.inc bench/powerdown_stimulus.i
 # Whole column at typical and 50 MHz, with each conversion's code
 # The column simulates every drawn block from its extraction, so it needs every layout. The clock is
 # named, because the bench's 100 MHz row would otherwise add a second run at tt.
+# signoff sim exits non-zero when a row of the run misses its limit, and the energy row, which
+# signoff/pending lists, does. The target therefore prints the conversions whatever signoff sim
+# returned, and fails on a wrong code or a run that left no waveforms.
 COLUMN_FOLDER := build/column
 column: logic stimulus layout
 	rm -rf $(COLUMN_FOLDER)
-	signoff sim $(SIGNOFF_CONFIG) column --corner tt --at fclk_mhz=50 --out $(COLUMN_FOLDER)
-	$(PYTHON) -m alkrest.column $(COLUMN_FOLDER)/spec/column/tt_fclk_mhz_50.0 --vdd 1.8 --list
+	-signoff sim $(SIGNOFF_CONFIG) column --corner tt --at fclk_mhz=50 --out $(COLUMN_FOLDER)
+	$(PYTHON) -m alkrest.column $(COLUMN_FOLDER)/spec/column/tt_fclk_mhz_50.0 --vdd 1.8 --list \
+		> $(COLUMN_FOLDER)/conversions.txt
+	cat $(COLUMN_FOLDER)/conversions.txt
+	grep -q "^code_errors = 0$$" $(COLUMN_FOLDER)/conversions.txt
 
 # Measurement tests and the sign-off
 test: pytest signoff
@@ -46,8 +52,13 @@ pytest:
 # Run every configuration side by side, then print each one's verdict and wall time
 # Each line of a run's output is printed as it comes, after the configuration's name, and its
 # whole log is kept under build/signoff/logs.
+# Each run may start twice as many simulations as the machine has cores. signoff starts the rows in
+# the order of the limits file and divides its cores among a configuration's faults, so with one slot
+# a core the PD pulse and wake runs of signoff/alkrest.toml waited for the column runs, and the offset
+# fault's samples ran four at a time while the other cores stood idle.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_LOGS := build/signoff/logs
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 signoff: logic stimulus layout
 	@mkdir -p $(SIGNOFF_LOGS)
@@ -56,7 +67,7 @@ signoff: logic stimulus layout
 		rm -f $(SIGNOFF_LOGS)/$$name.status $(SIGNOFF_LOGS)/$$name.seconds; \
 		echo "signoff: starting $$config"; \
 		( start=$$(date +%s); \
-		  signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+		  signoff run -j $(SIGNOFF_JOBS) $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
 		  echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
 		  echo $$(( $$(date +%s) - start )) > $(SIGNOFF_LOGS)/$$name.seconds ) & \
 		tail -n +1 --pid=$$! -F $(SIGNOFF_LOGS)/$$name.log 2>/dev/null | sed -u "s|^|$$name: |" & \

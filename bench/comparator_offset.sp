@@ -60,10 +60,17 @@ Cwire_outn outn 0 6f
 Vdecision_steps decision_steps 0 pwl(0 0 1n 0 {1n+period/2+0.2n} 1m {1n+period/2+0.3n} 0m {1n+period/2+0.4n} 1m {1n+period/2+0.5n} 0m {1n+period/2+0.6n} 1m {1n+period/2+0.7n} 0m {1n+period/2+0.8n} 1m {1n+period/2+0.9n} 0m {1n+period/2+1.0n} 1m {1n+period/2+1.1n} 0m {1n+period/2+1.2n} 1m {1n+period/2+1.3n} 0m {1n+period/2+1.4n} 1m {1n+period/2+1.5n} 0m {1n+period} 0 r=1n)
 Rdecision_steps decision_steps 0 1meg
 
+* Stop level
+* The run stops once OUTP has flipped high, because the rest of the ramp decides nothing. The level
+* stays above the supply until a quarter period after the first evaluation, which must decide low.
+Vstop_level stop_level 0 pwl(0 {2*vdd} {first_evaluation+period/4} {2*vdd} {first_evaluation+period/4+edge} {0.75*vdd})
+Rstop_level stop_level 0 1meg
+
 .tran 0.1n {ramp_end+period/2}
 
 .control
-save v(vddc) v(clk) v(outp) v(plus_source) v(minus_source)
+save v(vddc) v(clk) v(outp) v(plus_source) v(minus_source) v(stop_level)
+stop when v(outp) > v(stop_level)
 run
 let half = v(vddc)[0] / 2
 

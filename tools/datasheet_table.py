@@ -12,15 +12,15 @@ END = "<!-- end of results table -->"
 
 # Source of each row's figure
 SOURCES = {
-    "codes_typical": "comparator and line extracted",
-    "codes_every_corner": "comparator and line extracted",
-    "codes_100mhz": "comparator and line extracted",
+    "codes_typical": "comparator, line and kit cells extracted",
+    "codes_every_corner": "comparator, line and kit cells extracted",
+    "codes_100mhz": "comparator, line and kit cells extracted",
     "offset_sigma": "extracted",
     "offset_sigma_stretch": "extracted",
     "comparator_delay": "extracted",
-    "energy": "comparator and line extracted",
-    "powerdown_current": "comparator and line extracted",
-    "wake_up": "comparator and line extracted",
+    "energy": "comparator, line and kit cells extracted",
+    "powerdown_current": "comparator, line and kit cells extracted",
+    "wake_up": "comparator, line and kit cells extracted",
     "model_lsb": "model against the extracted line and comparator",
     "logic_bench": "model with the RTL",
     "logic_reset": "model with the RTL",
@@ -29,9 +29,9 @@ SOURCES = {
     "flow_violations": "routed netlist",
     "logic_rtl_bench": "RTL",
     "model_codes": "model with measured parameters",
-    "pd_pulse_restart": "comparator and line extracted",
-    "pd_pulse_weights": "comparator and line extracted",
-    "pd_pulse_valid_codes": "comparator and line extracted",
+    "pd_pulse_restart": "comparator, line and kit cells extracted",
+    "pd_pulse_weights": "comparator, line and kit cells extracted",
+    "pd_pulse_valid_codes": "comparator, line and kit cells extracted",
     "line_ct_units": "line and comparator extracted",
     "line_replica_match": "line extracted",
 }
@@ -81,7 +81,8 @@ def table(rows, values, config_name):
                 continue
             worst = max(value for value, _ in found) if "max" in row else min(value for value, _ in found)
             unit = found[0][1]
-            cells.append(f"{worst:.5g}")
+            missed = ("max" in row and worst > row["max"]) or ("min" in row and worst < row["min"])
+            cells.append(f"{worst:.5g}, missed" if missed else f"{worst:.5g}")
         if not any(cells):
             continue
         lines.append(f"| {row['name']} | {limit_text(row)} | {unit} | " + " | ".join(cells)
