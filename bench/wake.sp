@@ -108,52 +108,60 @@ set early_value = 0
 set late_value = "$&late"
 set shift_value = "$&shift_found"
 
-* Find the phase at which power-good just misses a sampling edge
+* Find the phase at which power-good just misses a sampling edge, then release there
 * The synchroniser samples a clock-tree delay after the edge at the pin. Releasing two edges after
-* power-good is the late case, and the search narrows the phase where the late case begins.
-repeat 6
-  let phase = ($early_value + $late_value) / 2
-  let release = $cycles_value * $period_value + phase - $delay_value
-  let stop = release + $delay_value + 3 * $period_value
+* power-good is the late case. Runs 1 to 6 narrow the phase where the late case begins, and run 7
+* releases so that power-good rises at the earliest late phase found, the worst phase, and runs 20 ns
+* past the 300 ns wake-up limit. A nonzero release_shift moves run 7 from that phase, to compare the
+* two phases.
+set run_value = 1
+repeat 7
+  if $run_value < 7
+    let phase = ($early_value + $late_value) / 2
+    let release = $cycles_value * $period_value + phase - $delay_value
+    let stop = release + $delay_value + 3 * $period_value
+  else
+    echo "wake: late phase begins between $early_value and $late_value s after the edge"
+    let phase = $late_value + $shift_value
+    let release = $cycles_value * $period_value + phase - $delay_value
+    let stop = release + 320n
+  end
   set phase_value = "$&phase"
   set release_value = "$&release"
   set stop_value = "$&stop"
+
+  * Place a corner every 50 ps where the headers turn on
+  * The cells keep their weights through the turn-on, and a step of 0.5 ns or more there can land a
+  * cell in the other state in the simulator alone. ngspice has no step limit for part of a run, and
+  * a PWL corner is a breakpoint that no step may pass, so the corners run from the release to 5 ns
+  * after power-good rises. The measurement script checks the largest step there. Every run takes
+  * them, because the step there also moves power-good's edge by a few hundred picoseconds, which
+  * put the last run on the early side of the phase that searches without them had found.
+  let guard_count = ceil(($delay_value + 5n) / 50p)
+  let corners = vector(2 * guard_count)
+  let index = 0
+  while index < guard_count
+    let corners[2 * index] = release + index * 50p
+    let corners[2 * index + 1] = 1m * (index - 2 * floor(index / 2))
+    let index = index + 1
+  end
   alterparam trelease = $release_value
   reset
+  alter @vguard[pwl] = corners
   tran 0.5n $stop_value
-  meas tran first_fall when v(xdut.pre)=v(half) fall=1 from=$release_value
-  if first_fall > ($cycles_value + 2) * $period_value
-    set late_value = $phase_value
-  else
-    set early_value = $phase_value
+
+  * Keep the search's bounds
+  if $run_value < 7
+    meas tran first_fall when v(xdut.pre)=v(half) fall=1 from=$release_value
+    if first_fall > ($cycles_value + 2) * $period_value
+      set late_value = $phase_value
+    else
+      set early_value = $phase_value
+    end
   end
+  let next_run = $run_value + 1
+  set run_value = "$&next_run"
 end
-echo "wake: late phase begins between $early_value and $late_value s after the edge"
-
-* Release so that power-good rises at the earliest late phase found, the worst phase
-* A nonzero release_shift moves the release from that phase, to compare the two phases.
-let release = $cycles_value * $period_value + $late_value + $shift_value - $delay_value
-let stop = release + 420n
-set release_value = "$&release"
-set stop_value = "$&stop"
-
-* Place a corner every 50 ps where the headers turn on
-* The cells keep their weights through the turn-on, and a step of 0.5 ns or more there can land a
-* cell in the other state in the simulator alone. ngspice has no step limit for part of a run, and a
-* PWL corner is a breakpoint that no step may pass, so the corners run from the release to 5 ns
-* after power-good rises. The measurement script checks the largest step there.
-let guard_count = ceil(($delay_value + 5n) / 50p)
-let corners = vector(2 * guard_count)
-let index = 0
-while index < guard_count
-  let corners[2 * index] = release + index * 50p
-  let corners[2 * index + 1] = 1m * (index - 2 * floor(index / 2))
-  let index = index + 1
-end
-alterparam trelease = $release_value
-reset
-alter @vguard[pwl] = corners
-tran 0.5n $stop_value
 
 set wr_singlescale
 set wr_vecnames

@@ -334,3 +334,30 @@ The first record of writes during conversions compared each written conversion's
 ## Activation drivers in the drawn line's configuration
 
 The first clean-clone run of signoff/line.toml failed model_lsb and line_ct_units with "act_driver has no layout yet". A configuration of kind analog judges a row only on drawn blocks, and the model decks drove the line's ACTB inputs through the activation drivers, which are not drawn. The model decks now drive each ACTB as its activation's complement from a source through 1 kohm, as a driver would, and both configurations run the same decks.
+
+## Energy with the kit cells extracted
+
+The column bench first simulated the logic's kit cells and the comparator's latch loads from the kit's plain SPICE, whose transistors have no junction area and whose cells hold no wiring, and read 5.9913 pJ a conversion at tt. With every kit cell taken from the capacitance extraction of the kit's own layout (bench/kit_cells.toml), `signoff sim signoff/alkrest.toml column --corner tt` read 7.6172 pJ, VDDC 6.14 pJ and VDDL 1.35 pJ, over the 6 pJ limit. Copies of the two column decks with a 0 V source in each block's and each kit cell's VDDC supply, diagnostic decks and not project benches, split VDDC over the sweep as follows, in pJ a conversion.
+
+| Part | Plain netlists | Extracted |
+|---|---|---|
+| Comparator | 1.682 | 1.705 |
+| Sequencer flops (three dfrtp_1) | 0.542 | 1.065 |
+| Activation latches (fifteen dlxbp_1) | 0.443 | 0.795 |
+| Decision, code and flag latches | 0.349 | 0.634 |
+| Gates and delay cells of the logic | 1.180 | 1.595 |
+| Activation drivers, precharge drivers and CMPB loads | 0.332 | 0.346 |
+| VDDC in all | 4.529 | 6.140 |
+
+In decks of single extracted cells at tt, a dfrtp_1 takes 43 fJ for each clock cycle in which its data stays and 83 fJ for one in which it changes, against 17 fJ and 42 fJ on the plain netlist, and a latch takes 28 fJ for each opening of its gate, against 12 fJ. The three attempts below were each measured first on a logic-only deck at tt (the logic's netlist with every kit cell extracted, the activation drivers, 24 conversions of random row sets and random decisions from a source on CMP, VDDC energy a conversion over 16 of them), also a diagnostic deck.
+
+| Attempt | Change | Logic-only deck | Column at tt |
+|---|---|---|---|
+| 0 | Logic as it stood | 4.104 pJ | 7.6172 pJ |
+| 1 | Each sequencer flop a dfrtn_1 on its own low-half gate, opened only in the cycles at whose end its bit changes (taken back) | 4.097 pJ | not run |
+| 2 | Each cycle decode from the bits that tell its state apart, and the next state as the Johnson shift itself (kept) | 3.939 pJ | not run |
+| 3 | Attempt 2 with the activation latches as dlxtp_1, whose one output drives a nor2b gate, in place of dlxbp_1 (kept) | 3.891 pJ | 7.3289 pJ |
+
+In attempt 1 the flops took 0.71 pJ instead of 1.07 pJ, but each gate pulse into a flop's clock cost about 24 fJ and the enable decodes about as much again, so the logic saved 0.007 pJ. Attempt 3 keeps every code at tt, sf_cold and ss_cold, and the RTL, gate-level and logic benches, the reset test and the flow pass with it.
+
+The parts that every conversion of this design needs add up to about 4.7 pJ at tt: four comparator evaluations (1.70 pJ in the diagnostic column deck), the plates' charge from VDDL (1.29 pJ, of which a charge-redistribution calculation with Ct of 32 units gives 1.04 pJ to the units alone), the sequencer's three flops over five clock cycles with six bit changes (0.89 pJ from the single-cell figures), fifteen activation latch openings (0.42 pJ), eleven other latch openings (0.31 pJ) and the output loads on VDD (0.12 pJ). The 6 pJ limit would leave 1.3 pJ for everything else, the gates that open those latches, the activation delay cells, the decodes, the activation drivers and the precharge driver, which take 2.6 pJ after attempt 3. None of the three attempts came near halving that part, and the comparator's own attempts under its energy budget raised its offset over budget (Comparator energy against its offset). The energy row therefore stands in signoff/pending at 7.3289 pJ, missed.
