@@ -196,3 +196,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A CI run past its limit does not land.
      - ``make test`` starts the configurations side by side and prints each one's wall time. The bitcell fault stays on model_lsb, the offset fault on offset_sigma and the logic fault on logic_bench.
      - The clean-clone run of ``.ci/run`` on 4f42fe5 took 1927 s (32.1 minutes) and ended SIGNOFF PASS for both configurations. signoff/alkrest.toml took 1913 s, 1471 s of it in its rows and 441 s in its three faults, and signoff/comparator.toml 70 s beside it. For its first 18 minutes that run shared the machine with up to eight simulations of the clock-variant, crossing and review runs. A second clean-clone run, on f06663a, which changes only documents and the pending list's wording, had the machine to itself and took 1668 s (27.8 minutes), with signoff/alkrest.toml taking 1656 s and signoff/comparator.toml 60 s, both SIGNOFF PASS. The CPU minutes of those two runs were not measured. The clean-clone run on dddf7be, whose .ci/run builds the shared steps and then runs ``make`` beside ``make test`` and counts its own CPU time, had the machine to itself and took 1784 s (29.7 minutes), 16 s under the limit, and 161.2 CPU minutes. signoff/alkrest.toml took 1750 s, 1179 s in its rows and 570 s in its faults, and signoff/comparator.toml 83 s, both SIGNOFF PASS. The rows wait longest on the column at sf_cold (722 s), and the faults on the offset fault, whose 30 samples signoff runs two at a time while the other two faults end after 135 s. The clean-clone run on bafb80d, with the drawn line and its configuration, had the machine to itself and took 1685 s (28.1 minutes) and 176.7 CPU minutes. signoff/alkrest.toml took 1654 s, 1320 s in its rows and 333 s in its two faults, signoff/line.toml 239 s beside it and signoff/comparator.toml 93 s, all three SIGNOFF PASS. The bitcell fault moved to signoff/line.toml, because signoff divides a configuration's cores among its faults, and with two faults left the offset fault's 30 samples run four at a time. signoff/line.toml alone on the same clone took 113 s, under its 3 minutes. A second clean-clone run, on 0713f4d, whose changes after bafb80d are documents, pictures and the datasheet table's script, took 1752 s (29.2 minutes) and 185.6 CPU minutes with the same verdicts. A third, on 558d2d8, which only shares a helper in the column and extraction scripts, also had the machine to itself and ended with the same verdicts, but took 1829 s (30.5 minutes), 29 s over the 30 minutes that CI allows, and 190.5 CPU minutes. Its rows took 1465 s against 1320 s in the first run. The column runs on the extracted line leave CI no time to spare, and the wall time is not yet within its limit on every run.
+   * - 36
+     - Benches simulated the kit's plain cell netlists, without junctions or cell wiring.
+     - Energy read 1.6 pJ low.
+     - Every kit cell simulates its extraction (bench/kit_cells.toml).
+     - Column at tt reads 7.33 pJ against 6 pJ, missed, in signoff/pending.

@@ -251,7 +251,7 @@ def plot_energy(report, out):
     changes = np.array([report.sweep_changes[count] for count in counts])
     energy = np.array([report.sweep_totals[count] for count in counts])
     mean = report.energy_pj
-    low, high = min(4, math.floor(np.min(energy))), max(8, math.ceil(np.max(energy)))
+    low, high = min(4, math.floor(np.min(energy))), max(8, math.ceil(np.max(energy) + 0.5))
     step = max(1, math.ceil((high - low) / 8))
     plot = Plot("Energy a conversion at tt, 1.8 V, 27 C", "Activations changed from the conversion before",
                 "Energy (pJ)", (-0.5, 15.5), (low, high))

@@ -22,38 +22,38 @@ Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro b
 
 ## Results
 
-The comparator and the compute line (the 15 cells, the DAC, the precharge and the replica) are drawn (layout/comparator.py and layout/line.py, pictures below), and every bench of the three configurations simulates their capacitance extractions wherever it holds them. The other blocks (power control, activation, word-line and write drivers, output clamps and the synthesised logic) are simulated from their schematics. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit bafb80d, in which `signoff run` ended SIGNOFF PASS for signoff/alkrest.toml with its two planted faults caught, for signoff/comparator.toml and for signoff/line.toml with the bitcell fault caught. signoff/pending lists two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
+The comparator and the compute line (the 15 cells, the DAC, the precharge and the replica) are drawn (layout/comparator.py and layout/line.py, pictures below), and every bench of the three configurations simulates their capacitance extractions wherever it holds them. Every kit standard cell that a bench holds, those of the synthesised logic and the latches that load the comparator, is simulated from the capacitance extraction of the kit's own cell layout (bench/kit_cells.toml), because the kit's plain netlists give their transistors no junction area and hold none of the cells' wiring. The other blocks (power control, activation, word-line and write drivers, and output clamps) are simulated from their schematics. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit 46cdecd, in which `signoff run` ended SIGNOFF OPEN for signoff/alkrest.toml, whose energy row misses its limit and stands in signoff/pending, with its two planted faults caught, and SIGNOFF PASS for signoff/comparator.toml and for signoff/line.toml with the bitcell fault caught. signoff/pending also lists two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
-| codes_typical | 0 wrong codes | 0 | tt | column | comparator and line extracted, the rest from schematics |
-| codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column | comparator and line extracted, the rest from schematics |
-| codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column at 100 MHz | comparator and line extracted, the rest from schematics |
+| codes_typical | 0 wrong codes | 0 | tt | column | comparator, line and kit cells extracted, the rest from schematics |
+| codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column | comparator, line and kit cells extracted, the rest from schematics |
+| codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column at 100 MHz | comparator, line and kit cells extracted, the rest from schematics |
 | offset_sigma | 5 mV (stretch 3 mV) | 2.79 mV | tt, 30 samples | comparator_offset | comparator extracted |
-| comparator_delay | 2 ns | 1.49 ns (1.50 ns in signoff/comparator.toml) | ss_cold (1.00 ns at tt) | comparator_delay | comparator extracted |
-| energy | 6 pJ | 5.9913 pJ (largest conversion 6.65 pJ, VDDC 4.53, VDDL 1.34, VREF 0.0003) | tt | column | comparator and line extracted, the rest from schematics |
-| powerdown_current | 2 uA | 0.0375 uA with every weight kept | ff_hot | powerdown | comparator and line extracted, the rest from schematics |
-| wake_up | 300 ns | 245.9 ns | ss_cold (243.9 ns at tt) | wake | comparator and line extracted, the rest from schematics |
+| comparator_delay | 2 ns | 1.50 ns | ss_cold (1.01 ns at tt) | comparator_delay | comparator and its latch loads extracted |
+| energy | 6 pJ | 7.3289 pJ, missed (largest conversion 7.99 pJ, VDDC 5.92, VDDL 1.29, VREF 0.0004) | tt | column | comparator, line and kit cells extracted, the rest from schematics |
+| powerdown_current | 2 uA | 0.0387 uA with every weight kept | ff_hot | powerdown | comparator, line and kit cells extracted, the rest from schematics |
+| wake_up | 300 ns | 246.2 ns | ss_cold (243.9 ns at tt) | wake | comparator, line and kit cells extracted, the rest from schematics |
 | model_lsb | 3% | 0.39% (0.05% at tt) | fs_hot | model | model against the extracted line and comparator, in both signoff/alkrest.toml and signoff/line.toml |
 | logic_bench | 0 failed checks | 0 of 248528 over eight brackets | | logic | model with the RTL |
 | logic_reset | 0 unknown outputs | 0 | | logic | model with the RTL |
 | flow_setup_slack | 0 ns | 0 ns (a latch borrowing time) | slow and fast Liberty | flow | routed and simulated netlists |
-| flow_hold_slack | 0 ns | 0.065 ns | fast Liberty | flow | routed and simulated netlists |
+| flow_hold_slack | 0 ns | 0.062 ns | fast Liberty | flow | routed and simulated netlists |
 | flow_violations | 0 | 0 | | flow | routed |
 | logic_rtl_bench (own row) | 0 failed checks | 0 of 5687 | | logic_rtl | RTL |
 | model_codes (own row) | 0 wrong codes | 0 at each of the five corners | all | model | model with measured parameters |
-| pd_pulse_restart (own row) | 300 ns | 259.8 ns (249.2 ns at ff_hot) | ss_cold | pd_pulse, 0.1 ns pulse in the worst phase | comparator and line extracted, the rest from schematics |
-| pd_pulse_weights (own row) | every weight kept | kept | ss_cold and ff_hot | pd_pulse | comparator and line extracted, the rest from schematics |
-| pd_pulse_valid_codes (own row) | 0 wrong codes with VALID high | 0 | ss_cold and ff_hot | pd_pulse | comparator and line extracted, the rest from schematics |
+| pd_pulse_restart (own row) | 300 ns | 260.2 ns (249.4 ns at ff_hot) | ss_cold | pd_pulse, 0.1 ns pulse in the worst phase | comparator, line and kit cells extracted, the rest from schematics |
+| pd_pulse_weights (own row) | every weight kept | kept | ss_cold and ff_hot | pd_pulse | comparator, line and kit cells extracted, the rest from schematics |
+| pd_pulse_valid_codes (own row) | 0 wrong codes with VALID high | 0 | ss_cold and ff_hot | pd_pulse | comparator, line and kit cells extracted, the rest from schematics |
 | line drc and lvs (signoff/line.toml) | clean in Magic and KLayout, matched by netgen | clean, matched | | | line layout |
 | line_ct_units (own row, signoff/line.toml) | 36 units | 33.86 units (33.32 at tt, 32.84 at ss_cold) | ff_hot | model | line and comparator extracted |
 | line_replica_match (own row, signoff/line.toml) | 5% | 1.27%, RL over CL | tt | extraction | line extracted |
 
-That run built the shared steps and then ran `make` beside `make test`. It took 1685 s (28.1 minutes) on 8 cores with the machine to itself and 176.7 CPU minutes, which .ci/run counts over every process that it waited for. signoff/alkrest.toml took 1654 s, 1320 s in its rows and 333 s in its two faults, signoff/line.toml 239 s beside it and signoff/comparator.toml 93 s. signoff/line.toml alone on the same clone took 113 s. A second clean-clone run, on 0713f4d, whose changes after bafb80d are documents, pictures and the datasheet table's script, took 1752 s (29.2 minutes) and 185.6 CPU minutes with the same verdicts. A third, on 558d2d8, which only shares a helper in the column and extraction scripts, also had the machine to itself and ended with the same verdicts, but took 1829 s (30.5 minutes), 29 s over the 30 minutes that CI allows, and 190.5 CPU minutes. Its rows took 1465 s against 1320 s in the first run. The column runs on the extracted line leave CI no time to spare, and the wall time is not yet within its limit on every run. The bitcell fault runs in signoff/line.toml, because signoff shares a configuration's cores among its faults, and the offset fault's 30 samples now run four at a time. The column bench also prints the smallest line overdrive just before a decision (24.2 mV at tt, 22.1 mV at ss_cold, 21.9 mV at sf_cold, 22.2 mV at fs_hot, 25.4 mV at ff_hot and 21.0 mV at ss_cold and 100 MHz) and its CPU time (12.6 minutes at ss_cold and 13.9 at sf_cold, the slowest, beside the run's other benches). The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The wake and PD pulse decks also put one every 50 ps where the headers turn on, because a coarser step there can flip a cell in the simulator alone (doc/design_notes.md, "Cells flipped by a coarse step in the PD pulse bench"). The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted. It meets the 6 pJ limit with only 0.14% to spare. The drawn DAC's plate wiring, 51 fF besides its units, charges from VDDL at every conversion and costs about 0.18 pJ, and the comparator steps that would win energy back raised the offset sigma over its budget (doc/design_notes.md, "Plate buses cost 0.29 pJ a conversion" and "Comparator energy against its offset"). The comparator takes 434.0 fJ an evaluation at tt (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
+That run built every step from source and then ran `make test`, which starts the three configurations side by side with two simulation slots a core. It took 1624 s (27.1 minutes) on 8 cores with the machine to itself and 203.3 CPU minutes, which .ci/run counts over every process that it waited for. signoff/alkrest.toml took 1590 s, 1473 s in its rows and 117 s in its two faults, and signoff/line.toml 434 s and signoff/comparator.toml 152 s beside it. The column runs are the longest, and on the loaded machine each took 21.9 to 23.4 CPU minutes, about twice their time alone. The bitcell fault runs in signoff/line.toml, because signoff shares a configuration's cores among its faults. The column bench also prints the smallest line overdrive just before a decision (25.1 mV at tt, 22.2 mV at ss_cold, 22.1 mV at sf_cold, 22.3 mV at fs_hot, 25.6 mV at ff_hot and 22.0 mV at ss_cold and 100 MHz) and its CPU time. The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The wake and PD pulse decks also put one every 50 ps where the headers turn on, because a coarser step there can flip a cell in the simulator alone (doc/design_notes.md, "Cells flipped by a coarse step in the PD pulse bench"). The offset deck stops each sample once OUTP has flipped, because the rest of its ramp decides nothing. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted, and it misses the 6 pJ limit by 22%. On a logic-only deck the logic's extracted kit cells take 3.79 pJ a conversion, most of it in the sequencer's three flops, which are clocked every cycle, and in the fifteen activation latches, which open every conversion. Three attempts on the logic won back 0.29 pJ, and the parts that every conversion needs take about 4.7 pJ on their own, so the row stands in signoff/pending with its best figure (doc/design_notes.md, "Energy with the kit cells extracted"). The comparator takes 447.0 fJ an evaluation at tt with its latch loads extracted (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
 
-`make margin` puts the half-LSB margin at 1.6 V together from measured terms. On the drawn line of commit bafb80d it keeps 5.37 mV to spare at ss_cold and 3.28 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, on the line from its schematics before it was drawn, and all 30 variants returned every code (doc/review_runs.md). It was not run again on the drawn line.
+`make margin` puts the half-LSB margin at 1.6 V together from measured terms. On the drawn line of commit bafb80d it keeps 5.37 mV to spare at ss_cold and 3.28 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, on the line from its schematics before it was drawn, and all 30 variants returned every code (doc/review_runs.md). It was not run again on the drawn line. Neither target was run again once the kit cells were simulated from their extractions.
 
-Each block's shortest bench was also run at the crossings of the specification's ranges on the extractions of the comparator and the line of commit 546fb36, and every figure met its limit (doc/crossings.md). The design review's longer runs (wake phases, PD pulses, a clock stop, plate and precharge settling, writes during conversions, clock-path variants, the column at 100 MHz) are in doc/review_runs.md, each with the commit whose line it ran. With idle rows written during conversions, the column at tt returned all ten written conversions with right codes, and the lines' overdrive moved by 0.0031 LSB against quiet twins, under the 0.05 LSB that the plan allows (`make review-coupling`, gear integrator). At 100 MHz the drawn line returns every code at all five corners, at tt and ss_cold in CI and at sf_cold, ff_hot and fs_hot with `make review-100mhz` on commit bafb80d, and with the gear integrator its plates settle to 0.05 LSB within 3.03 ns of their first move (sf_cold), against the plan's 3.5 ns. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
+Each block's shortest bench was also run at the crossings of the specification's ranges on the extractions of the comparator and the line of commit 546fb36, and every figure met its limit (doc/crossings.md). The design review's longer runs (wake phases, PD pulses, a clock stop, plate and precharge settling, writes during conversions, clock-path variants, the column at 100 MHz) are in doc/review_runs.md, each with the commit whose line it ran. With idle rows written during conversions, the column at tt returned all ten written conversions with right codes, and the lines' overdrive moved by 0.0031 LSB against quiet twins, under the 0.05 LSB that the plan allows (`make review-coupling`, gear integrator). At 100 MHz the drawn line returns every code at all five corners, at tt and ss_cold in CI and at sf_cold, ff_hot and fs_hot with `make review-100mhz` on commit bafb80d, and with the gear integrator its plates settle to 0.05 LSB within 3.03 ns of their first move (sf_cold), against the plan's 3.5 ns. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. These records were made with the kit's plain cell netlists and were not run again with the kit cells extracted. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
 
 ## Comparator layout
 
@@ -121,9 +121,9 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, draws every drawn block's layout, and runs the whole column at typical and 50 MHz, printing each conversion's count and code. signoff prints every row of the column bench for that one run, codes_100mhz among them, and only `make test` runs that row at 100 MHz |
+| `make` | Builds the gm/ID tables, synthesises the logic to kit cells and writes its SPICE netlist, writes the bench stimulus, draws every drawn block's layout, and runs the whole column at typical and 50 MHz, printing each conversion's count and code. signoff prints every row of the column bench for that one run, codes_100mhz among them, and only `make test` runs that row at 100 MHz. The target fails on a wrong code, and not on the energy row, which signoff/pending lists |
 | `make layout` | Draws the comparator and the compute line with layout/comparator.py and layout/line.py into build/gds |
-| `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ side by side, printing each run's output as it comes and, at the end, each one's verdict and wall time |
+| `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ side by side, each with two simulation slots a core, printing each run's output as it comes and, at the end, each one's verdict and wall time |
 | `make review` | Runs the design review's block benches (precharge settling, cell leakage and writes, power control at every corner, the comparator noise estimate, the logic power report) |
 | `make review-runs` | Runs the design review's longer records (wake phases, PD pulses, clock stop, plate settling, the column at 100 MHz), whose results doc/review_runs.md keeps |
 | `make review-coupling` | Runs the whole column at tt with the gear integrator while idle rows are written during conversions, and prints the written conversions' codes and the lines' shift against quiet twins |
@@ -140,7 +140,7 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 | `make datasheet-runs` | Runs the comparator's delay against overdrive for the datasheet |
 | `make datasheet-plots` | Draws the datasheet's curves into doc/ from a whole signoff run and the delay sweep (needs ImageMagick) |
 
-`.ci/run` installs what the build uses, builds the steps that `make` and `make test` share, then runs the two commands side by side and fails if either fails. It prints `signoff/pending` and, last, its wall time and the CPU time of every process that it started.
+`.ci/run` installs what the build uses, builds everything from source (`make tables logic stimulus layout`) and runs `make test`, and fails if either fails. It leaves out the column run of a plain `make`, which repeats the column bench of signoff/alkrest.toml at tt. It prints `signoff/pending` and, last, its wall time and the CPU time of every process that it started.
 
 ## Ports
 
@@ -176,7 +176,7 @@ After bit k has been tried, CL = VREF + (N - D + 1/2) LSB, where N is the count,
 | circuit/ | One hand-written SPICE subcircuit a block, and the column top |
 | rtl/, tb/, flow/ | Control logic, its Icarus benches, its synthesis and power scripts, and the stock flow's script and constraints |
 | model/ | Real-number model of the column and the make targets of its records |
-| bench/ | ngspice benches (the stimulus files are written by tools/column_stimulus.py), and bench/crossings.toml with the crossing corners and the review benches that CI does not run |
+| bench/ | ngspice benches (the stimulus files are written by tools/column_stimulus.py), bench/kit_cells.toml with the kit cells that every configuration holding them simulates from their extractions, and bench/crossings.toml with the crossing corners and the review benches that CI does not run |
 | signoff/ | The locked limits, the three sign-off configurations (the column, the drawn comparator and the drawn line) and the pending list |
 | layout/ | The comparator's and the compute line's gdstk layout scripts and their picture script |
 | alkrest/, tests/ | Python measurement code and its pytest cases |
