@@ -201,3 +201,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Energy read 1.6 pJ low.
      - Every kit cell simulates its extraction (bench/kit_cells.toml).
      - Column at tt reads 7.33 pJ against 6 pJ, missed, in signoff/pending.
+   * - 37
+     - Documents said any PD pulse resets the logic, and named no clock edge for the delay or output load for the energy.
+     - Misleads a user.
+     - Each statement names its condition.
+     - README and datasheet text only.

@@ -30,8 +30,8 @@ The comparator and the compute line (the 15 cells, the DAC, the precharge and th
 | codes_every_corner | 0 wrong codes | 0 at each of the five corners | all | column | comparator, line and kit cells extracted, the rest from schematics |
 | codes_100mhz (stretch) | 0 wrong codes | 0 | tt and ss_cold | column at 100 MHz | comparator, line and kit cells extracted, the rest from schematics |
 | offset_sigma | 5 mV (stretch 3 mV) | 2.79 mV | tt, 30 samples | comparator_offset | comparator extracted |
-| comparator_delay | 2 ns | 1.50 ns | ss_cold (1.01 ns at tt) | comparator_delay | comparator and its latch loads extracted |
-| energy | 6 pJ | 7.3289 pJ, missed (largest conversion 7.99 pJ, VDDC 5.92, VDDL 1.29, VREF 0.0004) | tt | column | comparator, line and kit cells extracted, the rest from schematics |
+| comparator_delay | 2 ns | 1.50 ns with a 100 ps CLK edge at the pin, which a slower clock edge lengthens | ss_cold (1.01 ns at tt) | comparator_delay | comparator and its latch loads extracted |
+| energy | 6 pJ | 7.3289 pJ, missed, with 20 fF on each of CODE[3:0] and VALID (largest conversion 7.99 pJ, VDDC 5.92, VDDL 1.29, VREF 0.0004) | tt | column | comparator, line and kit cells extracted, the rest from schematics |
 | powerdown_current | 2 uA | 0.0387 uA with every weight kept | ff_hot | powerdown | comparator, line and kit cells extracted, the rest from schematics |
 | wake_up | 300 ns | 246.2 ns | ss_cold (243.9 ns at tt) | wake | comparator, line and kit cells extracted, the rest from schematics |
 | model_lsb | 3% | 0.39% (0.05% at tt) | fs_hot | model | model against the extracted line and comparator, in both signoff/alkrest.toml and signoff/line.toml |
@@ -53,7 +53,7 @@ That run built every step from source and then ran `make test`, which starts the
 
 `make margin` puts the half-LSB margin at 1.6 V together from measured terms. On the drawn line of commit bafb80d it keeps 5.37 mV to spare at ss_cold and 3.28 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, on the line from its schematics before it was drawn, and all 30 variants returned every code (doc/review_runs.md). It was not run again on the drawn line. Neither target was run again once the kit cells were simulated from their extractions.
 
-Each block's shortest bench was also run at the crossings of the specification's ranges on the extractions of the comparator and the line of commit 546fb36, and every figure met its limit (doc/crossings.md). The design review's longer runs (wake phases, PD pulses, a clock stop, plate and precharge settling, writes during conversions, clock-path variants, the column at 100 MHz) are in doc/review_runs.md, each with the commit whose line it ran. With idle rows written during conversions, the column at tt returned all ten written conversions with right codes, and the lines' overdrive moved by 0.0031 LSB against quiet twins, under the 0.05 LSB that the plan allows (`make review-coupling`, gear integrator). At 100 MHz the drawn line returns every code at all five corners, at tt and ss_cold in CI and at sf_cold, ff_hot and fs_hot with `make review-100mhz` on commit bafb80d, and with the gear integrator its plates settle to 0.05 LSB within 3.03 ns of their first move (sf_cold), against the plan's 3.5 ns. After a PD pulse of 0.1 to 3 ns power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. These records were made with the kit's plain cell netlists and were not run again with the kit cells extracted. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
+Each block's shortest bench was also run at the crossings of the specification's ranges on the extractions of the comparator and the line of commit 546fb36, and every figure met its limit (doc/crossings.md). The design review's longer runs (wake phases, PD pulses, a clock stop, plate and precharge settling, writes during conversions, clock-path variants, the column at 100 MHz) are in doc/review_runs.md, each with the commit whose line it ran. With idle rows written during conversions, the column at tt returned all ten written conversions with right codes, and the lines' overdrive moved by 0.0031 LSB against quiet twins, under the 0.05 LSB that the plan allows (`make review-coupling`, gear integrator). At 100 MHz the drawn line returns every code at all five corners, at tt and ss_cold in CI and at sf_cold, ff_hot and fs_hot with `make review-100mhz` on commit bafb80d, and with the gear integrator its plates settle to 0.05 LSB within 3.03 ns of their first move (sf_cold), against the plan's 3.5 ns. After a PD pulse of 0.1 to 3 ns that reaches VDD at the pin, power-good stays low 8.1 to 18.5 ns over every corner and crossing, and VALID returns with a right code within 260 ns. These records were made with the kit's plain cell netlists and were not run again with the kit cells extracted. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The wake-up row covers the power-up of the periphery.
 
 ## Comparator layout
 
@@ -149,7 +149,7 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 | ACT[14:0] | input | VDDC | Activations, captured at the rising edge that starts cycle 1 |
 | WE, WADDR[3:0], WDATA | input | VDDC | Weight write port, synchronous to CLK. Every cycle with WE high at a rising edge writes one row (0 to 14) in the low half of the next cycle. Address 15 writes nothing. Writes are ignored from PD assertion until VALID first rises after release, including a write sampled on that edge |
 | CLK | input | VDDC | 50 MHz clock (100 MHz stretch) |
-| PD | input | VDD | Power-down, active high, asynchronous. Any PD pulse holds power-good low for at least 2 ns and at most 55 ns, which resets the whole logic, and the column then restarts as after a release |
+| PD | input | VDD | Power-down, active high, asynchronous. A PD pulse that reaches VDD at the pin, even for 0.1 ns, holds power-good low for at least 2 ns and at most 55 ns, which resets the whole logic, and the column then restarts as after a release. A shorter pulse that does not reach VDD may be ignored, and the column then keeps converting without a restart |
 | VREF | analog input | none | 1.0 V common-mode reference |
 | CODE[3:0] | output | VDD clamp | Count of rows whose activation and weight are both one, updated at the edge that starts cycle 0 |
 | VALID | output | VDD clamp | High while CODE is right for its conversion. Low for the first conversion after release and for a conversion during whose cycles 1 to 4 a row was written |

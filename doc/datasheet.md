@@ -33,7 +33,7 @@ Each cell drives the bottom plate of a 2.5 um by 2.5 um MIM unit through an AND 
 | CLK | input | VDDC | 50 MHz clock (100 MHz stretch) |
 | PD | input | VDD | Power-down, active high, asynchronous |
 | VREF | analog input | none | 1.0 V common-mode reference |
-| CODE[3:0] | output | VDD clamp | Count of rows whose activation and weight are both one |
+| CODE[3:0] | output | VDD clamp | Count of rows whose activation and weight are both one. The energy figure holds with 20 fF on each of CODE[3:0] and VALID |
 | VALID | output | VDD clamp | High while CODE is right for its conversion |
 | VDD, VSS | supply | | 1.6 V to 1.95 V |
 
@@ -57,7 +57,7 @@ Every cycle with WE high at a rising edge writes WDATA into row WADDR in the low
 
 ## Power-down and wake-up
 
-PD high turns both header stages off at once and drops power-good. CODE and VALID are clamped low, every word line is clamped low and the logic is held in reset, while the cells keep their weights on VDD. The clock may keep running in power-down. A write cut short by PD leaves its row undefined, so you must write that row again. Any PD pulse, however short, holds power-good low for at least 2 ns and at most 55 ns, so the logic is reset as a whole. The power control bench measures 8.1 to 18.5 ns after pulses of 0.1 to 3 ns over the corners and the crossings of the supply and temperature ranges (`signoff sim bench/crossings.toml power_control --corner CORNER`). A pulse counts as a release, so VALID returns with a right code within the 300 ns wake-up time after it. After a 0.1 ns pulse in the worst phase it returns 260.2 ns after the pulse at ss_cold and 249.4 ns at ff_hot (`signoff sim signoff/alkrest.toml pd_pulse --corner CORNER`), with every weight kept.
+PD high turns both header stages off at once and drops power-good. CODE and VALID are clamped low, every word line is clamped low and the logic is held in reset, while the cells keep their weights on VDD. The clock may keep running in power-down. A write cut short by PD leaves its row undefined, so you must write that row again. A PD pulse that reaches VDD at the pin, even for 0.1 ns, holds power-good low for at least 2 ns and at most 55 ns, so the logic is reset as a whole. A shorter pulse that does not reach VDD may be ignored, and the column then keeps converting without a restart. The power control bench measures 8.1 to 18.5 ns after pulses of 0.1 to 3 ns that reach VDD at the pin over the corners and the crossings of the supply and temperature ranges (`signoff sim bench/crossings.toml power_control --corner CORNER`). A pulse that resets the logic counts as a release, so VALID returns with a right code within the 300 ns wake-up time after it. After a 0.1 ns pulse in the worst phase it returns 260.2 ns after the pulse at ss_cold and 249.4 ns at ff_hot (`signoff sim signoff/alkrest.toml pd_pulse --corner CORNER`), with every weight kept.
 
 After release the stage 1 headers charge the switched rails with a limited inrush. Power-good rises once VDDC passes about 80% of VDD, and the logic leaves reset at the second rising edge after power-good. The first conversion is held invalid while the rails settle, and VALID rises with the code of the second.
 
@@ -71,7 +71,7 @@ After release the stage 1 headers charge the switched rails with a limited inrus
 
 ## Timing
 
-ACT and the write port are sampled at rising edges of CLK. A CPU's flops may change them right after the sampling edge, because every input passes through a kit delay cell ahead of its capture latch or flop. A new value must arrive within 5 ns of the rising edge that launches it. CODE and VALID leave the logic 0.43 ns (fast) to 1.46 ns (slow) after the rising edge that starts cycle 0 and then pass the output clamps. PD is asynchronous.
+ACT and the write port are sampled at rising edges of CLK. A CPU's flops may change them right after the sampling edge, because every input passes through a kit delay cell ahead of its capture latch or flop. A new value must arrive within 5 ns of the rising edge that launches it. CODE and VALID leave the logic 0.43 ns (fast) to 1.46 ns (slow) after the rising edge that starts cycle 0 and then pass the output clamps, whose delay these figures leave out and which grows with the load on the pin. PD is asynchronous.
 
 | Parameter | Min | Max | Unit | Condition |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ ACT and the write port are sampled at rising edges of CLK. A CPU's flops may cha
 | Input hold after the sampling edge (ACT, WE, WADDR, WDATA) | 0 | | ns | Flow constraint, met at both Liberty corners |
 | Input valid after the preceding rising edge | | 5 | ns | Flow constraint, met at both Liberty corners |
 | CLK to CODE and VALID at the logic's outputs | 0.43 | 1.46 | ns | OpenSTA on the simulated netlist, ff_100C_1v95 and ss_n40C_1v60, 5% derate |
-| Comparator delay after the falling edge | 0.81 | 1.50 | ns | Minimum at ff_hot, maximum at ss_cold, both with 10 mV overdrive, extracted |
+| Comparator delay after the falling edge | 0.81 | 1.50 | ns | Minimum at ff_hot, maximum at ss_cold, both with 10 mV overdrive and a 100 ps CLK edge at the pin, extracted. A slower clock edge adds to the delay |
 
 The column converts at 100 MHz, the stretch clock, with every code right at each of the five corners on the drawn line. The clean-clone CI run on commit 46cdecd ran it at tt and ss_cold (row codes_100mhz), and `make review-100mhz` on commit bafb80d, with the kit's plain cell netlists, ran it at sf_cold, ff_hot and fs_hot. Runs of the same bench with the gear integrator at all five corners show that the plates settle to 0.05 LSB within 3.03 ns of their first move, at sf_cold, and that the line has settled at least 1.08 ns before each decision (Design review runs, "Column at 100 MHz").
 
@@ -101,7 +101,7 @@ CU, CT, OFFSET and DELAY_NS come from the model bench of the clean-clone CI run 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit 46cdecd. `signoff run` ended SIGNOFF OPEN for signoff/alkrest.toml, whose energy row is missed and stands in signoff/pending, and SIGNOFF PASS for signoff/comparator.toml and signoff/line.toml, and the last column says which configuration gave each row. The comparator, the compute line and every kit standard cell (the logic's and the comparator's latch loads) are simulated from their extractions, and the other blocks from their schematics. A missed figure is marked as missed. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt.
+The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit 46cdecd. `signoff run` ended SIGNOFF OPEN for signoff/alkrest.toml, whose energy row is missed and stands in signoff/pending, and SIGNOFF PASS for signoff/comparator.toml and signoff/line.toml, and the last column says which configuration gave each row. The comparator, the compute line and every kit standard cell (the logic's and the comparator's latch loads) are simulated from their extractions, and the other blocks from their schematics. A missed figure is marked as missed. The energy row holds with 20 fF on each of CODE[3:0] and VALID, which the output clamps charge from VDD, so a larger load on those pins adds to it. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt.
 
 <!-- results table: written by tools/datasheet_table.py -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Configuration |
@@ -168,4 +168,4 @@ The compute line's layout, 22.9 um by 91.8 um, drawn by layout/line.py: the cell
 
 A conversion holds its line on floating capacitors, so keep CLK running while the column is awake. A clock held low for 10 us at ff_hot in the middle of a conversion moved CL minus RL by 0.418 mV, and every code after it was right (Design review runs, "Clock stop with PD low"). A straight-line extrapolation of that drift, an estimate and not a run, reaches half an LSB after about 0.6 ms, so do not stop the clock for more than 60 us with PD low.
 
-The energy a conversion at tt is 7.33 pJ, which misses the 6 pJ limit of the specification, so budget the macro's supply from that figure (73 uW at 50 MHz, one conversion every 100 ns). The logic's kit cells take about 3.8 pJ of it, most of that in the sequencer's flops, which are clocked every cycle, and in the activation latches, which open every conversion. The parts that every conversion needs take about 4.7 pJ on their own, and the logic changes that were tried won back 0.29 pJ (doc/design_notes.md, "Energy with the kit cells extracted"). The comparator's offset sigma over its 30 fixed-seed samples is 2.79 mV, over the 2.75 mV that the design budgets, and the half-LSB margin at 1.6 V on the drawn line still keeps 3.28 mV to spare at sf_cold (`make margin` on commit bafb80d, with the kit's plain cell netlists). signoff/pending lists the energy row and both design targets, and doc/design_notes.md records the attempts.
+The energy a conversion at tt is 7.33 pJ with 20 fF on each of CODE[3:0] and VALID, which misses the 6 pJ limit of the specification, so budget the macro's supply from that figure (73 uW at 50 MHz, one conversion every 100 ns). The logic's kit cells take about 3.8 pJ of it, most of that in the sequencer's flops, which are clocked every cycle, and in the activation latches, which open every conversion. The parts that every conversion needs take about 4.7 pJ on their own, and the logic changes that were tried won back 0.29 pJ (doc/design_notes.md, "Energy with the kit cells extracted"). The comparator's offset sigma over its 30 fixed-seed samples is 2.79 mV, over the 2.75 mV that the design budgets, and the half-LSB margin at 1.6 V on the drawn line still keeps 3.28 mV to spare at sf_cold (`make margin` on commit bafb80d, with the kit's plain cell netlists). signoff/pending lists the energy row and both design targets, and doc/design_notes.md records the attempts.
