@@ -118,14 +118,14 @@ set run_value = 1
 repeat 7
   if $run_value < 7
     let phase = ($early_value + $late_value) / 2
-    let release = $cycles_value * $period_value + phase - $delay_value
-    let stop = release + $delay_value + 3 * $period_value
+    let length = $delay_value + 3 * $period_value
   else
     echo "wake: late phase begins between $early_value and $late_value s after the edge"
     let phase = $late_value + $shift_value
-    let release = $cycles_value * $period_value + phase - $delay_value
-    let stop = release + 320n
+    let length = 320n
   end
+  let release = $cycles_value * $period_value + phase - $delay_value
+  let stop = release + length
   set phase_value = "$&phase"
   set release_value = "$&release"
   set stop_value = "$&stop"
