@@ -361,3 +361,11 @@ In decks of single extracted cells at tt, a dfrtp_1 takes 43 fJ for each clock c
 In attempt 1 the flops took 0.71 pJ instead of 1.07 pJ, but each gate pulse into a flop's clock cost about 24 fJ and the enable decodes about as much again, so the logic saved 0.007 pJ. Attempt 3 keeps every code at tt, sf_cold and ss_cold, and the RTL, gate-level and logic benches, the reset test and the flow pass with it.
 
 The parts that every conversion of this design needs add up to about 4.7 pJ at tt: four comparator evaluations (1.70 pJ in the diagnostic column deck), the plates' charge from VDDL (1.29 pJ, of which a charge-redistribution calculation with Ct of 32 units gives 1.04 pJ to the units alone), the sequencer's three flops over five clock cycles with six bit changes (0.89 pJ from the single-cell figures), fifteen activation latch openings (0.42 pJ), eleven other latch openings (0.31 pJ) and the output loads on VDD (0.12 pJ). The 6 pJ limit would leave 1.3 pJ for everything else, the gates that open those latches, the activation delay cells, the decodes, the activation drivers and the precharge driver, which take 2.6 pJ after attempt 3. None of the three attempts came near halving that part, and the comparator's own attempts under its energy budget raised its offset over budget (Comparator energy against its offset). The energy row therefore stands in signoff/pending at 7.3289 pJ, missed.
+
+## Wake bench released on the early phase
+
+With the kit cells extracted, the wake bench read 226.4 ns at ss_cold and 225.5 ns at sf_cold, one clock period under the 246 ns of the worst phase. Its search runs took the solver's 0.5 ns steps where the headers turn on, and its last run 50 ps corners there, which moved power-good's edge by a few hundred picoseconds and put the last run on the early side of the phase that the search had found. Every run of the search now takes the same corners, and the bench reads 246.24 ns at ss_cold and 245.36 ns at sf_cold.
+
+## CI over its limit with the kit cells extracted
+
+The first clean-clone run of `.ci/run` with the kit cells extracted took 2244 s against 30 minutes. signoff starts the rows in the order of the limits file and divides a configuration's cores among its faults, so the PD pulse and wake runs started only after the seven column runs, and the offset fault's 30 samples ran four at a time on an otherwise idle machine. `make test` now gives each configuration two simulation slots a core, the offset deck stops once OUTP has flipped, and CI leaves out the plain make's repeat of the column at tt. The run on 46cdecd took 1624 s and the one on a0f14c4 1706 s.
