@@ -56,12 +56,15 @@ Cwire_outn outn 0 6f
 
 * Decision time steps
 * Put a breakpoint every 100 ps from 0.2 ns to 1.5 ns after each falling edge, which holds the
-* step under about 50 ps while the comparator regenerates. The 0.1 ns print step alone let the
+* step under about 50 ps while the comparator regenerates. A 0.1 ns step limit alone let the
 * solver take steps that moved the trip point by millivolts at sf_cold.
 Vdecision_steps decision_steps 0 pwl(0 0 1n 0 {1n+period/2+0.2n} 1m {1n+period/2+0.3n} 0m {1n+period/2+0.4n} 1m {1n+period/2+0.5n} 0m {1n+period/2+0.6n} 1m {1n+period/2+0.7n} 0m {1n+period/2+0.8n} 1m {1n+period/2+0.9n} 0m {1n+period/2+1.0n} 1m {1n+period/2+1.1n} 0m {1n+period/2+1.2n} 1m {1n+period/2+1.3n} 0m {1n+period/2+1.4n} 1m {1n+period/2+1.5n} 0m {1n+period} 0 r=1n)
 Rdecision_steps decision_steps 0 1meg
 
-.tran 0.1n {ramp_end+period/2}
+* Limit the step to 0.5 ns outside the decisions
+* The fine ramp moves 2.5 uV in that time, so the trip point holds, and the run takes about half as
+* long as with a 0.1 ns limit.
+.tran 0.5n {ramp_end+period/2}
 
 .control
 save v(vddc) v(clk) v(outp) v(plus_source) v(minus_source)

@@ -118,7 +118,7 @@ if power_good_up > probe
 end
 let delay = power_good_back - probe
 let cycles = ceil((probe + delay) / period_found)
-let late = period_found / 2
+let late = period_found / 8
 set delay_value = "$&delay"
 set cycles_value = "$&cycles"
 set period_value = "$&period_found"
@@ -131,8 +131,10 @@ echo "pd_pulse: power-good returns $&delay s after the pulse starts"
 
 * Find the phase at which power-good just misses a sampling edge
 * The synchroniser samples a clock-tree delay after the edge at the pin. A first precharge release
-* two edges after power-good is the late case, and the search narrows the phase where it begins.
-repeat 6
+* two edges after power-good is the late case, which begins within about 1.3 ns of the edge at every
+* corner. Four runs narrow it within the first eighth of the period, and the check after them fails
+* the bench if no run was early.
+repeat 4
   let phase = ($early_value + $late_value) / 2
   let pulse_time = $cycles_value * $period_value + phase - $delay_value
   let stop = pulse_time + $delay_value + 3 * $period_value
@@ -152,6 +154,9 @@ repeat 6
   end
 end
 echo "pd_pulse: late phase begins between $early_value and $late_value s after the edge"
+if $early_value = 0
+  echo "Error: pd_pulse: every search run was the late case, so the search never found the boundary"
+end
 
 * Pulse once the column gives valid codes, in the worst phase
 * The column wakes within the 300 ns of the wake-up row, so the first edge after that and one more

@@ -92,15 +92,18 @@ Cvalid VALID 0 20f
 save v(clk) v(pd) v(xdut.pg) v(xdut.pre) v(valid) v(code_0) v(code_1) v(code_2) v(code_3) v(period) v(half) v(shift)
 
 * Measure the power-good delay in a short first run
-* Each run starts a new plot and drops the vectors of the last one, so values that must outlive a run
-* are kept in variables, and a vector reaches a command only through a variable.
+* The run stops once power-good has risen. Each run starts a new plot and drops the vectors of the
+* last one, so values that must outlive a run are kept in variables, and a vector reaches a command
+* only through a variable.
+stop when v(xdut.pg) > v(half)
 tran 0.5n 200n
+delete all
 meas tran power_good when v(xdut.pg)=v(half) rise=1
 meas tran period_found find v(period) at=1n
 meas tran shift_found find v(shift) at=1n
 let delay = power_good - 60n
 let cycles = ceil((60n + delay) / period_found)
-let late = period_found / 2
+let late = period_found / 8
 set delay_value = "$&delay"
 set cycles_value = "$&cycles"
 set period_value = "$&period_found"
@@ -109,23 +112,25 @@ set late_value = "$&late"
 set shift_value = "$&shift_found"
 
 * Find the phase at which power-good just misses a sampling edge, then release there
-* The synchroniser samples a clock-tree delay after the edge at the pin. Releasing two edges after
-* power-good is the late case. Runs 1 to 6 narrow the phase where the late case begins, and run 7
-* releases so that power-good rises at the earliest late phase found, the worst phase, and runs 20 ns
-* past the 300 ns wake-up limit. A nonzero release_shift moves run 7 from that phase, to compare the
-* two phases.
+* The synchroniser samples a clock-tree delay after the edge at the pin, and releasing two edges
+* after power-good is the late case. The late case begins within about 1.3 ns of the edge at every
+* corner, so runs 1 to 4 narrow it within the first eighth of the period, and the checks after the
+* runs fail the bench if it lies outside. Run 5 releases so that power-good rises at the earliest
+* late phase found, the worst phase, and runs 20 ns past the 300 ns wake-up limit. A nonzero
+* release_shift moves run 5 from that phase, to compare two phases.
 set run_value = 1
-repeat 7
-  if $run_value < 7
+repeat 5
+  if $run_value < 5
     let phase = ($early_value + $late_value) / 2
-    let length = $delay_value + 3 * $period_value
   else
     echo "wake: late phase begins between $early_value and $late_value s after the edge"
     let phase = $late_value + $shift_value
-    let length = 320n
   end
   let release = $cycles_value * $period_value + phase - $delay_value
-  let stop = release + length
+  let stop = release + $delay_value + 3 * $period_value
+  if $run_value = 5
+    let stop = release + 320n
+  end
   set phase_value = "$&phase"
   set release_value = "$&release"
   set stop_value = "$&stop"
@@ -149,10 +154,10 @@ repeat 7
   reset
   alter @vguard[pwl] = corners
   tran 0.5n $stop_value
+  meas tran first_fall when v(xdut.pre)=v(half) fall=1 from=$release_value
 
   * Keep the search's bounds
-  if $run_value < 7
-    meas tran first_fall when v(xdut.pre)=v(half) fall=1 from=$release_value
+  if $run_value < 5
     if first_fall > ($cycles_value + 2) * $period_value
       set late_value = $phase_value
     else
@@ -161,6 +166,16 @@ repeat 7
   end
   let next_run = $run_value + 1
   set run_value = "$&next_run"
+end
+
+* Check that the search held the boundary and that the last run was the late case
+if $early_value = 0
+  echo "Error: wake: every search run was the late case, so the search never found the boundary"
+end
+if $shift_value = 0
+  if first_fall < ($cycles_value + 2) * $period_value
+    echo "Error: wake: the last run released in the early case, so its wake-up time is not the worst"
+  end
 end
 
 set wr_singlescale

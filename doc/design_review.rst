@@ -50,7 +50,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 8
      - Releasing PD just after an edge reads the worst case only when the power-good delay is a multiple of the period.
      - The row could pass a failing part.
-     - The wake bench measures the power-good delay first, then searches in six short runs for the phase at which power-good just misses the synchroniser's sampling edge, and releases PD there.
+     - The wake bench measures the power-good delay first, then searches in four short runs, within the first eighth of the clock period, for the phase at which power-good just misses the synchroniser's sampling edge, and releases PD there.
      - The search found that the synchroniser samples 0.8 to 0.9 ns after the edge at the clock pin at ss_cold, where a release aimed 0.5 ns after the pin's edge had read 20 ns short. ``make review-wake-phases`` at ss_cold read 245.761 ns in the worst phase, 235.761 ns half a period later and 226.762 ns just before the sampling edge, 10.000 ns and 18.999 ns less against 10 ns and 19 ns expected (Design review runs, "Wake-up at both release phases", schematic comparator).
    * - 9
      - A model bench without the comparator's load reads an LSB 4 to 5.5% high.

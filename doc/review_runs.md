@@ -17,7 +17,7 @@ Each review run writes its log to build/crossings/review/NAME.log, which begins 
 
 ## Wake-up at both release phases
 
-The wake bench measures the power-good delay in a short first run, then searches in six short runs for the phase at which power-good just misses the synchroniser's sampling edge, and releases PD there. That is the worst phase, because the logic then leaves reset almost two full periods after power-good. The bench's parameter `release_shift` (default 0) moves the final release away from that phase, so you can compare phases without touching the search. A release half a period later must read 10 ns less, and a release 1 ns earlier, where power-good rises just before the sampling edge, must read 19 ns less (one period less the 1 ns).
+The wake bench measures the power-good delay in a short first run, then searches in four short runs, within the first eighth of the clock period, for the phase at which power-good just misses the synchroniser's sampling edge, and releases PD there. That is the worst phase, because the logic then leaves reset almost two full periods after power-good. The bench's parameter `release_shift` (default 0) moves the final release away from that phase, so you can compare phases without touching the search. A release half a period later must read 10 ns less, and a release 1 ns earlier, where power-good rises just before the sampling edge, must read 19 ns less (one period less the 1 ns).
 
 | Run | Command | Power-good after the pin's edge | wake_ns | Less than the worst phase | Expected |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Both differences match the expected part of a period to within 10 ps, so the sea
 
 ## Power-down pulses
 
-The pd_pulse bench starts, as the wake bench does, from collapsed rails with weights that give a count of 9. A short first run times power-good's return after a probe pulse, and six short runs then narrow the release phase at which power-good just misses the synchroniser's sampling edge. The final run aims power-good 0.5 ns past that phase, drives one PD pulse through the pin's 1 kohm source once the column gives valid codes, and ends 300 ns after the pulse. The pulse width is taken at half amplitude with 100 ps edges (the 0.1 ns pulse is a triangle held 1 ps at its top). A guard source puts a breakpoint every 50 ps where the headers turn on, and alkrest/interruption.py checks the largest step there. It reads CODE and VALID 1 ns before every rising clock edge and wherever VALID reaches 90% of the supply, counts each reading with VALID high and a CODE other than 9, and reads each cell at the end. It gives no restart figure unless the logic left reset one edge late, which shows that the worst phase was hit. The 0.1 ns case at ss_cold and ff_hot is also a CI row (pd_pulse_restart, pd_pulse_weights and pd_pulse_valid_codes).
+The pd_pulse bench starts, as the wake bench does, from collapsed rails with weights that give a count of 9. A short first run times power-good's return after a probe pulse, and four short runs then narrow the release phase at which power-good just misses the synchroniser's sampling edge. The final run aims power-good 0.5 ns past that phase, drives one PD pulse through the pin's 1 kohm source once the column gives valid codes, and ends 300 ns after the pulse. The pulse width is taken at half amplitude with 100 ps edges (the 0.1 ns pulse is a triangle held 1 ps at its top). A guard source puts a breakpoint every 50 ps where the headers turn on, and alkrest/interruption.py checks the largest step there. It reads CODE and VALID 1 ns before every rising clock edge and wherever VALID reaches 90% of the supply, counts each reading with VALID high and a CODE other than 9, and reads each cell at the end. It gives no restart figure unless the logic left reset one edge late, which shows that the worst phase was hit. The 0.1 ns case at ss_cold and ff_hot is also a CI row (pd_pulse_restart, pd_pulse_weights and pd_pulse_valid_codes).
 
 | Figure | Meaning |
 |---|---|
