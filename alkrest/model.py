@@ -1,5 +1,6 @@
 """Model bench against the transistor line."""
 
+import argparse
 import math
 import os
 import re
@@ -183,8 +184,8 @@ def simulate(name, folder, setting):
     return text
 
 
-def transistor_figures(setting):
-    """Step, Cu, Ct, offset and delay from the corner's transistor runs."""
+def transistor_figures(setting, comparator=True):
+    """Step, Cu and Ct from the corner's transistor runs, and the comparator's offset and delay unless told not to."""
     folder = Path(setting["SIGNOFF_DIR"])
     supply = setting["SIGNOFF_VDD"]
     half_period = 0.5e-6 / setting["SIGNOFF_FCLK_MHZ"]
@@ -205,18 +206,27 @@ def transistor_figures(setting):
     line_step, plate_step = response(time, signal(waves, "v(cl)"), signal(waves, "v(probe_plate)"), supply, half_period)
     total = line_capacitance(charge["probe"], line_step, plate_step)
 
-    # Offset and delay of the comparator
-    offset = printed_figures(simulate("offset", folder, setting), ["offset_mv"])["offset_mv"]
-    delay = printed_figures(simulate("delay", folder, setting), ["delay_ns"])["delay_ns"]
+    figures = {"line": line, "cu": charge["cu"], "probe": charge["probe"], "ct": total, "line_probe_step": line_step,
+               "plate_probe_step": plate_step}
 
-    return {"line": line, "cu": charge["cu"], "probe": charge["probe"], "ct": total, "line_probe_step": line_step,
-            "plate_probe_step": plate_step, "offset_mv": offset, "delay_ns": delay}
+    # Offset and delay of the comparator
+    if comparator:
+        figures["offset_mv"] = printed_figures(simulate("offset", folder, setting), ["offset_mv"])["offset_mv"]
+        figures["delay_ns"] = printed_figures(simulate("delay", folder, setting), ["delay_ns"])["delay_ns"]
+    return figures
 
 
 def model_parameters(cu, ct, offset_mv, delay_ns, supply, reference, fclk_mhz):
-    """Model parameters from the transistor figures. The model adds OFFSET to CL minus RL, so it is minus the trip point."""
-    return {"CU": cu, "CT": ct, "OFFSET": -offset_mv * 1e-3, "DELAY_NS": delay_ns, "VDD": supply, "VREF": reference,
-            "PERIOD_NS": 1000.0 / fclk_mhz}
+    """Model parameters from the transistor figures. The model adds OFFSET to CL minus RL, so it is minus the trip point.
+
+    Without an offset or a delay, the model keeps its own default for it.
+    """
+    parameters = {"CU": cu, "CT": ct, "VDD": supply, "VREF": reference, "PERIOD_NS": 1000.0 / fclk_mhz}
+    if offset_mv is not None:
+        parameters["OFFSET"] = -offset_mv * 1e-3
+    if delay_ns is not None:
+        parameters["DELAY_NS"] = delay_ns
+    return parameters
 
 
 def model_step(parameters, folder):
@@ -234,10 +244,11 @@ def error_pct(model, transistor):
 
 
 def write_parameters(path, corner, parameters, transistor, model, error):
+    """Write the measured parameters. A run of the line alone writes no offset or delay."""
     rows = [("corner", corner), ("vdd_v", parameters["VDD"]), ("vref_v", parameters["VREF"]),
-            ("period_ns", parameters["PERIOD_NS"]), ("cu_f", parameters["CU"]), ("ct_f", parameters["CT"]),
-            ("offset_v", parameters["OFFSET"]), ("delay_ns", parameters["DELAY_NS"]),
-            ("transistor_lsb_v", transistor["line"]["lsb"]), ("model_lsb_v", model["lsb"]), ("lsb_error_pct", error)]
+            ("period_ns", parameters["PERIOD_NS"]), ("cu_f", parameters["CU"]), ("ct_f", parameters["CT"])]
+    rows += [(name, parameters[key]) for name, key in [("offset_v", "OFFSET"), ("delay_ns", "DELAY_NS")] if key in parameters]
+    rows += [("transistor_lsb_v", transistor["line"]["lsb"]), ("model_lsb_v", model["lsb"]), ("lsb_error_pct", error)]
     Path(path).write_text("name,value\n" + "".join(f"{name},{value}\n" for name, value in rows))
 
 
@@ -264,15 +275,21 @@ def read_parameters(path):
     return result
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--line", action="store_true",
+                        help="run the line's decks alone and print the line's figures, without the comparator's offset, "
+                             "delay and the model's codes")
+    arguments = parser.parse_args(argv)
     try:
         setting = environment()
         folder = Path(setting["SIGNOFF_DIR"])
         supply = setting["SIGNOFF_VDD"]
         print(f"model: corner {setting['SIGNOFF_CORNER']} at {supply} V", file=sys.stderr)
-        transistor = transistor_figures(setting)
-        parameters = model_parameters(transistor["cu"], transistor["ct"], transistor["offset_mv"], transistor["delay_ns"],
-                                      supply, setting["SIGNOFF_VREF"], setting["SIGNOFF_FCLK_MHZ"])
+        transistor = transistor_figures(setting, comparator=not arguments.line)
+        parameters = model_parameters(transistor["cu"], transistor["ct"], transistor.get("offset_mv"),
+                                      transistor.get("delay_ns"), supply, setting["SIGNOFF_VREF"],
+                                      setting["SIGNOFF_FCLK_MHZ"])
         model = model_step(parameters, folder / "icarus")
         error = error_pct(model["lsb"], transistor["line"]["lsb"])
         write_parameters(folder / "model_parameters.csv", setting["SIGNOFF_CORNER"], parameters, transistor, model, error)
@@ -290,9 +307,10 @@ def main():
     print(f"ct_ff = {transistor['ct'] * 1e15:.3f}")
     print(f"ct_units = {transistor['ct'] / transistor['cu']:.4f}")
     print(f"probe_ff = {transistor['probe'] * 1e15:.3f}")
-    print(f"offset_mv = {transistor['offset_mv']:.4f}")
-    print(f"delay_ns = {transistor['delay_ns']:.4f}")
-    print(f"model_code_errors = {model['code_errors']}")
+    if not arguments.line:
+        print(f"offset_mv = {transistor['offset_mv']:.4f}")
+        print(f"delay_ns = {transistor['delay_ns']:.4f}")
+        print(f"model_code_errors = {model['code_errors']}")
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 

@@ -7,7 +7,8 @@ import pytest
 
 from alkrest import model_records, model_sim
 from alkrest.model import (charge_capacitance, error_pct, line_capacitance, line_levels, measure_charge, measure_line,
-                           model_parameters, model_step, printed_figures, read_parameters, response, step_fit)
+                           model_parameters, model_step, printed_figures, read_parameters, response, step_fit,
+                           write_parameters)
 from alkrest.waves import MeasurementError, read_waves
 from synthetic import SUPPLY, ramp_wave, write_waves
 
@@ -235,6 +236,27 @@ def test_model_with_the_measured_line_meets_the_row(tmp_path):
     assert found["code_errors"] == 0
     assert found["lsb"] == pytest.approx(TT_CU * 1.8 / TT_CT, rel=1e-6)
     assert error_pct(found["lsb"], TT_TRANSISTOR_LSB) < 3
+
+
+def test_line_run_takes_the_same_step_with_the_model_defaults(tmp_path):
+    print("model: Icarus runs with the tt run's offset and delay, then with the model's defaults")
+    measured = model_step(model_parameters(TT_CU, TT_CT, 0.5, 1.03, 1.8, 1.0, 50), tmp_path / "measured")
+    defaults = model_parameters(TT_CU, TT_CT, None, None, 1.8, 1.0, 50)
+    assert "OFFSET" not in defaults and "DELAY_NS" not in defaults
+    line_alone = model_step(defaults, tmp_path / "defaults")
+    assert line_alone["levels"] == measured["levels"]
+    assert line_alone["lsb"] == measured["lsb"]
+
+
+def test_parameter_file_of_a_line_run_holds_no_comparator_figures(tmp_path):
+    print("model: parameter file without the offset and the delay")
+    parameters = model_parameters(TT_CU, TT_CT, None, None, 1.8, 1.0, 50)
+    path = tmp_path / "model_parameters.csv"
+    write_parameters(path, "tt", parameters, {"line": {"lsb": TT_TRANSISTOR_LSB}}, {"lsb": TT_TRANSISTOR_LSB}, 0.0)
+    text = path.read_text()
+    assert "offset_v" not in text and "delay_ns" not in text and "cu_f" in text
+    with pytest.raises(MeasurementError):
+        read_parameters(path)
 
 
 def test_model_that_divides_by_the_drawn_units_fails_the_row(tmp_path):

@@ -95,7 +95,7 @@ A cell's unit holds 14.76 to 14.83 fF from CL to its plate, against 12.5 fF from
 
 ## Model
 
-The real-number SystemVerilog model (model/alkrest_column.sv) has the macro's ports and runs the control logic of rtl/alkrest_ctrl.sv unchanged. After each trial its line is VREF plus VDD times the sum over every plate of its capacitance and its step, divided by Ct, and its comparator decides the sign of CL minus RL plus its offset after its delay. The model bench (alkrest/model.py) measures Cu, Ct, the offset and the delay in transistor runs of its own at each corner, runs the model in Icarus with them, and compares the model's line step with the step of the transistor line, which holds the extractions of the drawn line and of the comparator, in reset. Cu comes from the charge of the drawn DAC's bit 0 unit inside the extracted line, and Ct from the line's response to a kit capacitor stepped onto it, so the comparison is no identity. The offset deck finds the comparator's trip point by 1 mV steps from -20 mV to 20 mV, then by 0.1 mV steps across the step in which the comparator flipped, and the model's offset is the middle of that 0.1 mV step. The bench also counts the codes that the model gets wrong over the counts 0 to 15 with these parameters, and row model_codes allows none at any corner, so a broken offset or delay in the model fails a row. doc/model_runs.md gives the bench's figures at every corner and the records that CI does not run (codes against count, random weights and activations, and a right-code yield over 1000 samples of offset and unit mismatch).
+The real-number SystemVerilog model (model/alkrest_column.sv) has the macro's ports and runs the control logic of rtl/alkrest_ctrl.sv unchanged. After each trial its line is VREF plus VDD times the sum over every plate of its capacitance and its step, divided by Ct, and its comparator decides the sign of CL minus RL plus its offset after its delay. The model bench (alkrest/model.py) measures Cu, Ct, the offset and the delay in transistor runs of its own at each corner, runs the model in Icarus with them, and compares the model's line step with the step of the transistor line, which holds the extractions of the drawn line and of the comparator, in reset. Cu comes from the charge of the drawn DAC's bit 0 unit inside the extracted line, and Ct from the line's response to a kit capacitor stepped onto it, so the comparison is no identity. The offset deck finds the comparator's trip point by 1 mV steps from -20 mV to 20 mV, then by 0.1 mV steps across the step in which the comparator flipped, and the model's offset is the middle of that 0.1 mV step. The bench also counts the codes that the model gets wrong over the counts 0 to 15 with these parameters, and row model_codes allows none at any corner, so a broken offset or delay in the model fails a row. signoff/line.toml runs the bench with `--line`, which leaves out the offset and delay decks and the model's codes, because its rows read only the line's figures and the model's step does not depend on the offset or the delay. doc/model_runs.md gives the bench's figures at every corner and the records that CI does not run (codes against count, random weights and activations, and a right-code yield over 1000 samples of offset and unit mismatch).
 
 The logic bench (tb/alkrest_column_tb.sv) checks the RTL around the model in Icarus: every count from random weights and activations, back-to-back writes from every sequencer state, writes during reset and the held-invalid conversion, power-down in every state, short PD pulses in each clock phase and wake-up. After every release it checks that PRE holds the line at VREF from the releasing edge through the high half of the first cycle 0 and lets it go at the falling edge. Its reset test (tb/alkrest_reset_tb.sv) counts every unknown output after release.
 
