@@ -6,7 +6,7 @@
 .param rvref=50
 .param outer=80m
 .param inner=20m
-.param coarse=2m
+.param coarse=6m
 .param fine=0.5m
 .param edge=100p
 .param first_evaluation={1n+period/2}
@@ -24,8 +24,9 @@ Venable enable_source 0 {vdd}
 Renable enable_source en 1k
 
 * Differential ramp about VREF
-* Move the difference by 2 mV a period beyond 20 mV and by 0.5 mV a period inside, so a badly
-* matched sample still flips inside 80 mV while the design's samples get the fine step.
+* Move the difference by 6 mV a period beyond 20 mV and by 0.5 mV a period inside, so a badly
+* matched sample still flips inside 80 mV while the design's samples, all inside 20 mV, get the fine
+* step.
 Vplus plus_source 0 pwl(0 {vref-outer/2} {first_evaluation} {vref-outer/2} {fine_start} {vref-inner/2} {fine_end} {vref+inner/2} {ramp_end} {vref+outer/2})
 Vminus minus_source 0 pwl(0 {vref+outer/2} {first_evaluation} {vref+outer/2} {fine_start} {vref+inner/2} {fine_end} {vref-inner/2} {ramp_end} {vref-outer/2})
 Rplus plus_source cl {rvref}

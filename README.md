@@ -140,7 +140,7 @@ You need the machine's EDA tools (ngspice, Yosys, Icarus Verilog, OpenROAD), the
 | `make datasheet-runs` | Runs the comparator's delay against overdrive for the datasheet |
 | `make datasheet-plots` | Draws the datasheet's curves into doc/ from a whole signoff run and the delay sweep (needs ImageMagick) |
 
-`.ci/run` installs what the build uses, builds everything from source (`make tables logic stimulus layout`) and runs `make test`, and fails if either fails. It leaves out the column run of a plain `make`, which repeats the column bench of signoff/alkrest.toml at tt. It prints `signoff/pending` and, last, its wall time and the CPU time of every process that it started.
+`.ci/run` installs what the build uses, builds everything from source (`make logic stimulus layout`, then `make tables` beside the tests, which no test reads) and runs `make test`, and fails if any of them fails. It leaves out the column run of a plain `make`, which repeats the column bench of signoff/alkrest.toml at tt. It prints `signoff/pending` and, last, its wall time and the CPU time of every process that it started.
 
 ## Ports
 
