@@ -94,7 +94,7 @@ def test_early_phase_is_recognised_and_gives_no_recovery(capsys, tmp_path):
 
 
 def test_pulse_figures_and_cpu_time_are_printed(capsys, tmp_path):
-    print("pd_pulse: every figure printed, CPU time summed over the eight runs of the log")
+    print("pd_pulse: every figure printed, analysis time summed over the eight runs of the log")
     time, waves = pulse_run()
     write_waves(tmp_path / "pd_pulse_waves.txt", time, waves)
     shutil.copy(CASES / "pd_pulse_run.log", tmp_path / "run.log")

@@ -40,7 +40,7 @@ def main(argv=None):
 
     folder = Path(arguments.folder)
     failed = False
-    print("| Variant | Wrong codes | VALID errors | Smallest overdrive (mV) | CPU minutes |")
+    print("| Variant | Wrong codes | VALID errors | Smallest overdrive (mV) | Analysis minutes |")
     print("|---|---|---|---|---|")
     try:
         names = (folder / "variants.txt").read_text().split()

@@ -22,7 +22,7 @@ Alkrest is a binary compute-in-memory column for SKY130, built as a hard macro b
 
 ## Results
 
-The comparator and the compute line (the 15 cells, the DAC, the precharge and the replica) are drawn (layout/comparator.py and layout/line.py, pictures below), and every bench of the three configurations simulates their capacitance extractions wherever it holds them. Every kit standard cell that a bench holds, those of the synthesised logic and the latches that load the comparator, is simulated from the capacitance extraction of the kit's own cell layout (bench/kit_cells.toml), because the kit's plain netlists give their transistors no junction area and hold none of the cells' wiring. The other blocks (power control, activation, word-line and write drivers, and output clamps) are simulated from their schematics. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit 46cdecd, in which `signoff run` ended SIGNOFF OPEN for signoff/alkrest.toml, whose energy row misses its limit and stands in signoff/pending, with its two planted faults caught, and SIGNOFF PASS for signoff/comparator.toml and for signoff/line.toml with the bitcell fault caught. signoff/pending also lists two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
+The comparator and the compute line (the 15 cells, the DAC, the precharge and the replica) are drawn (layout/comparator.py and layout/line.py, pictures below), and every bench of the three configurations simulates their capacitance extractions wherever it holds them. Every kit standard cell that a bench holds, those of the synthesised logic and the latches that load the comparator, is simulated from the capacitance extraction of the kit's own cell layout (bench/kit_cells.toml), because the kit's plain netlists give their transistors no junction area and hold none of the cells' wiring. The other blocks (power control, activation, word-line and write drivers, and output clamps) are simulated from their schematics. The real-number model (model/alkrest_column.sv) takes its parameters from transistor runs at each corner, and doc/datasheet.md describes the macro for its users. Unless the table says otherwise, each figure comes from the clean-clone run of `.ci/run` on commit 2942a62, in which `signoff run` ended SIGNOFF OPEN for signoff/alkrest.toml, whose energy row misses its limit and stands in signoff/pending, with its two planted faults caught, and SIGNOFF PASS for signoff/comparator.toml and for signoff/line.toml with the bitcell fault caught. signoff/pending also lists two design targets that are not met, the 5.4 pJ energy target and the 2.75 mV offset budget. You repeat one figure with `signoff sim signoff/alkrest.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The comparator and the compute line (the 15 cells, the DAC, the precharge and th
 | line_ct_units (own row, signoff/line.toml) | 36 units | 33.86 units (33.32 at tt, 32.84 at ss_cold) | ff_hot | model | line and comparator extracted |
 | line_replica_match (own row, signoff/line.toml) | 5% | 1.27%, RL over CL | tt | extraction | line extracted |
 
-That run built every step from source and then ran `make test`, which starts the three configurations side by side with two simulation slots a core. It took 1624 s (27.1 minutes) on 8 cores with the machine to itself and 203.3 CPU minutes, which .ci/run counts over every process that it waited for. signoff/alkrest.toml took 1590 s, 1473 s in its rows and 117 s in its two faults, and signoff/line.toml 434 s and signoff/comparator.toml 152 s beside it. The column runs are the longest, and on the loaded machine each took 21.9 to 23.4 CPU minutes, about twice their time alone. The bitcell fault runs in signoff/line.toml, because signoff shares a configuration's cores among its faults. The column bench also prints the smallest line overdrive just before a decision (25.1 mV at tt, 22.2 mV at ss_cold, 22.1 mV at sf_cold, 22.3 mV at fs_hot, 25.6 mV at ff_hot and 22.0 mV at ss_cold and 100 MHz) and its CPU time. The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The wake and PD pulse decks also put one every 50 ps where the headers turn on, because a coarser step there can flip a cell in the simulator alone (doc/design_notes.md, "Cells flipped by a coarse step in the PD pulse bench"). The offset deck stops each sample once OUTP has flipped, because the rest of its ramp decides nothing. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted, and it misses the 6 pJ limit by 22%. On a logic-only deck the logic's extracted kit cells take 3.79 pJ a conversion, most of it in the sequencer's three flops, which are clocked every cycle, and in the fifteen activation latches, which open every conversion. Three attempts on the logic won back 0.29 pJ, and the parts that every conversion needs take about 4.7 pJ on their own, so the row stands in signoff/pending with its best figure (doc/design_notes.md, "Energy with the kit cells extracted"). The comparator takes 447.0 fJ an evaluation at tt with its latch loads extracted (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
+That run built every step from source and then ran `make test`, which starts the three configurations side by side with two simulation slots a core. It took 1349 s (22.5 minutes) on 8 cores with the machine to itself and 169.0 CPU minutes, which .ci/run counts over every process that it waited for. signoff/alkrest.toml took 1329 s, 1285 s in its rows and 44 s in its two faults, and signoff/line.toml 204 s and signoff/comparator.toml 161 s beside it. The column runs are the longest. On the loaded machine each took 1174 to 1248 s of wall-clock time, about twice the 621 s that the tt run's deck took alone on the same machine. The bitcell fault runs in signoff/line.toml, because signoff shares a configuration's cores among its faults. The column bench also prints the smallest line overdrive just before a decision (25.1 mV at tt, 22.2 mV at ss_cold, 22.1 mV at sf_cold, 22.3 mV at fs_hot, 25.6 mV at ff_hot and 22.0 mV at ss_cold and 100 MHz) and, as cpu_minutes, ngspice's analysis time, which ngspice measures in wall-clock time, so on a loaded machine it counts the waiting too. The column, wake and offset decks put a breakpoint every 100 ps across each decision, because the solver's own steps there moved the trip point by millivolts at sf_cold (doc/design_notes.md, "Decisions at sf_cold and the solver's time step"). The wake and PD pulse decks also put one every 50 ps where the headers turn on, because a coarser step there can flip a cell in the simulator alone (doc/design_notes.md, "Cells flipped by a coarse step in the PD pulse bench"). The offset deck stops each sample once OUTP has flipped, because the rest of its ramp decides nothing, and limits its step to 0.5 ns outside the decisions. The energy at tt is the mean over the sweep of counts from random row sets, with VREF's share counted, and it misses the 6 pJ limit by 22%. On a logic-only deck the logic's extracted kit cells take 3.79 pJ a conversion, most of it in the sequencer's three flops, which are clocked every cycle, and in the fifteen activation latches, which open every conversion. Three attempts on the logic won back 0.29 pJ, and the parts that every conversion needs take about 4.7 pJ on their own, so the row stands in signoff/pending with its best figure (doc/design_notes.md, "Energy with the kit cells extracted"). The comparator takes 447.0 fJ an evaluation at tt with its latch loads extracted (`signoff sim signoff/alkrest.toml comparator_delay --corner tt`, figure energy_fj). The setup slack of 0 ns is a decision latch borrowing time from CMP.
 
 `make margin` puts the half-LSB margin at 1.6 V together from measured terms. On the drawn line of commit bafb80d it keeps 5.37 mV to spare at ss_cold and 3.28 mV at sf_cold, against the 2 mV that the plan asks for (doc/design_review.rst, case 32). `make clock-variants` ran the column at sf_cold with each of the comparator's 15 clock-path devices 25% narrower and 25% wider, on the line from its schematics before it was drawn, and all 30 variants returned every code (doc/review_runs.md). It was not run again on the drawn line. Neither target was run again once the kit cells were simulated from their extractions.
 

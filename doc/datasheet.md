@@ -81,7 +81,7 @@ ACT and the write port are sampled at rising edges of CLK. A CPU's flops may cha
 | CLK to CODE and VALID at the logic's outputs | 0.43 | 1.46 | ns | OpenSTA on the simulated netlist, ff_100C_1v95 and ss_n40C_1v60, 5% derate |
 | Comparator delay after the falling edge | 0.81 | 1.50 | ns | Minimum at ff_hot, maximum at ss_cold, both with 10 mV overdrive and a 100 ps CLK edge at the pin, extracted. A slower clock edge adds to the delay |
 
-The column converts at 100 MHz, the stretch clock, with every code right at each of the five corners on the drawn line. The clean-clone CI run on commit 46cdecd ran it at tt and ss_cold (row codes_100mhz), and `make review-100mhz` on commit bafb80d, with the kit's plain cell netlists, ran it at sf_cold, ff_hot and fs_hot. Runs of the same bench with the gear integrator at all five corners show that the plates settle to 0.05 LSB within 3.03 ns of their first move, at sf_cold, and that the line has settled at least 1.08 ns before each decision (Design review runs, "Column at 100 MHz").
+The column converts at 100 MHz, the stretch clock, with every code right at each of the five corners on the drawn line. The clean-clone CI run on commit 2942a62 ran it at tt and ss_cold (row codes_100mhz), and `make review-100mhz` on commit bafb80d, with the kit's plain cell netlists, ran it at sf_cold, ff_hot and fs_hot. Runs of the same bench with the gear integrator at all five corners show that the plates settle to 0.05 LSB within 3.03 ns of their first move, at sf_cold, and that the line has settled at least 1.08 ns before each decision (Design review runs, "Column at 100 MHz").
 
 The constraints that give these figures are in flow/alkrest_ctrl.sdc. The flow bench (`make flow`) times both the routed logic and the simulated Yosys netlist against them at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5% derate, and prints the worse slack of the two.
 
@@ -97,11 +97,11 @@ The real-number SystemVerilog model, model/alkrest_column.sv, has the macro's po
 | DELAY_NS | Comparator delay at 10 mV (ns) | 1.01 | 1.50 | 0.82 | 1.27 | 1.26 |
 | PG_DELAY_NS | PD release to power-good (ns) | 40 | 40 | 40 | 40 | 40 |
 
-CU, CT, OFFSET and DELAY_NS come from the model bench of the clean-clone CI run on commit 46cdecd, whose offset deck resolves the trip point to 0.1 mV. CU is the drawn DAC's bit 0 unit in the line's extraction, with the fringe from CL to its plate's rim, and CT the extracted line's. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the extracted line's within 0.39% at every corner (model_lsb row), and the model returns every code at every corner with these parameters (model_codes row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
+CU, CT, OFFSET and DELAY_NS come from the model bench of the clean-clone CI run on commit 2942a62, whose offset deck resolves the trip point to 0.1 mV. CU is the drawn DAC's bit 0 unit in the line's extraction, with the fringe from CL to its plate's rim, and CT the extracted line's. PG_DELAY_NS is the model's default, which is the architecture's budget, not a measured figure. The model's line step agrees with the extracted line's within 0.39% at every corner (model_lsb row), and the model returns every code at every corner with these parameters (model_codes row). doc/model_runs.md gives the runs that made these figures, and the model's records of codes against count, random weights and activations, and right-code yield.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit 46cdecd. `signoff run` ended SIGNOFF OPEN for signoff/alkrest.toml, whose energy row is missed and stands in signoff/pending, and SIGNOFF PASS for signoff/comparator.toml and signoff/line.toml, and the last column says which configuration gave each row. The comparator, the compute line and every kit standard cell (the logic's and the comparator's latch loads) are simulated from their extractions, and the other blocks from their schematics. A missed figure is marked as missed. The energy row holds with 20 fF on each of CODE[3:0] and VALID, which the output clamps charge from VDD, so a larger load on those pins adds to it. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt.
+The table gives every row of the specification and the project's own rows, with each corner's figure, from the clean-clone run of `.ci/run` on commit 2942a62. `signoff run` ended SIGNOFF OPEN for signoff/alkrest.toml, whose energy row is missed and stands in signoff/pending, and SIGNOFF PASS for signoff/comparator.toml and signoff/line.toml, and the last column says which configuration gave each row. The comparator, the compute line and every kit standard cell (the logic's and the comparator's latch loads) are simulated from their extractions, and the other blocks from their schematics. A missed figure is marked as missed. The energy row holds with 20 fF on each of CODE[3:0] and VALID, which the output clamps charge from VDD, so a larger load on those pins adds to it. The worst value is shown where a corner holds several runs. A blank cell means that the row does not run at that corner, and the rows of the logic bench, the RTL bench and the flow, which run at no process corner, stand under tt.
 
 <!-- results table: written by tools/datasheet_table.py -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Configuration |
@@ -138,7 +138,7 @@ Each curve is drawn by tools/datasheet_plots.py (`make datasheet-plots` with SIG
 
 ![Overdrive against count](plot_overdrive.png)
 
-The line's overdrive, the magnitude of CL minus RL 0.2 ns before each decision, against the count at each corner at 50 MHz. Every decision of every judged conversion of the column bench is shown, from the clean-clone CI run on commit 46cdecd, which simulates the extractions of the drawn line and of the kit cells. Each corner's points are shifted slightly apart so that all five show. The thin line in each corner's colour is half of that corner's LSB, fitted over its decisions. The grey line is five offset sigmas, 13.9 mV, five times the sigma of the 30 samples of the same run's offset bench at tt. The lowest points, 22.1 mV at sf_cold and 25.1 mV at tt, lie just under half an LSB, and the gap between them and the grey line is what is left for the offset's mean, the comparator's kickback and memory, and the line's settling, which `make margin` adds up at 1.6 V. On the line from its schematics, the same bench with the gear integrator at 100 MHz read smallest overdrives 0.2 to 0.7 mV larger than the sign-off benches' at every corner (Design review runs, "Column at 100 MHz").
+The line's overdrive, the magnitude of CL minus RL 0.2 ns before each decision, against the count at each corner at 50 MHz. Every decision of every judged conversion of the column bench is shown, from the clean-clone CI run on commit 2942a62, which simulates the extractions of the drawn line and of the kit cells. Each corner's points are shifted slightly apart so that all five show. The thin line in each corner's colour is half of that corner's LSB, fitted over its decisions. The grey line is five offset sigmas, 13.9 mV, five times the sigma of the 30 samples of the same run's offset bench at tt. The lowest points, 22.1 mV at sf_cold and 25.1 mV at tt, lie just under half an LSB, and the gap between them and the grey line is what is left for the offset's mean, the comparator's kickback and memory, and the line's settling, which `make margin` adds up at 1.6 V. On the line from its schematics, the same bench with the gear integrator at 100 MHz read smallest overdrives 0.2 to 0.7 mV larger than the sign-off benches' at every corner (Design review runs, "Column at 100 MHz").
 
 ![Comparator delay against overdrive](plot_delay.png)
 
@@ -146,15 +146,15 @@ Comparator clock-to-output delay against overdrive on the extraction at tt, ss_c
 
 ![Offset histogram](plot_offset.png)
 
-Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the clean-clone CI run on commit 46cdecd.
+Comparator offset of the 30 fixed-seed mismatch samples at tt on the extraction, from the offset bench of the clean-clone CI run on commit 2942a62.
 
 ![Energy against changed activations](plot_energy.png)
 
-Energy of each conversion of the column bench's count sweep at tt, against the number of activations that changed from the conversion before, from the column bench of the clean-clone CI run on commit 46cdecd. The sweep takes each count from 0 to 15 once, each with a random row set. The grey line is the mean over the sweep, which the energy row holds to the 6 pJ limit drawn in red, and which misses it.
+Energy of each conversion of the column bench's count sweep at tt, against the number of activations that changed from the conversion before, from the column bench of the clean-clone CI run on commit 2942a62. The sweep takes each count from 0 to 15 once, each with a random row set. The grey line is the mean over the sweep, which the energy row holds to the 6 pJ limit drawn in red, and which misses it.
 
 ![Wake-up](plot_wake.png)
 
-Wake-up at tt from the wake bench of the clean-clone CI run on commit 46cdecd. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
+Wake-up at tt from the wake bench of the clean-clone CI run on commit 2942a62. PD is released at 0 ns, power-good rises, the logic leaves reset at the second rising edge after it, the first conversion is held invalid, and VALID rises with the right code (9).
 
 ![Comparator layout](comparator_layout.png)
 

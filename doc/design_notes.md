@@ -369,3 +369,11 @@ With the kit cells extracted, the wake bench read 226.4 ns at ss_cold and 225.5 
 ## CI over its limit with the kit cells extracted
 
 The first clean-clone run of `.ci/run` with the kit cells extracted took 2244 s against 30 minutes. signoff starts the rows in the order of the limits file and divides a configuration's cores among its faults, so the PD pulse and wake runs started only after the seven column runs, and the offset fault's 30 samples ran four at a time on an otherwise idle machine. `make test` now gives each configuration two simulation slots a core, the offset deck stops once OUTP has flipped, and CI leaves out the plain make's repeat of the column at tt. The run on 46cdecd took 1624 s and the one on a0f14c4 1706 s.
+
+## CI over its limit again
+
+The clean-clone CI run of d14bc9d took 1976 s and 244 CPU minutes, and signoff/alkrest.toml ended SIGNOFF FAIL on its spec check. The part of its log that was kept named no row. In the last local clean-clone run, on a0f14c4, the wake run at ss_cold had taken 1120 s of the bench's 20 minute limit, and the CI machine ran about 16% slower than the local one, so that run's time-out is the likely cause. The wake and PD pulse decks now search the first eighth of the period in four runs instead of half the period in six, at the same 0.16 ns resolution, and fail if no search run was early. The wake deck's first run stops once power-good has risen, and the deck fails if its last run was not the late case. The offset decks limit their step to 0.5 ns outside the decisions, and the offset deck's coarse ramp moves 6 mV a period. The line configuration runs the model bench without the comparator's decks (`--line`), and CI builds the gm/ID tables beside the tests. Every row kept its figure, and the offset sigma moved from 2.788303 to 2.788293 mV. The clean-clone run of 2942a62 took 1349 s and 169.0 CPU minutes, and its wake runs took 664 to 771 s.
+
+## cpu_minutes counts wall-clock time
+
+The column, power-down and PD pulse scripts print cpu_minutes from ngspice's total analysis time, which ngspice measures in wall-clock time. Two runs of one offset deck pinned to one core each read 25.5 s of analysis time against 13.1 s of CPU time. On a loaded machine the figure therefore counts the waiting too, and the CPU minutes that earlier records give for those benches are wall-clock minutes. The figure keeps its name, because the crossing and review tables are written from logs that print it, and the README and the review runs call it analysis time. The model bench's cpu_minutes is the CPU time of its ngspice runs.

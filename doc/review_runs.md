@@ -41,7 +41,7 @@ The pd_pulse bench starts, as the wake bench does, from collapsed rails with wei
 | weights_kept | 1 when every cell holds its weight at the end |
 | right | 1 only with no wrong reading, VALID high with code 9 at the end, and every weight kept |
 
-| Corner | Width | pg_low_ns | pg_phase_ns | valid_dropped | recovery_ns | valid_errors | weights_kept | right | CPU minutes |
+| Corner | Width | pg_low_ns | pg_phase_ns | valid_dropped | recovery_ns | valid_errors | weights_kept | right | Analysis minutes |
 |---|---|---|---|---|---|---|---|---|---|
 | ff_hot | 0.1 ns | 9.36 | 1.10 | 1 | 249.36 | 0 | 1 | 1 | 4.8 |
 | ff_hot | 0.3 ns | 9.36 | 1.20 | 1 | 249.27 | 0 | 1 | 1 | 4.9 |
@@ -106,7 +106,7 @@ The plan converts only four counts, so the same run prints code_errors = 12 for 
 
 `make clock-variants` extracts the comparator (`signoff extract signoff/comparator.toml comparator`), and tools/clock_variants.py writes one netlist of that extraction for each clock-path device 25% narrower and one 25% wider, with the device's diffusion areas scaled and its perimeters moved by the change of width. A clock-path device is any device whose gate is on EN, CLK, enb, eval0, evalb or eval, and the fingers of one device change together. A minimum-width device cannot be drawn narrower, so its narrow variant keeps its 0.42 um and takes a channel longer by the inverse factor (0.2 um), which weakens it by the same ratio. bench/comparator_variants.toml then runs the column at sf_cold with each netlist as the comparator, and tools/variants_table.py writes the table below from the runs' logs. The reference row is the extraction itself.
 
-| Variant | Wrong codes | VALID errors | Smallest overdrive (mV) | CPU minutes |
+| Variant | Wrong codes | VALID errors | Smallest overdrive (mV) | Analysis minutes |
 |---|---|---|---|---|
 | reference | 0 | 0 | 20.71 | 14.5 |
 | n_CLK_VSS_eval0_narrow | 0 | 0 | 20.73 | 13.6 |
@@ -140,19 +140,19 @@ The plan converts only four counts, so the same run prints code_errors = 12 for 
 | p_evalb_VDDC_eval_narrow | 0 | 0 | 20.68 | 12.4 |
 | p_evalb_VDDC_eval_wide | 0 | 0 | 20.68 | 17.0 |
 
-A device name gives its type, its gate net and its channel's two nets, so p_eval_VDDC_x is the reset switch of x. Every variant returned every code, and the smallest line overdrive before a decision stayed at 20.7 mV, the reference's, in all but one (21.8 mV with the enable inverter's PMOS weakened). The CPU minutes are of runs that shared the machine with other runs.
+A device name gives its type, its gate net and its channel's two nets, so p_eval_VDDC_x is the reset switch of x. Every variant returned every code, and the smallest line overdrive before a decision stayed at 20.7 mV, the reference's, in all but one (21.8 mV with the enable inverter's PMOS weakened). The analysis minutes are ngspice's analysis times, which it measures in wall-clock time, of runs that shared the machine with other runs.
 
 ## Column at 100 MHz
 
 CI runs the whole column at 100 MHz at tt and ss_cold (row codes_100mhz). `make review-100mhz` runs it at the other three locked corners with `signoff sim bench/crossings.toml column --corner CORNER --at fclk_mhz=100 -j 1`, here on the drawn line of commit bafb80d. Every count came out right at each of the three corners, with VALID right.
 
-| Corner | Wrong codes | VALID errors | Smallest overdrive (mV) | LSB (mV) | Energy (pJ) | CPU minutes |
+| Corner | Wrong codes | VALID errors | Smallest overdrive (mV) | LSB (mV) | Energy (pJ) | Analysis minutes |
 |---|---|---|---|---|---|---|
 | sf_cold | 0 | 0 | 22.30 | 47.08 | 4.573 | 12.2 |
 | ff_hot | 0 | 0 | 25.48 | 55.98 | 8.494 | 8.9 |
 | fs_hot | 0 | 0 | 22.12 | 46.77 | 5.277 | 9.5 |
 
-The smallest overdrive is the least magnitude of CL minus RL 0.2 ns before a decision, over every decision of every judged conversion, and the LSB is the line's step a count fitted over the same decisions. The energy row holds only at tt, but `signoff sim` judges it at whatever corner it is given, so the run at ff_hot exits with status 1 for its 8.49 pJ at 1.95 V and 125 C against the 6 pJ of tt. Its codes are all right. The CPU minutes are of runs that shared the machine with up to seven others. On the line from its schematics, commit 5a18389, the same runs read 22.24, 25.54 and 22.42 mV of smallest overdrive.
+The smallest overdrive is the least magnitude of CL minus RL 0.2 ns before a decision, over every decision of every judged conversion, and the LSB is the line's step a count fitted over the same decisions. The energy row holds only at tt, but `signoff sim` judges it at whatever corner it is given, so the run at ff_hot exits with status 1 for its 8.49 pJ at 1.95 V and 125 C against the 6 pJ of tt. Its codes are all right. The analysis minutes are ngspice's analysis times, which it measures in wall-clock time, of runs that shared the machine with up to seven others. On the line from its schematics, commit 5a18389, the same runs read 22.24, 25.54 and 22.42 mV of smallest overdrive.
 
 ### Line settling
 
